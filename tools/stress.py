@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Device stress of every sg13_hv transistor of a transient run.
+
+Reads two files that a bench deck writes into its run folder:
+  - the flattened netlist from ngspice's `listing e` (the device lines give each
+    transistor's drain, gate, source and body nets as ngspice names them), and
+  - the raw file of the transient (binary or ascii, every node saved).
+
+Figures (volts, magnitudes):
+  steady_max_v    largest |Vgs|, |Vgd|, |Vds| (and, for PMOS, |well - terminal|)
+                  averaged over the last 20% of each half period after --t0
+  peak_max_v      largest instantaneous value of the same differences after --t0
+  junction_max_v  largest reverse voltage of a junction to the grounded substrate:
+                  NMOS drain or source above the substrate, a PMOS n-well above it
+
+Half periods start at --t0 and follow each other every --period/2; --t0 is an
+edge of the stimulus after two periods. With --peak-only (supply ramps, where no
+period exists) only peak_max_v and junction_max_v are printed. A missing or
+unreadable file, a device net that the raw file lacks, or a run with no sg13_hv
+device is an error (exit 2), never a zero.
+"""
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+DEVICE = re.compile(
+    r"^\s*(?:\d+\s*:\s*)?(n\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S*sg13g2_hv_([np])mos_psp\S*\s")
+GROUND = {"0", "gnd"}
+
+
+class StressError(Exception):
+    pass
+
+
+def read_devices(path):
+    """Return [(name, kind, d, g, s, b)] for every sg13_hv transistor of a listing."""
+    if not os.path.isfile(path):
+        raise StressError(f"no device listing at {path}")
+    devices = []
+    with open(path, errors="replace") as f:
+        for line in f:
+            m = DEVICE.match(line)
+            if m:
+                name, d, g, s, b, kind = m.groups()
+                devices.append((name, kind, d.lower(), g.lower(), s.lower(), b.lower()))
+    if not devices:
+        raise StressError(f"no sg13_hv transistor in {path}")
+    return devices
+
+
+def read_raw(path):
+    """Read an ngspice raw file (real data, binary or ascii): (names, array[points, vars])."""
+    if not os.path.isfile(path):
+        raise StressError(f"no raw file at {path}")
+    with open(path, "rb") as f:
+        data = f.read()
+    names, npts, nvars, pos, kind = [], None, None, 0, None
+    while True:
+        end = data.find(b"\n", pos)
+        if end < 0:
+            raise StressError(f"{path}: header ends without data")
+        line = data[pos:end].decode("latin-1").strip()
+        pos = end + 1
+        low = line.lower()
+        if low.startswith("flags:") and "complex" in low:
+            raise StressError(f"{path}: complex data, a transient was expected")
+        if low.startswith("no. variables:"):
+            nvars = int(line.split(":")[1])
+        elif low.startswith("no. points:"):
+            npts = int(line.split(":")[1])
+        elif low.startswith("variables:"):
+            if nvars is None:
+                raise StressError(f"{path}: variables listed before their count")
+            for _ in range(nvars):
+                end = data.find(b"\n", pos)
+                parts = data[pos:end].decode("latin-1").split()
+                pos = end + 1
+                if len(parts) < 3:
+                    raise StressError(f"{path}: garbled variable line {parts}")
+                names.append(parts[1].lower())
+        elif low.startswith("binary:"):
+            kind = "binary"
+            break
+        elif low.startswith("values:"):
+            kind = "ascii"
+            break
+    if not names or npts is None:
+        raise StressError(f"{path}: header lacks variables or point count")
+    if kind == "binary":
+        need = npts * nvars * 8
+        if len(data) - pos < need:
+            raise StressError(f"{path}: {len(data) - pos} bytes of data, {need} expected")
+        arr = np.frombuffer(data, dtype="<f8", count=npts * nvars, offset=pos)
+        arr = arr.reshape(npts, nvars)
+    else:
+        tokens = data[pos:].decode("latin-1").split()
+        # each point: index, then nvars values
+        if len(tokens) < npts * (nvars + 1):
+            raise StressError(f"{path}: {len(tokens)} values, {npts * (nvars + 1)} expected")
+        try:
+            vals = np.array(tokens[: npts * (nvars + 1)], dtype=float).reshape(npts, nvars + 1)
+        except ValueError as e:
+            raise StressError(f"{path}: garbled value ({e})")
+        arr = vals[:, 1:]
+    if names[0] != "time":
+        raise StressError(f"{path}: first variable is {names[0]}, not time")
+    if not np.all(np.isfinite(arr)):
+        raise StressError(f"{path}: non-finite values")
+    if np.any(np.diff(arr[:, 0]) < 0):
+        raise StressError(f"{path}: time is not monotonic")
+    return names, arr
+
+
+def node_lookup(names, arr):
+    """Map a net name to its waveform; ground is zero."""
+    index = {}
+    for i, n in enumerate(names):
+        m = re.fullmatch(r"v\((.*)\)", n)
+        index[m.group(1) if m else n] = i
+
+    def wave(net):
+        if net in GROUND:
+            return np.zeros(arr.shape[0])
+        if net not in index:
+            raise StressError(f"net {net} is not in the raw file")
+        return arr[:, index[net]]
+
+    return wave
+
+
+def pairs(kind):
+    base = [("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s")]
+    if kind == "p":
+        base += [("bs", "b", "s"), ("bd", "b", "d"), ("bg", "b", "g")]
+    return base
+
+
+def window_mean(t, v, a, b):
+    """Time average of v over [a, b] by the trapezoid rule on the run's own points."""
+    mask = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[mask], [b]))
+    vv = np.concatenate(([np.interp(a, t, v)], v[mask], [np.interp(b, t, v)]))
+    return float(np.trapezoid(vv, tt) / (b - a))
+
+
+def stress(devices, names, arr, t0, period=None, peak_only=False):
+    t = arr[:, 0]
+    if t0 >= t[-1]:
+        raise StressError(f"t0 {t0} is after the end of the run ({t[-1]})")
+    wave = node_lookup(names, arr)
+    after = t >= t0
+    windows = []
+    if not peak_only:
+        if period is None or period <= 0:
+            raise StressError("a period is needed for the steady figure")
+        half = period / 2
+        k = 0
+        while t0 + (k + 1) * half <= t[-1] * (1 + 1e-9):
+            end = t0 + (k + 1) * half
+            windows.append((end - 0.2 * half, end))
+            k += 1
+        if not windows:
+            raise StressError("the run holds no whole half period after t0")
+    worst = {"steady": (0.0, None), "peak": (0.0, None), "junction": (0.0, None)}
+    for name, kind, d, g, s, b in devices:
+        nets = {"d": wave(d), "g": wave(g), "s": wave(s), "b": wave(b)}
+        for label, x, y in pairs(kind):
+            diff = nets[x] - nets[y]
+            pk = float(np.max(np.abs(diff[after])))
+            if pk > worst["peak"][0]:
+                worst["peak"] = (pk, f"{name} v{label}")
+            for a, e in windows:
+                st = abs(window_mean(t, diff, a, e))
+                if st > worst["steady"][0]:
+                    worst["steady"] = (st, f"{name} v{label} window ending {e:.4g}")
+        if kind == "n":
+            # junctions of drain and source to the body (the substrate)
+            for label, x in (("db", "d"), ("sb", "s")):
+                j = float(np.max((nets[x] - nets["b"])[after]))
+                if j > worst["junction"][0]:
+                    worst["junction"] = (j, f"{name} v{label}")
+        else:
+            j = float(np.max(nets["b"][after]))  # n-well above the grounded substrate
+            if j > worst["junction"][0]:
+                worst["junction"] = (j, f"{name} n-well")
+    return worst
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    p.add_argument("--raw", default=os.path.join(run, "stress.raw"))
+    p.add_argument("--listing", default=os.path.join(run, "devices.txt"))
+    p.add_argument("--period", type=float, help="stimulus period in seconds")
+    p.add_argument("--t0", type=float, required=True, help="first judged edge, seconds")
+    p.add_argument("--peak-only", action="store_true")
+    p.add_argument("--report", default=os.path.join(run, "stress_worst.txt"))
+    a = p.parse_args(argv)
+    try:
+        devices = read_devices(a.listing)
+        names, arr = read_raw(a.raw)
+        worst = stress(devices, names, arr, a.t0, a.period, a.peak_only)
+    except StressError as e:
+        print(f"stress: error: {e}", file=sys.stderr)
+        return 2
+    with open(a.report, "w") as f:
+        f.write(f"# {len(devices)} sg13_hv transistors judged from t0 = {a.t0} s\n")
+        for key, (val, where) in worst.items():
+            if key == "steady" and a.peak_only:
+                continue
+            f.write(f"{key}: {val:.4f} V at {where}\n")
+    if not a.peak_only:
+        print(f"steady_max_v = {worst['steady'][0]:.4f}")
+    print(f"peak_max_v = {worst['peak'][0]:.4f}")
+    print(f"junction_max_v = {worst['junction'][0]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
