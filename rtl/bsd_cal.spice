@@ -1,0 +1,36 @@
+* bsd_cal_x: the mixed-signal view of the calibration logic (rtl/bsd_cal.sv) for ngspice.
+* The logic itself runs in Icarus Verilog through XSPICE d_cosim; the deck that includes this
+* file defines the model bsd_cal_vvp, pointing at the compiled build/rtl/bsd_cal.vvp
+* (make rtl), for example
+*   .model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
+* Inputs enter through threshold bridges at half the core supply; every output leaves through
+* a bridge into a pair of kit core inverters on VDD, as the flow's output buffers would, so the
+* blocks that it drives see real drive strength and edges. d_cosim orders the ports as the
+* module declares them: clk rst_n pwm dec, then trim[4:0] (MSB first) th cmp_clk done err.
+.subckt bsd_cal_x CLK RST_N PWM DEC T4 T3 T2 T1 T0 TH CMPCLK DONE ERR VDD VSS
+abr_in [CLK RST_N PWM DEC] [dclk drst dpwm ddec] bsd_cal_in
+acal [dclk drst dpwm ddec] [dt4 dt3 dt2 dt1 dt0 dth dcc ddone derr] bsd_cal_vvp
+abr_out [dt4 dt3 dt2 dt1 dt0 dth dcc ddone derr] [a4 a3 a2 a1 a0 ath acc adone aerr] bsd_cal_out
+xb4 a4 T4 VDD VSS bsd_cal_buf
+xb3 a3 T3 VDD VSS bsd_cal_buf
+xb2 a2 T2 VDD VSS bsd_cal_buf
+xb1 a1 T1 VDD VSS bsd_cal_buf
+xb0 a0 T0 VDD VSS bsd_cal_buf
+xbh ath TH VDD VSS bsd_cal_buf
+xbc acc CMPCLK VDD VSS bsd_cal_buf
+xbd adone DONE VDD VSS bsd_cal_buf
+xbe aerr ERR VDD VSS bsd_cal_buf
+* one threshold at half the nominal 1.2 V core: a band between two thresholds hands the logic an
+* unknown level on every edge, and 0-x-1 is two rising edges to Verilog
+.model bsd_cal_in adc_bridge in_low=0.6 in_high=0.6
+* the bridge swings the core supply with a 0.3 ns edge, like a standard cell's output
+.model bsd_cal_out dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+.ends bsd_cal_x
+
+* Output buffer of the logic: two core inverters, each about a 2x standard-cell drive.
+.subckt bsd_cal_buf A Y VDD VSS
+xp1 m A VDD VDD sg13_lv_pmos w=1.0u l=0.13u   ; first stage: small load on the bridge
+xn1 m A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp2 Y m VDD VDD sg13_lv_pmos w=2.0u l=0.13u   ; 2x drive: a trim leg switch or a comparator clock input
+xn2 Y m VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+.ends bsd_cal_buf
