@@ -1,0 +1,54 @@
+# BedsideStackDriver: build, simulate and sign off.
+#   make sim      the whole circuit at typical (cal bench): done time, trim code, duty error
+#   make test     measurement-code tests, the logic's Icarus bench, then `signoff run` whole on
+#                 each configuration in signoff/, then the pending list
+#   make bench B=NAME [CORNER=tt]   one bench at one corner
+#   make corners B=NAME             one bench at every corner
+#   make pwm      regenerate the cal bench's PWM stimulus (benches/cal_pwm.inc)
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VVP     := build/rtl/bsd_cal.vvp
+
+.PHONY: all rtl tb sim test pytest bench corners pwm clean
+
+all: rtl
+
+rtl: $(VVP)
+
+$(VVP): rtl/bsd_cal.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/bsd_cal_tb.vvp: tb/bsd_cal_tb.sv rtl/bsd_cal.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+tb: build/rtl/bsd_cal_tb.vvp
+	vvp -n $<
+
+sim: rtl
+	$(SIGNOFF) sim signoff/driver.toml cal --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: rtl pytest tb
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c || exit $$?; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+bench: rtl
+	$(SIGNOFF) sim signoff/driver.toml $(B) --corner $(CORNER)
+
+corners: rtl
+	$(SIGNOFF) sim signoff/driver.toml $(B)
+
+pwm:
+	$(PYTHON) tools/pwm_wave.py > benches/cal_pwm.inc
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+BedsideStackDriver cal: whole circuit at 4 MHz, calibration from reset, then duty error at 10, 50 and 90%
+* Reset is released at 1 us. PWM is a 50% square wave in phase with CLK until 34 us, then
+* (trim held) 10%, 50% and 90% for 3 us each (benches/cal_pwm.inc, made by tools/pwm_wave.py).
+* Duty error of a window = mean(OUT)/mean(VDDH pin) - duty over its last 2 us (8 periods);
+* duty_err_pct is the largest magnitude of the three. done_us counts from the reset release.
+* A calibration that has not ended by 33.5 us leaves no duty figure (the run then fails).
+.include $ROOT/benches/board.inc
+.include $ROOT/rtl/bsd_cal.spice
+.include $ROOT/cells/bsd_top.spice
+.model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
+.include $ROOT/benches/cal_pwm.inc
+rpwm pwm_src pwm 100
+vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 1u 0 1.0005u {vdd})
+rrst rst_src rst_n 100
+xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
+* loaded start near steady state: the load capacitor at half VDDH, the bias rails at their levels
+.ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
+.control
+save v(out) v(vddh) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
++ v(xdut.th) v(xdut.vmid) v(xdut.sense) v(xdut.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid)
+tran 1n 43u
+meas tran t_done when v(done)={vdd/2} rise=1
+let done_us = (t_done - 1u) * 1e6
+print done_us
+if t_done > 33.5u
+  echo cal: calibration still running at 33.5 us, no duty figure
+  quit 1
+end
+meas tran b4 find v(xdut.t4) at=33.8u
+meas tran b3 find v(xdut.t3) at=33.8u
+meas tran b2 find v(xdut.t2) at=33.8u
+meas tran b1 find v(xdut.t1) at=33.8u
+meas tran b0 find v(xdut.t0) at=33.8u
+meas tran v_err find v(err) at=33.8u
+let h = {vdd/2}
+let trim_code = -16*(b4 > h) + 8*(b3 > h) + 4*(b2 > h) + 2*(b1 > h) + (b0 > h)
+let err = (v_err > h)
+print trim_code
+print err
+meas tran o10 avg v(out) from=35u to=37u
+meas tran h10 avg v(vddh) from=35u to=37u
+meas tran o50 avg v(out) from=38u to=40u
+meas tran h50 avg v(vddh) from=38u to=40u
+meas tran o90 avg v(out) from=41u to=43u
+meas tran h90 avg v(vddh) from=41u to=43u
+let e10 = 100 * (o10 / h10 - 0.1)
+let e50 = 100 * (o50 / h50 - 0.5)
+let e90 = 100 * (o90 / h90 - 0.9)
+print e10
+print e50
+print e90
+let duty_err_pct = abs(e10)
+if abs(e50) > duty_err_pct
+  let duty_err_pct = abs(e50)
+end
+if abs(e90) > duty_err_pct
+  let duty_err_pct = abs(e90)
+end
+print duty_err_pct
+meas tran vmid_min_v min v(xdut.vmid) from=2u to=43u
+meas tran vmid_avg_v avg v(xdut.vmid) from=2u to=43u
+.endc
+.end

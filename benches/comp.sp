@@ -1,0 +1,82 @@
+* comp: bsd_comp offset, decision delay and kickback, slow differential ramp at 4 MHz
+* Inputs: common mode VDDH/6, difference -10 mV -> +10 mV -> -10 mV (0.25 mV per CLK
+* period), each input through the sensor's filter impedance (167k, 5.3 pF, 815k, 1 pF).
+* An equal network without the comparator gives the undisturbed input (kickback reference).
+* Figures: offset_mv (mean of the up and down flip points, INP-INN at the strobing CLK edge),
+* hyst_mv (up minus down flip point), t_decide_ns (CLK rising edge to DEC 50%, 10 mV input),
+* kick_mv (largest disturbance of one input), kick_diff_mv (largest differential disturbance).
+
+.param vcm={vddh/6}
+.param dlo=-0.010 dhi=0.010
+
+* supplies through 0.2 ohm with board decoupling
+VDDS vdd_s 0 {vdd}
+RDD  vdd_s VDD 0.2
+CDD  VDD 0 100n
+VIOS vio_s 0 {vio}
+RIO  vio_s VIO 0.2
+CIO  VIO 0 100n
+
+* CLK: 4 MHz, 1.2 V class pulse with 0.5 ns edges through 100 ohm; first rise at 125 ns
+VCK  ck_s 0 PULSE(0 {vdd} 125n 0.5n 0.5n 124.5n 250n)
+RCK  ck_s CLK 100
+
+* differential ramp, split around the common mode
+VP  p_s 0 PWL(0 {vcm+dlo/2} 2u {vcm+dlo/2} 22u {vcm+dhi/2} 42u {vcm+dlo/2} 44u {vcm+dlo/2})
+VN  n_s 0 PWL(0 {vcm-dlo/2} 2u {vcm-dlo/2} 22u {vcm-dhi/2} 42u {vcm-dlo/2} 44u {vcm-dlo/2})
+
+* source impedance of the filter (comparator side)
+RP1 p_s p1 167k
+CP1 p1 0 5.3p
+RP2 p1 INP 815k
+CP2 INP 0 1p
+RN1 n_s n1 167k
+CN1 n1 0 5.3p
+RN2 n1 INN 815k
+CN2 INN 0 1p
+* reference copies without the comparator
+RQ1 p_s q1 167k
+CQ1 q1 0 5.3p
+RQ2 q1 INPR 815k
+CQ2 INPR 0 1p
+RM1 n_s m1 167k
+CM1 m1 0 5.3p
+RM2 m1 INNR 815k
+CM2 INNR 0 1p
+
+XC INP INN CLK DEC VDD VIO 0 bsd_comp
+
+* DEC starts at 1 while the input is -10 mV: the first edge must clear it
+.ic v(xc.q)={vdd} v(xc.qb)=0 v(xc.sb)={vdd} v(xc.rb)={vdd} v(xc.on1)=0 v(xc.on2)=0
+
+.control
+save v(INP) v(INN) v(INPR) v(INNR) v(DEC) v(CLK) v(VDD)
+tran 0.1n 44u
+let half = v(VDD)[0]/2
+meas tran tfall1 when v(DEC)=$&half fall=1
+meas tran tup when v(DEC)=$&half rise=1
+meas tran tdn when v(DEC)=$&half fall=2
+* strobing edge: last CLK rising edge (125 ns + k*250 ns) before each flip
+let kup = floor((tup - 125n)/250n)
+let kdn = floor((tdn - 125n)/250n)
+let tsu = 125.25n + kup*250n
+let tsd = 125.25n + kdn*250n
+meas tran vup find v(INP,INN) at=$&tsu
+meas tran vdn find v(INP,INN) at=$&tsd
+let offset_mv = 1000*(vup + vdn)/2
+let hyst_mv = 1000*(vup - vdn)
+let t_decide_ns = (tfall1 - 125.25n)*1e9
+let kp = abs(v(INP) - v(INPR))
+let kn = abs(v(INN) - v(INNR))
+let kd = abs(v(INP) - v(INN) - v(INPR) + v(INNR))
+let kpm = vecmax(kp)
+let knm = vecmax(kn)
+let kick_mv = 1000*(kpm + knm + abs(kpm - knm))/2
+let kick_diff_mv = 1000*vecmax(kd)
+echo "offset_mv = $&offset_mv"
+echo "hyst_mv = $&hyst_mv"
+echo "t_decide_ns = $&t_decide_ns"
+echo "kick_mv = $&kick_mv"
+echo "kick_diff_mv = $&kick_diff_mv"
+.endc
+.end

@@ -1,0 +1,24 @@
+BedsideStackDriver pretrim: whole circuit held in reset (trim 0), duty error at 4 MHz and 50%, signed
+* PWM in phase with CLK, both through 100 ohm with 0.5 ns edges. Loaded start (load capacitor
+* at half VDDH, bias rails at their levels); duty error = mean(OUT)/mean(VDDH pin) - 0.5 over
+* the last 1 us (4 periods) of 2 us, in percent, signed (positive: the output is high too long).
+.include $ROOT/benches/board.inc
+.include $ROOT/rtl/bsd_cal.spice
+.include $ROOT/cells/bsd_top.spice
+.model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
+vpwm pwm_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
+rpwm pwm_src pwm 100
+vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
+rclk clk_src clk 100
+vrst rst_n 0 0
+xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
+.ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
+.control
+save v(out) v(vddh) v(xdut.vmid) v(lmid)
+tran 1n 2u
+meas tran o avg v(out) from=1u to=2u
+meas tran h avg v(vddh) from=1u to=2u
+let duty_err_pct = 100 * (o / h - 0.5)
+print duty_err_pct
+.endc
+.end
