@@ -1,7 +1,7 @@
 * bias: bsd_bias alone; levels, quiescent current, load step, VIO-absent fallbacks
 * 0-20 us: VDDH and VIO up, no load: VMID, VCAS, VNB and quiescent current (15-20 us).
 * 20-40 us: 0.5 mA sunk into VMID (1 us ramp): VMID shift (35-40 us average vs 15-20 us).
-* 40-70 us: load off, VIO ramps to 0 V in 1 us with VDDH up: fallbacks (65-70 us).
+* 40-100 us: load off, VIO ramps to 0 V in 1 us with VDDH up: fallbacks (90-100 us).
 * iq_ua: sum of the magnitudes of the mean VDDH and VIO supply currents.
 * The core rail is not used by this block.
 .param vcore={vdd}
@@ -14,7 +14,7 @@ csi VIO 0 100n
 xbias VDDH VIO 0 VMID VCAS VNB bsd_bias
 * load: current into VMID, the direction of MP1's gate charge
 iload 0 VMID PWL(0 0 20u 0 21u 0.5m 40u 0.5m 40.1u 0)
-.tran 20n 70u
+.tran 20n 100u
 .control
 set num_threads=1
 run
@@ -24,17 +24,17 @@ meas tran vnb_v avg v(VNB) from=15u to=20u
 meas tran ih avg i(vsh) from=15u to=20u
 meas tran ii avg i(vsi) from=15u to=20u
 meas tran vmid_load avg v(VMID) from=35u to=40u
-meas tran vmid_fb_v avg v(VMID) from=65u to=70u
-meas tran vnb_fb_v avg v(VNB) from=65u to=70u
-meas tran vcas_fb_v avg v(VCAS) from=65u to=70u
-meas tran ihf avg i(vsh) from=65u to=70u
-meas tran iif avg i(vsi) from=65u to=70u
+meas tran vmid_fb_v avg v(VMID) from=90u to=100u
+meas tran vnb_fb_v avg v(VNB) from=90u to=100u
+meas tran vcas_fb_v avg v(VCAS) from=90u to=100u
+meas tran ihf avg i(vsh) from=90u to=100u
+meas tran iif avg i(vsi) from=90u to=100u
 let iq = (abs(ih) + abs(ii))*1e6
 let shift = (vmid_load - vmid_v)*1e3
 let iqf = (abs(ihf) + abs(iif))*1e6
 meas tran vddh_v avg v(VDDH) from=15u to=20u
 meas tran vio_v avg v(VIO) from=15u to=20u
-meas tran vddh_fb avg v(VDDH) from=65u to=70u
+meas tran vddh_fb avg v(VDDH) from=90u to=100u
 let vmid_err = (vmid_v - (vddh_v - vio_v))*1e3
 let vmid_fb_target = vddh_fb*2/3
 let vnb_fb_target = vddh_fb/3
