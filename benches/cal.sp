@@ -1,9 +1,12 @@
-BedsideStackDriver cal: whole circuit at 4 MHz, calibration from reset, then duty error at 10, 50 and 90%
-* Reset is released at 1 us. PWM is a 50% square wave in phase with CLK until 34 us, then
-* (trim held) 10%, 50% and 90% for 3 us each (benches/cal_pwm.inc, made by tools/pwm_wave.py).
-* Duty error of a window = mean(OUT)/mean(VDDH pin) - duty over its last 2 us (8 periods);
-* duty_err_pct is the largest magnitude of the three. done_us counts from the reset release.
-* A calibration that has not ended by 33.5 us leaves no duty figure (the run then fails).
+BedsideStackDriver cal: whole circuit at 4 MHz, calibration from reset, then duty error at 50, 10 and 90%
+* Reset is released at 1 us. PWM is a 50% square wave in phase with CLK until 34 us, then,
+* with the trim held, 10% for 5 us and 90% for 6 us (benches/cal_pwm.inc, made by
+* tools/pwm_wave.py). The load's 100 ohm and 10 nF settle in 1 us steps, so each window is
+* judged over its last 1 us (4 periods), 4 and 5 time constants after the duty step; the 50%
+* figure is taken over 32.5-34 us, after DONE. Duty error of a window = mean(OUT) / mean(VDDH
+* pin) - duty; duty_err_pct is the largest magnitude of the three (e50, e10, e90 signed).
+* done_us counts from the reset release; a calibration not ended by 32.4 us leaves no duty
+* figure, and the run fails.
 .include $ROOT/benches/board.inc
 .include $ROOT/rtl/bsd_cal.spice
 .include $ROOT/cells/bsd_top.spice
@@ -18,48 +21,49 @@ xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 * loaded start near steady state: the load capacitor at half VDDH, the bias rails at their levels
 .ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
 .control
-save v(out) v(vddh) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
+save v(out) v(vddh) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 + v(xdut.th) v(xdut.vmid) v(xdut.sense) v(xdut.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid)
-tran 1n 43u
-meas tran t_done when v(done)={vdd/2} rise=1
+tran 1n 45u
+meas tran hvdd avg v(vdd) from=1u to=2u
+meas tran t_done when v(done)=0.6 rise=1
 let done_us = (t_done - 1u) * 1e6
 print done_us
-if t_done > 33.5u
-  echo cal: calibration still running at 33.5 us, no duty figure
+if t_done gt 32.4u
+  echo cal: calibration still running at 32.4 us, no duty figure
   quit 1
 end
-meas tran b4 find v(xdut.t4) at=33.8u
-meas tran b3 find v(xdut.t3) at=33.8u
-meas tran b2 find v(xdut.t2) at=33.8u
-meas tran b1 find v(xdut.t1) at=33.8u
-meas tran b0 find v(xdut.t0) at=33.8u
-meas tran v_err find v(err) at=33.8u
-let h = {vdd/2}
-let trim_code = -16*(b4 > h) + 8*(b3 > h) + 4*(b2 > h) + 2*(b1 > h) + (b0 > h)
-let err = (v_err > h)
+meas tran b4 find v(xdut.t4) at=32.45u
+meas tran b3 find v(xdut.t3) at=32.45u
+meas tran b2 find v(xdut.t2) at=32.45u
+meas tran b1 find v(xdut.t1) at=32.45u
+meas tran b0 find v(xdut.t0) at=32.45u
+meas tran v_err find v(err) at=32.45u
+let h = hvdd / 2
+let trim_code = -16 * (b4 gt h) + 8 * (b3 gt h) + 4 * (b2 gt h) + 2 * (b1 gt h) + (b0 gt h)
+let err = v_err gt h
 print trim_code
 print err
-meas tran o10 avg v(out) from=35u to=37u
-meas tran h10 avg v(vddh) from=35u to=37u
-meas tran o50 avg v(out) from=38u to=40u
-meas tran h50 avg v(vddh) from=38u to=40u
-meas tran o90 avg v(out) from=41u to=43u
-meas tran h90 avg v(vddh) from=41u to=43u
-let e10 = 100 * (o10 / h10 - 0.1)
+meas tran o50 avg v(out) from=32.5u to=34u
+meas tran h50 avg v(vddh) from=32.5u to=34u
+meas tran o10 avg v(out) from=38u to=39u
+meas tran h10 avg v(vddh) from=38u to=39u
+meas tran o90 avg v(out) from=44u to=45u
+meas tran h90 avg v(vddh) from=44u to=45u
 let e50 = 100 * (o50 / h50 - 0.5)
+let e10 = 100 * (o10 / h10 - 0.1)
 let e90 = 100 * (o90 / h90 - 0.9)
-print e10
 print e50
+print e10
 print e90
-let duty_err_pct = abs(e10)
-if abs(e50) > duty_err_pct
-  let duty_err_pct = abs(e50)
+let duty_err_pct = abs(e50)
+if abs(e10) gt duty_err_pct
+  let duty_err_pct = abs(e10)
 end
-if abs(e90) > duty_err_pct
+if abs(e90) gt duty_err_pct
   let duty_err_pct = abs(e90)
 end
 print duty_err_pct
-meas tran vmid_min_v min v(xdut.vmid) from=2u to=43u
-meas tran vmid_avg_v avg v(xdut.vmid) from=2u to=43u
+meas tran vmid_min_v min v(xdut.vmid) from=2u to=45u
+meas tran vmid_avg_v avg v(xdut.vmid) from=2u to=45u
 .endc
 .end

@@ -3,8 +3,8 @@
 // A successive-approximation search over the 5-bit two's complement trim code (-16..+15),
 // run in offset binary u = trim + 16. While rst_n is low the trim is 0, the comparator clock
 // is stopped and the duty sensor holds SENSE at REF. After reset each bit is tried in turn
-// (MSB first): the trial code is applied, the sensor is left WAIT_CYCLES carrier periods to
-// settle, the comparator is strobed on a rising edge of clk (cmp_clk rises one clock-to-output
+// (MSB first): the trial code is applied, the sensor is left the bit's wait (WAIT_B4..WAIT_B0
+// carrier periods) to settle, the comparator is strobed on a rising edge of clk (cmp_clk rises one clock-to-output
 // after clk), and its decision dec is read on the next rising edge of clk.
 //
 //   dec = 1: SENSE > REF, the output's duty is above 50%, the rising edge is early:
@@ -24,7 +24,14 @@
 // clk: 4 MHz carrier clock. All outputs are registered on clk (cmp_clk too).
 `timescale 1ns / 1ps
 module bsd_cal #(
-    parameter int WAIT_CYCLES = 22  // carrier periods per bit: sized at the slowest sensor RC
+    // Carrier periods each bit waits for the sensor to settle to a quarter of a trim step, at
+    // the slowest sensor (sf_cold, bsd_duty's two RC sections): the first decision starts from
+    // the precharge (up to 10 steps off), each later trial moves the code by 8, 4, 2, 1 steps.
+    parameter int WAIT_B4 = 25,
+    parameter int WAIT_B3 = 29,
+    parameter int WAIT_B2 = 24,
+    parameter int WAIT_B1 = 19,
+    parameter int WAIT_B0 = 14
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,7 +43,7 @@ module bsd_cal #(
     output logic       done,
     output logic       err
 );
-  localparam int WBITS = $clog2(WAIT_CYCLES + 2);
+  localparam int WBITS = 6;  // a bit's wait is at most 63 carrier periods
 
   typedef enum logic [1:0] {
     S_WAIT   = 2'd0,  // trial code applied, sensor settling
@@ -64,6 +71,17 @@ module bsd_cal #(
 
   wire pwm_edge = tog_sync[2] ^ tog_sync[1];
 
+  // The wait of the bit that the search moves to.
+  function automatic logic [WBITS-1:0] wait_of(input logic [2:0] b);
+    case (b)
+      3'd4: wait_of = WBITS'(WAIT_B4);
+      3'd3: wait_of = WBITS'(WAIT_B3);
+      3'd2: wait_of = WBITS'(WAIT_B2);
+      3'd1: wait_of = WBITS'(WAIT_B1);
+      default: wait_of = WBITS'(WAIT_B0);
+    endcase
+  endfunction
+
   // Final code: u_s + 1, held at the top of the range.
   wire [4:0] u_round = (u == 5'd31) ? 5'd31 : u + 5'd1;
 
@@ -72,7 +90,7 @@ module bsd_cal #(
       state       <= S_WAIT;
       u           <= 5'b10000;        // trim 0, and the first trial (bit 4 set)
       bit_i       <= 3'd4;
-      wait_cnt    <= WBITS'(WAIT_CYCLES);
+      wait_cnt    <= WBITS'(WAIT_B4);
       cmp_clk     <= 1'b0;
       th          <= 1'b0;
       done        <= 1'b0;
@@ -107,7 +125,7 @@ module bsd_cal #(
             u[bit_i]     <= dec;
             u[bit_i - 1] <= 1'b1;
             bit_i        <= bit_i - 1'b1;
-            wait_cnt     <= WBITS'(WAIT_CYCLES);
+            wait_cnt     <= wait_of(bit_i - 1'b1);
             state        <= S_WAIT;
           end
         end

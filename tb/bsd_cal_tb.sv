@@ -8,14 +8,13 @@
 `timescale 1ns / 1ps
 module bsd_cal_tb;
   localparam real TCLK = 250.0;  // 4 MHz carrier
-  localparam int WAIT = 22;
 
   logic clk = 0, rst_n = 0, pwm = 0, dec = 0;
   logic [4:0] trim;
   logic th, cmp_clk, done, err;
   int failures = 0, unknown = 0;
 
-  bsd_cal #(.WAIT_CYCLES(WAIT)) dut (.*);
+  bsd_cal dut (.*);
 
   always #(TCLK / 2) clk = ~clk;
 

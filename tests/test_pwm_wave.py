@@ -46,7 +46,7 @@ def test_bad_segments_fail(segs):
 
 
 def test_garbled_window_list_fails():
-    r = subprocess.run([sys.executable, TOOL, "--windows", "0.1,x"], capture_output=True)
+    r = subprocess.run([sys.executable, TOOL, "--windows", "0.1:x"], capture_output=True)
     assert r.returncode != 0
 
 
