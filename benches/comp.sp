@@ -1,6 +1,6 @@
 * comp: bsd_comp offset, decision delay and kickback, slow differential ramp at 4 MHz
 * Inputs: common mode VDDH/6, difference -10 mV -> +10 mV -> -10 mV (0.25 mV per CLK
-* period), each input through the sensor's filter impedance (167k, 5.3 pF, 815k, 1 pF).
+* period), each input through the sensor's filter impedance (166k, 5.3 pF, 557k, 1.5 pF).
 * An equal network without the comparator gives the undisturbed input (kickback reference).
 * Figures: offset_mv (mean of the up and down flip points, INP-INN at the strobing CLK edge),
 * hyst_mv (up minus down flip point), t_decide_ns (CLK rising edge to DEC 50%, 10 mV input),
@@ -26,28 +26,28 @@ VP  p_s 0 PWL(0 {vcm+dlo/2} 2u {vcm+dlo/2} 22u {vcm+dhi/2} 42u {vcm+dlo/2} 44u {
 VN  n_s 0 PWL(0 {vcm-dlo/2} 2u {vcm-dlo/2} 22u {vcm-dhi/2} 42u {vcm-dlo/2} 44u {vcm-dlo/2})
 
 * source impedance of the filter (comparator side)
-RP1 p_s p1 167k
+RP1 p_s p1 166k
 CP1 p1 0 5.3p
-RP2 p1 INP 815k
-CP2 INP 0 1p
-RN1 n_s n1 167k
+RP2 p1 INP 557k
+CP2 INP 0 1.5p
+RN1 n_s n1 166k
 CN1 n1 0 5.3p
-RN2 n1 INN 815k
-CN2 INN 0 1p
+RN2 n1 INN 557k
+CN2 INN 0 1.5p
 * reference copies without the comparator
-RQ1 p_s q1 167k
+RQ1 p_s q1 166k
 CQ1 q1 0 5.3p
-RQ2 q1 INPR 815k
-CQ2 INPR 0 1p
-RM1 n_s m1 167k
+RQ2 q1 INPR 557k
+CQ2 INPR 0 1.5p
+RM1 n_s m1 166k
 CM1 m1 0 5.3p
-RM2 m1 INNR 815k
-CM2 INNR 0 1p
+RM2 m1 INNR 557k
+CM2 INNR 0 1.5p
 
 XC INP INN CLK DEC VDD VIO 0 bsd_comp
 
 * DEC starts at 1 while the input is -10 mV: the first edge must clear it
-.ic v(xc.q)={vdd} v(xc.qb)=0 v(xc.sb)={vdd} v(xc.rb)={vdd} v(xc.on1)=0 v(xc.on2)=0
+.ic v(xc.q)={vdd} v(xc.qb)=0 v(xc.s)=0 v(xc.r)=0 v(xc.on1)=0 v(xc.on2)=0
 
 .control
 save v(INP) v(INN) v(INPR) v(INNR) v(DEC) v(CLK) v(VDD)
@@ -61,8 +61,9 @@ let kup = floor((tup - 125n)/250n)
 let kdn = floor((tdn - 125n)/250n)
 let tsu = 125.25n + kup*250n
 let tsd = 125.25n + kdn*250n
-meas tran vup find v(INP,INN) at=$&tsu
-meas tran vdn find v(INP,INN) at=$&tsd
+let dv = v(INP) - v(INN)
+meas tran vup find dv at=$&tsu
+meas tran vdn find dv at=$&tsd
 let offset_mv = 1000*(vup + vdn)/2
 let hyst_mv = 1000*(vup - vdn)
 let t_decide_ns = (tfall1 - 125.25n)*1e9

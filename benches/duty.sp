@@ -1,7 +1,7 @@
 * duty: bsd_duty settling after reset, ripple, strobe error and VDDH current at 4 MHz
 * OUT: 0/VDDH square wave through 6 ohm (like the switches), 4 MHz, duty 50.5% (x = 0.5%),
 * rising edges at 125 ns + k*250 ns, the instants where the comparator strobes (CLK rising).
-* RST_N (core level) is released at 1 us; the filter nodes start at VDDH/6 (long reset).
+* RST_N (core level) is released at 1 us; the filter nodes start near their periodic state.
 * Figures:
 *  settle_us      time after the release until SENSE-REF at every later strobe is within
 *                 0.05% of VDDH/3 (1/4 LSB of a 0.2% trim step) of its final value
@@ -32,26 +32,34 @@ ROUT out_s OUT 6
 VRST rst_s 0 PWL(0 0 1u 0 1.0005u {vdd})
 RRST rst_s RST_N 100
 
-* scale references for the figures (read before the grid is rebuilt)
+* scale references for the figures
 VA3 a3n 0 {vddh/3}
 VXX xn 0 {x}
 
 XD OUT VDDH 0 RST_N SENSE REF VDD VIO bsd_duty
 
-.ic v(xd.s1)={vddh/6} v(xd.r1)={vddh/6} v(SENSE)={vddh/6} v(REF)={vddh/6}
+* long reset: the chains start near their periodic state. OUT's divider nodes at their mean
+* ((0.5+x)*VDDH*(15-k)/15 after k units), S1 at the top of its triangle (OUT has just fallen at
+* t = 0; pk-pk 7.1% of VDDH/3 for tau1 = 0.88 us), the tied SENSE = REF between the two means.
+.param s1ic={(0.5+x+0.0355)*vddh/3}
+.ic v(xd.s1)={s1ic} v(xd.r1)={vddh/6} v(SENSE)={(1+x)*vddh/6} v(REF)={(1+x)*vddh/6}
+.ic v(xd.s_a1)={(0.5+x)*vddh*14/15} v(xd.s_a2)={(0.5+x)*vddh*13/15} v(xd.s_a3)={(0.5+x)*vddh*12/15} v(xd.s_a4)={(0.5+x)*vddh*11/15}
+.ic v(xd.s_a5)={(0.5+x)*vddh*10/15} v(xd.s_a6)={(0.5+x)*vddh*9/15} v(xd.s_a7)={(0.5+x)*vddh*8/15} v(xd.s_a8)={(0.5+x)*vddh*7/15}
+.ic v(xd.s_a9)={(0.5+x)*vddh*6/15} v(xd.s_b1)={(0.5+x)*vddh*4/15} v(xd.s_b2)={(0.5+x)*vddh*3/15} v(xd.s_b3)={(0.5+x)*vddh*2/15}
+.ic v(xd.s_b4)={(0.5+x)*vddh*1/15} v(xd.s_c1)={(0.5+x)*vddh/3} v(xd.s_c2)={(0.5+x)*vddh/3} v(xd.s_c3)={(0.5+x)*vddh/3}
 
 .control
 save v(SENSE) v(REF) i(VHS) i(VOUT) v(a3n) v(xn)
 tran 0.25n 17u
+* strobe samples on a 0.25 ns grid: index 501 + 1000*k is 125.25 ns + k*250 ns
+linearize v(SENSE) v(REF) i(VHS) i(VOUT) v(a3n) v(xn)
 let a3 = v(a3n)[0]
 let xx = v(xn)[0]
-* strobe samples on a 0.25 ns grid: index 501 + 1000*k is 125.25 ns + k*250 ns
-linearize v(SENSE) v(REF) i(VHS) i(VOUT)
 let d = v(SENSE) - v(REF)
 let ns = 67
 let dk = vector(ns)
 let k = 0
-while k < ns
+while k lt ns
   let dk[k] = d[501 + 1000*k]
   let k = k + 1
 end
@@ -61,8 +69,8 @@ let thr = 0.0005*a3
 * first strobe after the release is k = 4 (1.125 us); find the last one outside thr
 let klast = 3
 let k = 4
-while k < ns
-  if abs(dk[k] - dfin) > thr
+while k lt ns
+  if abs(dk[k] - dfin) gt thr
     let klast = k
   end
   let k = k + 1
