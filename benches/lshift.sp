@@ -69,6 +69,18 @@ set nmid = "$&lv_nmid"
 set pmid = "$&lv_pmid"
 set cmid = "$&lv_cmid"
 
+* figures kept in the const plot across the runs
+setplot const
+let delay_rise_ns = 0
+let delay_fall_ns = 0
+let dead_rise_ns = 0
+let dead_fall_ns = 0
+let iq_high_ua = 0
+let iq_low_ua = 0
+let vt = 0
+let dcode = vector(33)
+let k = 0
+
 * ---- 4 MHz run at code 0; third period: PWM rises at 520 ns and falls at 645 ns
 tran 0.02n 1620n
 write stress.raw all
@@ -97,10 +109,10 @@ let const.dead_fall_ns = (delay_fall - pin_rise)*1e9
 let const.iq_high_ua = 1e6*iq_high
 let const.iq_low_ua = 1e6*iq_low
 
-* ---- trim sweep: first rising edge (PWM at 20 ns) to PIN falling, codes -16..15, then TH
+* ---- trim sweep: PWM period 60 ns (rises at 5 and 65 ns); second rising edge to PIN falling,
+* codes -16..15, then code 0 with TH
+alter @vpw[pwl] = [ 0 0 5n 0 5.5n $vcore 35n $vcore 35.5n 0 65n 0 65.5n $vcore ]
 setplot const
-let dcode = vector(33)
-let k = 0
 while k < 33
   * u = code + 16: T4 = NOT bit 4 of u, T3..T0 = bits 3..0 of u; run 32 is code 0 with TH
   let u = k - 16*floor(k/32)
@@ -117,8 +129,8 @@ while k < 33
   let const.vt = $vcore*floor(k/32)
   alter vth dc = const.vt
   save v(pwm) v(pin)
-  tran 0.02n 50n
-  meas tran dk trig v(pwm) val=$cmid rise=1 targ v(pin) val=$pmid fall=1
+  tran 0.02n 100n
+  meas tran dk trig v(pwm) val=$cmid rise=2 targ v(pin) val=$pmid fall=2
   let const.dcode[const.k] = dk
   setplot const
   let k = k + 1
