@@ -14,6 +14,24 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 9. **VMID shift 51 mV at 0.5 mA (fs_hot)** with a 40 um sink. Fix: 80 um.
 10. **g3 0.3 V under VNB while on**: M4 at W/L 1/4 too weak. Fix: 2/2.
 
+## Level shifter (bsd_lshift)
+14. **A floating long-channel drain jumped to 9.6 V (tt).** The static pull-down XSA1 (0.15/10) dumped its channel charge onto a node of about 0.3 fF on turn-on. Fix: 10 fF of MIM on sa1 and sb1; the node stays at or below 2.7 V.
+15. **A VIO latch node undershot to -0.55 V**, 3.85 V across its PMOS: a node released before the opposite PMOS turned on was pushed below VSS through the 4 um gate's overlap. Fix: the pull-down gate drivers rise fast and fall about 0.5 ns late (make before break); peak 3.53 V.
+16. **The trim sweep read -2.2 to +2.7 ns steps**: it measured the first edge after an operating point that failed on alternate codes. Fix: measure the second edge of a 60 ns PWM period.
+17. **Trim step 0.86 ns** with a 2.3 um unit leg (sized from the bad sweep). Fix: 1.75 um unit, 0.46-0.61 ns at tt.
+18. **Rising and falling delays 1.05 ns apart**: the PIN path is longer than the NIN path. Fix: 2.5 extra units on the falling-edge stage; 0.08 ns apart at tt.
+19. **A fixed VCAS top gate cannot serve the upper latch's pull-down in its on state (D2)**: once a pulled-down stack stops conducting, its source falls to 0 and the top gate sees about 6 V. Fix: the edges are written through coupling MIMs (strong pulsed path), the low level is held by NMOS followers from VDDH with their gate at VCAS, and the three-deep static pull-downs (top gate VCAS) only hold and restore the state against a weak PMOS pair.
+20. **Open: trim step up to 0.76 ns at sf_cold** (scratch run; limit of the plan 0.625 ns): the bias current (VDD - Vgs)/R falls at 1.08 V and -20 C. Needs a reference that tracks the inverters' switching swing.
+21. **Open: 3.709 V peak at ff_cold** (scratch run) on the NMOS gate of XPB1: the upper latch node overshoots VDDH by about 0.28 V on the capacitive kick. A smaller coupling MIM (3.8 um) made it worse (3.732 V).
+
+## Duty sensor and comparator (bsd_duty, bsd_comp)
+22. **Strobe 37 ns off the ripple's mean crossing** (0.09% strobe error, tt): the resistors' own capacitance along the 500 kohm divider top and an 815 kohm R2 add lag. Fix: 0.5 um wide divider units, 1.5 pF with a 557 kohm R2; 0.045%.
+23. **First decision depended on where in the PWM cycle reset was released** (-0.23%): with both filter nodes tied during reset, the first node's ripple restarts from the wrong point. Fix: tie only SENSE to REF; the first section runs free and holds the true average.
+24. **30 ps glitches on DEC near the offset**: both StrongARM outputs rose to about 1.1 V before separating and crossed the down-shifters' 0.7 V threshold. Fix: skewed VIO inverters (threshold about 2.0 V) ahead of the down-shift, and a NOR latch.
+25. **Open: slow pole about 105 kHz at tt** (plan: >= 150 kHz at sf_cold): two equal 0.88 us sections split into 1.5 and 0.5 us through loading. Kept: a faster filter tried at tt (tau1 = tau2 = 0.7 us, 1 pF) cut the 8-step settling from 24.5 to 18.5 cycles but raised ripple to 0.39% and the strobe error to 0.08%. The SAR's per-bit waits are graded to the slow filter's settling (25, 29, 24, 19, 14 periods; about 30 us).
+26. **Bench start state**: starting the sensor with only its capacitor nodes set left the divider's own capacitance charged wrongly, an artifact of up to 1.1%. Fix: every divider node at its average, the first node at the top of its triangle.
+27. **Bench traps (ngspice .control)**: `>` and `<` redirect output, so `let a = b > c` wrote a file (use `gt`, `lt`); `let` vectors are lost after `linearize`; `meas ... find v(a,b)` fails (build a difference vector first).
+
 ## Calibration logic and its mixed-signal view
 11. **The logic saw two clock edges per CLK edge (d_cosim, tt).** The input bridges had two thresholds (40% and 60% of VDD); between them the bridge hands the logic an unknown level, and Verilog counts 0-x and x-1 as two rising edges, so the bit waits ran short and uneven. Fix: one threshold at half the core supply (rtl/bsd_cal.spice).
 
