@@ -1,0 +1,19 @@
+# Ports of the blocks
+
+Port order of each subcircuit as built. Where it differs from the plan's block table, the
+reason follows.
+
+| cell | ports | change from the plan |
+|---|---|---|
+| bsd_lshift | PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VSS | none |
+| bsd_nswitch | OUT NIN VIO VSS VNB | VNB added: MN2's gate and g3's on-bias and return take the n-side fixed bias from bsd_bias, max(VIO, VDDH/3), so that the stack stays biased with VIO absent (D4); VIO still feeds the buffer |
+| bsd_pswitch | OUT PIN VDDH VMID | none; the substrate ties inside (buffer NMOS bodies, M4P's body, resistor bodies) go to the global ground node 0, the grounded substrate |
+| bsd_bias | VDDH VIO VSS VMID VCAS VNB | VNB added (above) |
+| bsd_duty | OUT VDDH VSS RST_N SENSE REF VDD VIO | RST becomes RST_N, core-level and active low like the top's reset; VDD and VIO added for its own core-to-VIO up-shifter, which drives the SENSE-to-REF tie switch at about 1.3 V |
+| bsd_comp | INP INN CLK DEC VDD VIO VSS | none |
+| bsd_top | OUT PWM CLK RST_N DONE ERR VDDH VIO VDD VSS | none |
+| bsd_cal (SystemVerilog) | clk rst_n pwm dec / trim[4:0] th cmp_clk done err | none; parameters WAIT_B4..WAIT_B0 (carrier periods each bit waits) |
+| bsd_cal_x (rtl/bsd_cal.spice) | CLK RST_N PWM DEC T4 T3 T2 T1 T0 TH CMPCLK DONE ERR VDD VSS | the logic's view for ngspice: d_cosim with input bridges at VDD/2 and each output through two core inverters |
+
+Levels: PWM, CLK, RST_N, T4..T0, TH, CMPCLK, DEC, DONE, ERR swing 0 to VDD. NIN swings 0 to VIO
+(high: n-switch on). PIN swings VMID to VDDH (low: p-switch on). PWM high gives OUT high.
