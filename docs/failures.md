@@ -38,3 +38,4 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 ## Benches
 12. **`{vddh}` inside a .control `let` is read as the node vector vddh**, not the parameter. Fix: supply values taken with `meas` on the pin.
 13. **reltol=1e-3 moved the pretrim duty error by 0.8 points** (-0.643% at reltol 1e-4 and 1e-5, +0.171% at 1e-3, whole circuit, tt). The project keeps reltol=1e-4 with gear integration.
+28. **The pretrim figure read -0.65% where the settled driver gives about +0.16% (tt).** The bench judged 1-2 us after its loaded start, while the self-bias networks and VMID were still settling (16 us run: -1.9% in the first us, +0.13% over 4-5 us, +0.15 to +0.19% from 5 to 16 us). Fix: the bench judges 5-6 us.
