@@ -94,8 +94,12 @@ XCM3 VDDH VMID cap_cmim w=225e-6 l=225e-6
 XCM4 VDDH VMID cap_cmim w=225e-6 l=225e-6
 
 * --- VCAS -------------------------------------------------------------------------------
-* 2 x 800 k between VDDH and VMID: 2 uA; 10 pF to VDDH
+* 2 x 800 k between VDDH and VMID: 2 uA. 10 pF of decoupling, split 5 pF to VDDH and 5 pF to
+* VMID (a compensated divider, R1*C1 = R2*C2): VCAS stays at (VDDH+VMID)/2 through a supply
+* ramp. With all 10 pF on VDDH it followed the ramp to 7.26 V against 6.0 V and settled over
+* tau = 4 us: the upper latch's static path (XSA2/XSB2) saw 3.7-3.8 V (startup bench).
 XRC1 VDDH VCAS VSS rhigh w=0.5e-6 l=247e-6
 XRC2 VCAS VMID VSS rhigh w=0.5e-6 l=247e-6
-XCCAS VDDH VCAS cap_cmim w=82e-6 l=82e-6
+XCCAS1 VDDH VCAS cap_cmim w=58e-6 l=58e-6
+XCCAS2 VCAS VMID cap_cmim w=58e-6 l=58e-6
 .ends bsd_bias

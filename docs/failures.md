@@ -39,3 +39,8 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 12. **`{vddh}` inside a .control `let` is read as the node vector vddh**, not the parameter. Fix: supply values taken with `meas` on the pin.
 13. **reltol=1e-3 moved the pretrim duty error by 0.8 points** (-0.643% at reltol 1e-4 and 1e-5, +0.171% at 1e-3, whole circuit, tt). The project keeps reltol=1e-4 with gear integration.
 28. **The pretrim figure read -0.65% where the settled driver gives about +0.16% (tt).** The bench judged 1-2 us after its loaded start, while the self-bias networks and VMID were still settling (16 us run: -1.9% in the first us, +0.13% over 4-5 us, +0.15 to +0.19% from 5 to 16 us). Fix: the bench judges 5-6 us.
+29. **The startup bench stopped at the first p-switch turn-on ('Timestep too small', node vddh, tt).** C2 of the p-side self-bias went wholly to VDDH, so g3p followed 0.69 of the VDDH ramp (4.9 V) and decayed towards its 1.9 V off level with a 10 us time constant; MP3 then held 5.1 V off and about 6 V at turn-on, where its GIDL and impact-ionisation currents ran away. Fix: C2 split, 10.9 pF to VDDH and 20.2 pF to the substrate (both AC ground at an edge, the charge-balance ratio unchanged): g3p follows 0.24 of VDDH, its static level.
+30. **VCAS followed the VDDH ramp to 7.26 V instead of 6.0 V** (10 pF all to VDDH with a 4 us divider), so XSA2/XSB2 of the upper latch saw 3.8 V on the first edges. Fix: 5 pF to VDDH and 5 pF to VMID, a compensated divider.
+31. **Tried and reverted: 2 pF from the VMID reference node to VDDH** against VMID's 0.2 V sag after the ramp: the node followed VDDH up before the reference was biased, VMID sat at VDDH - 0.9 V and the p-switch never turned on.
+32. **Tried and reverted: 31.5 pF from VNB to VDDH** for the VDDH-first start: VNB reached 2.07 V instead of 1.26 V, but went to -0.67 V when VDDH fell, and MP2 reached 4.11 V after VIO returned.
+33. **Open: start-up stress 6.06 V (startup bench, tt).** With VIO absent and VDDH up, the upper latch's middle static pull-downs XSA2/XSB2 have their gates at VIO = 0 while their drains sit at 5-6 V (gate-drain 5.1-6.1 V); the VNB fallback only sinks, so VNB falls to 1.2 V when VIO drops and XMC sees 4.2-4.4 V; when VIO returns VMID drops 1.8 V and M4P/MP2 see 4.2-4.4 V; MP3 sees 4.26 V on the first hard turn-on after idle. Needs: those gates on VNB (a new bsd_lshift port), a VNB fallback that sources, and a VMID that follows VIO's return without a step.
