@@ -1,6 +1,7 @@
 BedsideStackDriver efficiency: power in the 100 ohm over power from all supplies, 4 MHz, 50% duty
 * Whole circuit held in reset (trim 0; the logic's clock stopped), PWM 50% through 100 ohm with
-* 0.5 ns edges, loaded start. Means over the last 2 us (8 periods) of 3 us. Supply power is
+* 0.5 ns edges, loaded start. Means over the last 2 us (8 periods) of 6 us: the bias and
+* self-bias networks settle from the start in about 4 us (see the pretrim bench). Supply power is
 * each pin's voltage times its regulator's current, VDDH, VIO and VDD summed.
 .include $ROOT/benches/board.inc
 .include $ROOT/rtl/bsd_cal.spice
@@ -14,11 +15,11 @@ xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 .ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
 .control
 save v(out) v(lmid) v(vddh) v(vio) v(vdd) i(vsup_vddh) i(vsup_vio) i(vsup_vdd)
-tran 1n 3u
+tran 1n 6u
 let p_load = (v(out) - v(lmid))^2 / 100
 let p_sup = -(v(vddh) * i(vsup_vddh) + v(vio) * i(vsup_vio) + v(vdd) * i(vsup_vdd))
-meas tran pl avg p_load from=1u to=3u
-meas tran ps avg p_sup from=1u to=3u
+meas tran pl avg p_load from=4u to=6u
+meas tran ps avg p_sup from=4u to=6u
 let eff_pct = 100 * pl / ps
 let p_load_mw = pl * 1e3
 let p_supply_mw = ps * 1e3

@@ -44,3 +44,5 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 31. **Tried and reverted: 2 pF from the VMID reference node to VDDH** against VMID's 0.2 V sag after the ramp: the node followed VDDH up before the reference was biased, VMID sat at VDDH - 0.9 V and the p-switch never turned on.
 32. **Tried and reverted: 31.5 pF from VNB to VDDH** for the VDDH-first start: VNB reached 2.07 V instead of 1.26 V, but went to -0.67 V when VDDH fell, and MP2 reached 4.11 V after VIO returned.
 33. **Open: start-up stress 6.06 V (startup bench, tt).** With VIO absent and VDDH up, the upper latch's middle static pull-downs XSA2/XSB2 have their gates at VIO = 0 while their drains sit at 5-6 V (gate-drain 5.1-6.1 V); the VNB fallback only sinks, so VNB falls to 1.2 V when VIO drops and XMC sees 4.2-4.4 V; when VIO returns VMID drops 1.8 V and M4P/MP2 see 4.2-4.4 V; MP3 sees 4.26 V on the first hard turn-on after idle. Needs: those gates on VNB (a new bsd_lshift port), a VNB fallback that sources, and a VMID that follows VIO's return without a step.
+34. **Open: duty error after trim 1.009% at sf_cold** (cal bench, whole circuit, schematic; limit 1.0%). The search ended at code 0 with +0.41% left at 50% (pretrim there +0.39%), so the sensor and comparator read about 0.3% low at sf_cold; the 90% window then adds the dead-time term. Not yet separated between the dividers' ratio (rppd segments at different voltages to their body) and the strobe error at -20 C.
+35. **The efficiency bench judged 1-3 us after its loaded start**, while the bias and self-bias networks still settle (about 4 us, see 28). Fix: judged over 4-6 us.
