@@ -15,34 +15,38 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 10. **g3 0.3 V under VNB while on**: M4 at W/L 1/4 too weak. Fix: 2/2.
 
 ## Level shifter (bsd_lshift)
-14. **A floating long-channel drain jumped to 9.6 V (tt).** The static pull-down XSA1 (0.15/10) dumped its channel charge onto a node of about 0.3 fF on turn-on. Fix: 10 fF of MIM on sa1 and sb1; the node stays at or below 2.7 V.
-15. **A VIO latch node undershot to -0.55 V**, 3.85 V across its PMOS: a node released before the opposite PMOS turned on was pushed below VSS through the 4 um gate's overlap. Fix: the pull-down gate drivers rise fast and fall about 0.5 ns late (make before break); peak 3.53 V.
-16. **The trim sweep read -2.2 to +2.7 ns steps**: it measured the first edge after an operating point that failed on alternate codes. Fix: measure the second edge of a 60 ns PWM period.
-17. **Trim step 0.86 ns** with a 2.3 um unit leg (sized from the bad sweep). Fix: 1.75 um unit, 0.46-0.61 ns at tt.
-18. **Rising and falling delays 1.05 ns apart**: the PIN path is longer than the NIN path. Fix: 2.5 extra units on the falling-edge stage; 0.08 ns apart at tt.
-19. **A fixed VCAS top gate cannot serve the upper latch's pull-down in its on state (D2)**: once a pulled-down stack stops conducting, its source falls to 0 and the top gate sees about 6 V. Fix: the edges are written through coupling MIMs (strong pulsed path), the low level is held by NMOS followers from VDDH with their gate at VCAS, and the three-deep static pull-downs (top gate VCAS) only hold and restore the state against a weak PMOS pair.
-20. **Open: trim step up to 0.76 ns at sf_cold** (scratch run; limit of the plan 0.625 ns): the bias current (VDD - Vgs)/R falls at 1.08 V and -20 C. Needs a reference that tracks the inverters' switching swing.
-21. **Open: 3.709 V peak at ff_cold** (scratch run) on the NMOS gate of XPB1: the upper latch node overshoots VDDH by about 0.28 V on the capacitive kick. A smaller coupling MIM (3.8 um) made it worse (3.732 V).
+11. **A floating long-channel drain jumped to 9.6 V (tt).** The static pull-down XSA1 (0.15/10) dumped its channel charge onto a node of about 0.3 fF on turn-on. Fix: 10 fF of MIM on sa1 and sb1; the node stays at or below 2.7 V.
+12. **A VIO latch node undershot to -0.55 V**, 3.85 V across its PMOS: a node released before the opposite PMOS turned on was pushed below VSS through the 4 um gate's overlap. Fix: the pull-down gate drivers rise fast and fall about 0.5 ns late (make before break); peak 3.53 V.
+13. **The trim sweep read -2.2 to +2.7 ns steps**: it measured the first edge after an operating point that failed on alternate codes. Fix: measure the second edge of a 60 ns PWM period.
+14. **Trim step 0.86 ns** with a 2.3 um unit leg (sized from the bad sweep). Fix: 1.75 um unit, 0.46-0.61 ns at tt.
+15. **Rising and falling delays 1.05 ns apart**: the PIN path is longer than the NIN path. Fix: 2.5 extra units on the falling-edge stage; 0.08 ns apart at tt.
+16. **A fixed VCAS top gate cannot serve the upper latch's pull-down in its on state (D2)**: once a pulled-down stack stops conducting, its source falls to 0 and the top gate sees about 6 V. Fix: the edges are written through coupling MIMs (strong pulsed path), the low level is held by NMOS followers from VDDH with their gate at VCAS, and the three-deep static pull-downs (top gate VCAS) only hold and restore the state against a weak PMOS pair.
+17. **Open: trim step up to 0.76 ns at sf_cold** (scratch run; limit of the plan 0.625 ns): the bias current (VDD - Vgs)/R falls at 1.08 V and -20 C. Needs a reference that tracks the inverters' switching swing.
+18. **Open: 3.709 V peak at ff_cold** (scratch run) on the NMOS gate of XPB1: the upper latch node overshoots VDDH by about 0.28 V on the capacitive kick. A smaller coupling MIM (3.8 um) made it worse (3.732 V).
 
 ## Duty sensor and comparator (bsd_duty, bsd_comp)
-22. **Strobe 37 ns off the ripple's mean crossing** (0.09% strobe error, tt): the resistors' own capacitance along the 500 kohm divider top and an 815 kohm R2 add lag. Fix: 0.5 um wide divider units, 1.5 pF with a 557 kohm R2; 0.045%.
-23. **First decision depended on where in the PWM cycle reset was released** (-0.23%): with both filter nodes tied during reset, the first node's ripple restarts from the wrong point. Fix: tie only SENSE to REF; the first section runs free and holds the true average.
-24. **30 ps glitches on DEC near the offset**: both StrongARM outputs rose to about 1.1 V before separating and crossed the down-shifters' 0.7 V threshold. Fix: skewed VIO inverters (threshold about 2.0 V) ahead of the down-shift, and a NOR latch.
-25. **Open: slow pole about 105 kHz at tt** (plan: >= 150 kHz at sf_cold): two equal 0.88 us sections split into 1.5 and 0.5 us through loading. Kept: a faster filter tried at tt (tau1 = tau2 = 0.7 us, 1 pF) cut the 8-step settling from 24.5 to 18.5 cycles but raised ripple to 0.39% and the strobe error to 0.08%. The SAR's per-bit waits are graded to the slow filter's settling (25, 29, 24, 19, 14 periods; about 30 us).
-26. **Bench start state**: starting the sensor with only its capacitor nodes set left the divider's own capacitance charged wrongly, an artifact of up to 1.1%. Fix: every divider node at its average, the first node at the top of its triangle.
-27. **Bench traps (ngspice .control)**: `>` and `<` redirect output, so `let a = b > c` wrote a file (use `gt`, `lt`); `let` vectors are lost after `linearize`; `meas ... find v(a,b)` fails (build a difference vector first).
+19. **Strobe 37 ns off the ripple's mean crossing** (0.09% strobe error, tt): the resistors' own capacitance along the 500 kohm divider top and an 815 kohm R2 add lag. Fix: 0.5 um wide divider units, 1.5 pF with a 557 kohm R2; 0.045%.
+20. **First decision depended on where in the PWM cycle reset was released** (-0.23%): with both filter nodes tied during reset, the first node's ripple restarts from the wrong point. Fix: tie only SENSE to REF; the first section runs free and holds the true average.
+21. **30 ps glitches on DEC near the offset**: both StrongARM outputs rose to about 1.1 V before separating and crossed the down-shifters' 0.7 V threshold. Fix: skewed VIO inverters (threshold about 2.0 V) ahead of the down-shift, and a NOR latch.
+22. **Open: slow pole about 105 kHz at tt** (plan: >= 150 kHz at sf_cold): two equal 0.88 us sections split into 1.5 and 0.5 us through loading. Kept: a faster filter tried at tt (tau1 = tau2 = 0.7 us, 1 pF) cut the 8-step settling from 24.5 to 18.5 cycles but raised ripple to 0.39% and the strobe error to 0.08%. The SAR's per-bit waits are graded to the slow filter's settling (25, 29, 24, 19, 14 periods; about 30 us).
+23. **Bench start state**: starting the sensor with only its capacitor nodes set left the divider's own capacitance charged wrongly, an artifact of up to 1.1%. Fix: every divider node at its average, the first node at the top of its triangle.
+24. **Bench traps (ngspice .control)**: `>` and `<` redirect output, so `let a = b > c` wrote a file (use `gt`, `lt`); `let` vectors are lost after `linearize`; `meas ... find v(a,b)` fails (build a difference vector first).
 
 ## Calibration logic and its mixed-signal view
-11. **The logic saw two clock edges per CLK edge (d_cosim, tt).** The input bridges had two thresholds (40% and 60% of VDD); between them the bridge hands the logic an unknown level, and Verilog counts 0-x and x-1 as two rising edges, so the bit waits ran short and uneven. Fix: one threshold at half the core supply (rtl/bsd_cal.spice).
+25. **The logic saw two clock edges per CLK edge (d_cosim, tt).** The input bridges had two thresholds (40% and 60% of VDD); between them the bridge hands the logic an unknown level, and Verilog counts 0-x and x-1 as two rising edges, so the bit waits ran short and uneven. Fix: one threshold at half the core supply (rtl/bsd_cal.spice).
 
 ## Benches
-12. **`{vddh}` inside a .control `let` is read as the node vector vddh**, not the parameter. Fix: supply values taken with `meas` on the pin.
-13. **reltol=1e-3 moved the pretrim duty error by 0.8 points** (-0.643% at reltol 1e-4 and 1e-5, +0.171% at 1e-3, whole circuit, tt). The project keeps reltol=1e-4 with gear integration.
+26. **`{vddh}` inside a .control `let` is read as the node vector vddh**, not the parameter. Fix: supply values taken with `meas` on the pin.
+27. **reltol=1e-3 moved the pretrim duty error by 0.8 points** (-0.643% at reltol 1e-4 and 1e-5, +0.171% at 1e-3, whole circuit, tt). The project keeps reltol=1e-4 with gear integration.
 28. **The pretrim figure read -0.65% where the settled driver gives about +0.16% (tt).** The bench judged 1-2 us after its loaded start, while the self-bias networks and VMID were still settling (16 us run: -1.9% in the first us, +0.13% over 4-5 us, +0.15 to +0.19% from 5 to 16 us). Fix: the bench judges 5-6 us.
+
+## Start-up (whole circuit)
 29. **The startup bench stopped at the first p-switch turn-on ('Timestep too small', node vddh, tt).** C2 of the p-side self-bias went wholly to VDDH, so g3p followed 0.69 of the VDDH ramp (4.9 V) and decayed towards its 1.9 V off level with a 10 us time constant; MP3 then held 5.1 V off and about 6 V at turn-on, where its GIDL and impact-ionisation currents ran away. Fix: C2 split, 10.9 pF to VDDH and 20.2 pF to the substrate (both AC ground at an edge, the charge-balance ratio unchanged): g3p follows 0.24 of VDDH, its static level.
 30. **VCAS followed the VDDH ramp to 7.26 V instead of 6.0 V** (10 pF all to VDDH with a 4 us divider), so XSA2/XSB2 of the upper latch saw 3.8 V on the first edges. Fix: 5 pF to VDDH and 5 pF to VMID, a compensated divider.
 31. **Tried and reverted: 2 pF from the VMID reference node to VDDH** against VMID's 0.2 V sag after the ramp: the node followed VDDH up before the reference was biased, VMID sat at VDDH - 0.9 V and the p-switch never turned on.
 32. **Tried and reverted: 31.5 pF from VNB to VDDH** for the VDDH-first start: VNB reached 2.07 V instead of 1.26 V, but went to -0.67 V when VDDH fell, and MP2 reached 4.11 V after VIO returned.
 33. **Open: start-up stress 6.06 V (startup bench, tt).** With VIO absent and VDDH up, the upper latch's middle static pull-downs XSA2/XSB2 have their gates at VIO = 0 while their drains sit at 5-6 V (gate-drain 5.1-6.1 V); the VNB fallback only sinks, so VNB falls to 1.2 V when VIO drops and XMC sees 4.2-4.4 V; when VIO returns VMID drops 1.8 V and M4P/MP2 see 4.2-4.4 V; MP3 sees 4.26 V on the first hard turn-on after idle. Needs: those gates on VNB (a new bsd_lshift port), a VNB fallback that sources, and a VMID that follows VIO's return without a step.
+
+## Whole circuit at the corners
 34. **Open: duty error after trim 1.009% at sf_cold** (cal bench, whole circuit, schematic; limit 1.0%). The search ended at code 0 with +0.41% left at 50% (pretrim there +0.39%), so the sensor and comparator read about 0.3% low at sf_cold; the 90% window then adds the dead-time term. Not yet separated between the dividers' ratio (rppd segments at different voltages to their body) and the strobe error at -20 C.
 35. **The efficiency bench judged 1-3 us after its loaded start**, while the bias and self-bias networks still settle (about 4 us, see 28). Fix: judged over 4-6 us.
