@@ -21,7 +21,7 @@ sign-off run (`signoff run signoff/driver.toml`, all five corners) fills the tab
 | D12 | swing formula with the series 10 nF | stress bench swing_pct; switches sized for 5 ohm | stress bench, five corners (CI run, commit 7da387d): steady 3.16-3.59 V, peak 3.38-3.88 V, worst at ff_cold (limits 3.6 / 3.9); stage bench (block run): g3 3.14-6.43 V, n2 0.11-5.23 V, g3p 1.89-4.73 V, p2 2.33-7.70 V at tt; R1C1/R2C2 = 0.35 (n) and 0.34 (p), under the plan's 0.4-0.6, R1C1 <= R2C2 holds2 |
 | D13 | idle as the sum of magnitudes | idle bench: idle_ua = larger over static high and low of the sum of each supply's magnitude | stress bench, five corners (CI run, commit 7da387d): steady 3.16-3.59 V, peak 3.38-3.88 V, worst at ff_cold (limits 3.6 / 3.9); stage bench (block run): g3 3.14-6.43 V, n2 0.11-5.23 V, g3p 1.89-4.73 V, p2 2.33-7.70 V at tt; R1C1/R2C2 = 0.35 (n) and 0.34 (p), under the plan's 0.4-0.6, R1C1 <= R2C2 holds3 |
 | D14 | dead time at the switch gates | dead-time split in bsd_lshift; lshift bench prints dead_rise_ns and dead_fall_ns at NIN/PIN; at the MN1/MP1 gates not measured yet | stress bench, five corners (CI run, commit 7da387d): steady 3.16-3.59 V, peak 3.38-3.88 V, worst at ff_cold (limits 3.6 / 3.9); stage bench (block run): g3 3.14-6.43 V, n2 0.11-5.23 V, g3p 1.89-4.73 V, p2 2.33-7.70 V at tt; R1C1/R2C2 = 0.35 (n) and 0.34 (p), under the plan's 0.4-0.6, R1C1 <= R2C2 holds4 |
-| R1 | duty error only at 50% | cal bench: after DONE the trim is held and duty error is taken at 50, 10 and 90%; duty_err_pct is the largest magnitude | cal bench after DONE (CI run, commit 7da387d): duty_err_pct 0.66% at tt (+0.15 at 50%, -0.32 at 10%, +0.66 at 90%), 0.35-1.009% over the corners, the 90% window the largest; 1.009% at sf_cold missed (pending) |
+| R1 | duty error only at 50% | cal bench: after DONE the trim is held and duty error is taken at 50, 10 and 90%; duty_err_pct is the largest magnitude | cal bench after DONE (CI run, commit 7da387d): duty_err_pct 0.66% at tt (+0.15 at 50%, -0.32 at 10%, +0.66 at 90%), 0.35-1.009% over the corners, the 10% or the 90% window the largest at each; 1.009% at sf_cold missed (pending) |
 | R2 | n-stack fallback bias has no net to the n-switch | port VNB added: bsd_bias VNB -> bsd_nswitch (MN2's gate, g3's on-bias and return) | built; bias bench tt with VIO absent: VNB 2.57 V; startup stress with VIO absent still open (docs/failures.md 33) |
 | R3 | missing-PWM check samples PWM at its own edges | bsd_cal: toggle flop clocked by PWM, synchronised to CLK, judged over each bit wait; tb/bsd_cal_tb.sv runs PWM 0.5 ns lagging, 0.5 ns leading and +-1 ns jitter around CLK's edges, and a missing PWM | tb/bsd_cal_tb.sv (Icarus): all 12 cases pass, no unknown output; sar_tb around the model not built (pending) |
 | R4 | sensor current, input capacitance, pole and ripple targets conflict | bsd_duty: 1.5 pF at each comparator input (not 10 pF), dividers and both RC sections sized together (166 kohm source resistance, 5.3 pF and 4 x 139 kohm into 1.5 pF); duty, comp (kick_diff_mv) and sense benches | comp bench tt: differential kickback 5.6 mV peak while deciding; duty bench tt: 11.8 uA, settling 3.1 us for a 0.5% step; slow pole about 105 kHz, under the plan's 150 kHz (pending: sensor-pole) |
