@@ -4,8 +4,8 @@
 // run in offset binary u = trim + 16. While rst_n is low the trim is 0, the comparator clock
 // is stopped and the duty sensor holds SENSE at REF. After reset each bit is tried in turn
 // (MSB first): the trial code is applied, the sensor is left the bit's wait (WAIT_B4..WAIT_B0
-// carrier periods) to settle, the comparator is strobed on a rising edge of clk (cmp_clk rises one clock-to-output
-// after clk), and its decision dec is read on the next rising edge of clk.
+// carrier periods) to settle, the comparator is strobed on a rising edge of clk (cmp_clk
+// rises one clock-to-output after clk), and its decision dec is read on the next rising edge.
 //
 //   dec = 1: SENSE > REF, the output's duty is above 50%, the rising edge is early:
 //            keep the bit (a larger code delays the rising edge).
@@ -43,7 +43,8 @@ module bsd_cal #(
     output logic       done,
     output logic       err
 );
-  localparam int WBITS = 6;  // a bit's wait is at most 63 carrier periods
+  // wide enough for any bit's wait: each is below their sum
+  localparam int WBITS = $clog2(WAIT_B4 + WAIT_B3 + WAIT_B2 + WAIT_B1 + WAIT_B0 + 1);
 
   typedef enum logic [1:0] {
     S_WAIT   = 2'd0,  // trial code applied, sensor settling

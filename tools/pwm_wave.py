@@ -3,8 +3,8 @@
 
 PWM is a carrier-rate square wave in phase with CLK (each carrier period starts on CLK's
 rising edge at t = k * period): 50% duty from t = 0 through calibration (--cal-us), then,
-with the trim held, one window for each DUTY:MICROSECONDS of --windows. The source swings 0 to {vdd}
-with --edge-ns linear edges; the deck puts it behind 100 ohm.
+with the trim held, one window for each DUTY:MICROSECONDS of --windows. The source swings
+0 to {vdd} with --edge-ns linear edges; the deck puts it behind 100 ohm.
 
     python3 tools/pwm_wave.py > benches/cal_pwm.inc
 """

@@ -11,6 +11,10 @@ import os
 import sys
 
 
+class RunFolderError(Exception):
+    pass
+
+
 def runs(root):
     """Yield (bench, corner, seconds) for every run folder under root."""
     found = False
@@ -28,10 +32,10 @@ def runs(root):
         found = True
         sp, log = os.path.join(dirpath, "run.sp"), os.path.join(dirpath, "run.log")
         if not (os.path.isfile(sp) and os.path.isfile(log)):
-            raise SystemExit(f"runtimes: {dirpath} lacks run.sp or run.log")
+            raise RunFolderError(f"runtimes: {dirpath} lacks run.sp or run.log")
         yield rest[0], "/".join(rest[1:]), os.path.getmtime(log) - os.path.getmtime(sp)
     if not found:
-        raise SystemExit(f"runtimes: no run folder under {root}")
+        raise RunFolderError(f"runtimes: no run folder under {root}")
 
 
 def main(argv):
@@ -41,7 +45,7 @@ def main(argv):
         return 2
     try:
         rows = list(runs(root))
-    except SystemExit as e:
+    except RunFolderError as e:
         print(e, file=sys.stderr)
         return 2
     totals = {}
