@@ -4,14 +4,13 @@
 #                 each configuration in signoff/, then the pending list
 #   make bench B=NAME [CORNER=tt]   one bench at one corner
 #   make corners B=NAME             one bench at every corner
-#   make pwm      regenerate the cal bench's PWM stimulus (benches/cal_pwm.inc)
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP     := build/rtl/bsd_cal.vvp
 
-.PHONY: all rtl tb sim test pytest bench corners pwm clean
+.PHONY: all rtl tb sim test pytest bench corners clean
 
 all: rtl
 
@@ -46,9 +45,6 @@ bench: rtl
 
 corners: rtl
 	$(SIGNOFF) sim signoff/driver.toml $(B)
-
-pwm:
-	$(PYTHON) tools/pwm_wave.py > benches/cal_pwm.inc
 
 clean:
 	rm -rf build

@@ -1,17 +1,23 @@
 BedsideStackDriver cal: whole circuit at 4 MHz, calibration from reset, then duty error at 50, 10 and 90%
-* Reset is released at 1 us. PWM is a 50% square wave in phase with CLK until 34 us, then,
-* with the trim held, 10% for 5 us and 90% for 6 us (benches/cal_pwm.inc, made by
-* tools/pwm_wave.py). The load's 100 ohm and 10 nF settle in 1 us steps, so each window is
-* judged over its last 1 us (4 periods), 4 and 5 time constants after the duty step; the 50%
-* figure is taken over 32.5-34 us, after DONE. Duty error of a window = mean(OUT) / mean(VDDH
-* pin) - duty; duty_err_pct is the largest magnitude of the three (e50, e10, e90 signed).
-* done_us counts from the reset release; a calibration not ended by 32.4 us leaves no duty
-* figure, and the run fails.
+* Reset is released at 1 us. PWM is a 50% square wave in phase with CLK until t10, then, with
+* the trim held, 10% for 5 us and 90% for 6 us: three pulse sources in series, each 0 outside
+* its burst. The load's 100 ohm and 10 nF settle in 1 us steps, so each window is judged over
+* its last 1 us (4 periods), 4 and 5 time constants after the duty step; the 50% figure over
+* the 1.5 us before t10, after DONE. Duty error of a window = mean(OUT) / mean(VDDH pin) - duty;
+* duty_err_pct is the largest magnitude of the three (e50, e10, e90 signed). done_us counts from
+* the reset release; a calibration not ended by t10 - 1.6 us leaves no duty figure, and the run
+* fails.
+.param t10=34u
+.param t90={t10+5u}
+.param tend={t90+6u}
 .include $ROOT/benches/board.inc
 .include $ROOT/rtl/bsd_cal.spice
+.include $ROOT/cells/bsd_core.spice
 .include $ROOT/cells/bsd_top.spice
 .model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
-.include $ROOT/benches/cal_pwm.inc
+vpwm50 pwm_a 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n {t10/250n})
+vpwm10 pwm_b pwm_a pulse(0 {vdd} {t10} 0.5n 0.5n 24.5n 250n 20)
+vpwm90 pwm_src pwm_b pulse(0 {vdd} {t90} 0.5n 0.5n 224.5n 250n 24)
 rpwm pwm_src pwm 100
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
 rclk clk_src clk 100
@@ -19,17 +25,17 @@ vrst rst_src 0 pwl(0 0 1u 0 1.0005u {vdd})
 rrst rst_src rst_n 100
 xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 * loaded start near steady state: the load capacitor at half VDDH, the bias rails at their levels
-.ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
+.ic v(lmid)={vddh/2} v(xdut.xcore.vmid)={vddh-vio} v(xdut.xcore.vcas)={vddh-vio/2} v(xdut.xcore.vnb)={max(vio,vddh/3)}
 .control
 save v(out) v(vddh) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
-+ v(xdut.th) v(xdut.vmid) v(xdut.sense) v(xdut.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid)
++ v(xdut.th) v(xdut.xcore.vmid) v(xdut.xcore.sense) v(xdut.xcore.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid) v(pwm)
 tran 1n 45u
 meas tran hvdd avg v(vdd) from=1u to=2u
 meas tran t_done when v(done)=0.6 rise=1
 let done_us = (t_done - 1u) * 1e6
 print done_us
 if t_done gt 32.4u
-  echo cal: calibration still running at 32.4 us, no duty figure
+  echo cal: calibration still running 1.6 us before the 10% window, no duty figure
   quit 1
 end
 meas tran b4 find v(xdut.t4) at=32.45u
@@ -55,15 +61,9 @@ let e90 = 100 * (o90 / h90 - 0.9)
 print e50
 print e10
 print e90
-let duty_err_pct = abs(e50)
-if abs(e10) gt duty_err_pct
-  let duty_err_pct = abs(e10)
-end
-if abs(e90) gt duty_err_pct
-  let duty_err_pct = abs(e90)
-end
+let duty_err_pct = max(abs(e50), max(abs(e10), abs(e90)))
 print duty_err_pct
-meas tran vmid_min_v min v(xdut.vmid) from=2u to=45u
-meas tran vmid_avg_v avg v(xdut.vmid) from=2u to=45u
+meas tran vmid_min_v min v(xdut.xcore.vmid) from=2u to=45u
+meas tran vmid_avg_v avg v(xdut.xcore.vmid) from=2u to=45u
 .endc
 .end

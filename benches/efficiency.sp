@@ -4,14 +4,12 @@ BedsideStackDriver efficiency: power in the 100 ohm over power from all supplies
 * self-bias networks settle from the start in about 4 us (see the pretrim bench). Supply power is
 * each pin's voltage times its regulator's current, VDDH, VIO and VDD summed.
 .include $ROOT/benches/board.inc
-.include $ROOT/rtl/bsd_cal.spice
-.include $ROOT/cells/bsd_top.spice
-.model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
+.include $ROOT/cells/bsd_core.spice
 vpwm pwm_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
 rpwm pwm_src pwm 100
-vclk clk 0 0
 vrst rst_n 0 0
-xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
+* the logic in reset: its outputs tied at their reset levels (trim 0, TH 0, no strobe)
+xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
 .control
 save v(out) v(lmid) v(vddh) v(vio) v(vdd) i(vsup_vddh) i(vsup_vio) i(vsup_vdd)

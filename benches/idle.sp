@@ -3,14 +3,12 @@ BedsideStackDriver idle: current from all supplies with the output static high, 
 * (through 100 ohm). Each supply's mean current over the last 2 us of each state, at its
 * regulator; idle_ua is the larger over the two states of the sum of the magnitudes (D13).
 .include $ROOT/benches/board.inc
-.include $ROOT/rtl/bsd_cal.spice
-.include $ROOT/cells/bsd_top.spice
-.model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
+.include $ROOT/cells/bsd_core.spice
 vpwm pwm_src 0 pwl(0 {vdd} 10u {vdd} 10.0005u 0)
 rpwm pwm_src pwm 100
-vclk clk 0 0
 vrst rst_n 0 0
-xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
+* the logic in reset: its outputs tied at their reset levels (trim 0, TH 0, no strobe)
+xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .ic v(lmid)={vddh} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
 .control
 save v(out) i(vsup_vddh) i(vsup_vio) i(vsup_vdd)

@@ -5,15 +5,12 @@ BedsideStackDriver pretrim: whole circuit held in reset (trim 0), duty error at 
 * The self-bias networks and VMID settle from the start in about 4 us: a 16 us run at tt read
 * -0.65% over 1-2 us, +0.13% over 4-5 us and +0.15 to +0.19% from 5 to 16 us.
 .include $ROOT/benches/board.inc
-.include $ROOT/rtl/bsd_cal.spice
-.include $ROOT/cells/bsd_top.spice
-.model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
+.include $ROOT/cells/bsd_core.spice
 vpwm pwm_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
 rpwm pwm_src pwm 100
-vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
-rclk clk_src clk 100
 vrst rst_n 0 0
-xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
+* the logic in reset: its outputs tied at their reset levels (trim 0, TH 0, no strobe)
+xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
 .control
 save v(out) v(vddh) v(xdut.vmid) v(lmid)

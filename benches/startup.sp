@@ -25,17 +25,15 @@ vm_vddh vddh vddh_ip 0
 rload out lmid 100
 cload lmid 0 10n
 cpin out 0 20p
-.include $ROOT/rtl/bsd_cal.spice
-.include $ROOT/cells/bsd_top.spice
-.model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
+.include $ROOT/cells/bsd_core.spice
 * three bursts of 10 MHz PWM in series (each source is 0 outside its burst)
 vpwm1 pwm_a 0 pulse(0 {vdd} 4.5u 0.5n 0.5n 49.5n 100n 15)
 vpwm2 pwm_b pwm_a pulse(0 {vdd} 18.5u 0.5n 0.5n 49.5n 100n 10)
 vpwm3 pwm_src pwm_b pulse(0 {vdd} 29u 0.5n 0.5n 49.5n 100n 10)
 rpwm pwm_src pwm 100
-vclk clk 0 0
 vrst rst_n 0 0
-xdut out pwm clk rst_n done err vddh_ip vio vdd 0 bsd_top
+* the logic in reset: its outputs tied at their reset levels (trim 0, TH 0, no strobe)
+xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh_ip vio vdd 0 bsd_core
 .control
 set filetype=binary
 listing e > devices.txt

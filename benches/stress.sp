@@ -1,31 +1,73 @@
-BedsideStackDriver stress: every sg13_hv device during a 10 MHz square wave, trim 0, and the swing
-* Whole circuit held in reset (trim 0: lshift, switches, bias, sensor and comparator all
-* present), PWM 10 MHz 50% through 100 ohm with 0.5 ns edges, loaded start. The run writes
-* the flattened device list (devices.txt) and every node (stress.raw) into its folder;
-* tools/stress.py (the bench's post script) judges every sg13_hv device over 1.0-1.2 us:
-* steady_max_v, peak_max_v, junction_max_v. The deck prints swing_pct (peak-to-peak of OUT
-* over the mean VDDH pin, 1.0-1.2 us) and VMID's minimum and mean.
+BedsideStackDriver stress: every sg13_hv device during a 10 MHz square wave from a long idle, trim 0, and the swing
+* Whole circuit held in reset (trim 0). Two runs of the same netlist: PWM held low, then held
+* high (the source altered between the runs), at the operating point (the longest idle there
+* is), each switching 10 MHz 50% from 100 ns on, through 100 ohm with 0.5 ns edges, until 3.0 us. The load starts from that idle
+* too (10 nF at 0 V or at VDDH), so the first edges switch the full load current.
+* tools/stress.py (the post script) judges every sg13_hv device of both runs from the first
+* edge to the end (steady: last 20% of every half period; peak: instantaneous) and prints how
+* far the worst of the last 8 periods moved from the 8 before (steady/peak_drift_mv).
+* The deck prints swing_pct (the smaller over both runs, last 2 periods), VMID's minimum and
+* mean over the switching, the largest VDDH - VMID, and the least dead time at the switch gates
+* in the last period (MN1 gate and MP1 gate through 0.7 V of their off rail).
 .include $ROOT/benches/board.inc
-.include $ROOT/rtl/bsd_cal.spice
-.include $ROOT/cells/bsd_top.spice
-.model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
-vpwm pwm_src 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+.include $ROOT/cells/bsd_core.spice
+vpwm pwm_src 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 100n)
 rpwm pwm_src pwm 100
-vclk clk 0 0
 vrst rst_n 0 0
-xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
-.ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
+* the logic in reset: its outputs tied at their reset levels (trim 0, TH 0, no strobe)
+xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .control
 set filetype=binary
 listing e > devices.txt
-tran 0.2n 1.2u
-write stress.raw all
-meas tran omax max v(out) from=1.0u to=1.2u
-meas tran omin min v(out) from=1.0u to=1.2u
-meas tran hmean avg v(vddh) from=1.0u to=1.2u
-let swing_pct = 100 * (omax - omin) / hmean
+tran 1n 3.0u
+write stress_0.raw all
+meas tran omax0 max v(out) from=2.8u to=3.0u
+meas tran omin0 min v(out) from=2.8u to=3.0u
+meas tran hmean0 avg v(vddh) from=2.8u to=3.0u
+meas tran vmn0 min v(xdut.vmid) from=0.1u to=3.0u
+meas tran vmv0 avg v(xdut.vmid) from=0.1u to=3.0u
+let hd0 = v(vddh) - v(xdut.vmid) - v(vio)
+meas tran hdm0 max hd0 from=0.1u to=3.0u
+let vgp0 = v(vddh) - v(xdut.xp.gp)
+meas tran tnoff0 when v(xdut.xn.gn)=0.7 fall=last
+meas tran tpon0 when vgp0=0.7 rise=last
+meas tran tpoff0 when vgp0=0.7 fall=last
+meas tran tnon0 when v(xdut.xn.gn)=0.7 rise=last
+let vhi = v(vdd_reg)[0]
+alter @vpwm[pulse] = [ $&vhi 0 100n 0.5n 0.5n 49.5n 100n ]
+tran 1n 3.0u
+write stress_1.raw all
+meas tran omax1 max v(out) from=2.8u to=3.0u
+meas tran omin1 min v(out) from=2.8u to=3.0u
+meas tran hmean1 avg v(vddh) from=2.8u to=3.0u
+meas tran vmn1 min v(xdut.vmid) from=0.1u to=3.0u
+meas tran vmv1 avg v(xdut.vmid) from=0.1u to=3.0u
+let hd1 = v(vddh) - v(xdut.vmid) - v(vio)
+meas tran hdm1 max hd1 from=0.1u to=3.0u
+let vgp1 = v(vddh) - v(xdut.xp.gp)
+meas tran tnoff1 when v(xdut.xn.gn)=0.7 fall=last
+meas tran tpon1 when vgp1=0.7 rise=last
+meas tran tpoff1 when vgp1=0.7 fall=last
+meas tran tnon1 when v(xdut.xn.gn)=0.7 rise=last
+let sw0 = 100 * (omax0 - omin0) / hmean0
+let sw1 = 100 * (omax1 - omin1) / hmean1
+let swing_pct = min(sw0, sw1)
+let vmid_min_v = min(vmn0, vmn1)
+let vmid_avg_v = min(vmv0, vmv1)
+let vddh_vmid_over_vio_mv = 1e3 * max(hdm0, hdm1)
+let dnp0 = (tpon0 - tnoff0) * 1e9
+let dpn0 = (tnon0 - tpoff0) * 1e9
+let dnp1 = (tpon1 - tnoff1) * 1e9
+let dpn1 = (tnon1 - tpoff1) * 1e9
+let dead_min_ns = min(min(dnp0, dpn0), min(dnp1, dpn1))
+print dnp0
+print dpn0
+print dnp1
+print dpn1
 print swing_pct
-meas tran vmid_min_v min v(xdut.vmid) from=0.2u to=1.2u
-meas tran vmid_avg_v avg v(xdut.vmid) from=0.2u to=1.2u
+print vmid_min_v
+print vmid_avg_v
+print vddh_vmid_over_vio_mv
+print dead_min_ns
 .endc
 .end

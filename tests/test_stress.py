@@ -191,3 +191,72 @@ def test_net_missing_from_raw_fails(tmp_path):
     rc, f, err = run(tmp_path, [nmos("xa", "d", "gate_nowhere", "0")], ["time", "v(d)"],
                      [t, t * 0], "--t0", "0", "--peak-only")
     assert rc == 2 and "gate_nowhere" in err
+
+
+def run_raws(tmp_path, lines, runs, *args):
+    """Several runs of one netlist: runs is a list of (names, cols)."""
+    listing(tmp_path / "devices.txt", lines)
+    raws = []
+    for k, (names, cols) in enumerate(runs):
+        write_raw(tmp_path / f"r{k}.raw", names, cols)
+        raws += ["--raw", str(tmp_path / f"r{k}.raw")]
+    out = subprocess.run([sys.executable, str(ROOT / "tools/stress.py"), *raws,
+                          "--listing", str(tmp_path / "devices.txt"),
+                          "--report", str(tmp_path / "w.txt"), *args],
+                         capture_output=True, text=True)
+    figs = dict((k, float(v)) for k, v in (ln.split(" = ") for ln in out.stdout.splitlines()))
+    return out.returncode, figs, out.stderr
+
+
+def settling_drain(t, first, later, k_step=8):
+    """Drain level `first` for the first k_step whole periods, then `later`."""
+    return np.where(t < k_step * PERIOD, first, later)
+
+
+def test_settle_known_drift(tmp_path):
+    t = timebase(periods=16)
+    d = settling_drain(t, 3.2, 3.0)                   # periods 0-7 at 3.2 V, 8-15 at 3.0 V
+    rc, f, _ = run_raws(tmp_path, [nmos("xa", "d", "0", "0")], [(["time", "v(d)"], [t, d])],
+                        "--period", str(PERIOD), "--t0", "0", "--settle", "8")
+    assert rc == 0
+    assert f["steady_drift_mv"] == pytest.approx(200, abs=2)
+    assert f["peak_drift_mv"] == pytest.approx(200, abs=2)
+    assert f["steady_max_v"] == pytest.approx(3.2, abs=0.005)
+
+
+def test_settle_rising_late_counts(tmp_path):
+    t = timebase(periods=16)
+    d = settling_drain(t, 3.0, 3.05)                  # rises in the last 8 periods
+    rc, f, _ = run_raws(tmp_path, [nmos("xa", "d", "0", "0")], [(["time", "v(d)"], [t, d])],
+                        "--period", str(PERIOD), "--t0", "0", "--settle", "8")
+    assert rc == 0
+    assert f["steady_drift_mv"] == pytest.approx(50, abs=1)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_two_runs_worst_and_drift_in_both_orders(tmp_path, order):
+    t = timebase(periods=16)
+    flat = (["time", "v(d)"], [t, np.full_like(t, 3.1)])
+    moving = (["time", "v(d)"], [t, settling_drain(t, 3.5, 3.3)])
+    runs = [flat, moving] if order == 0 else [moving, flat]
+    rc, f, _ = run_raws(tmp_path, [nmos("xa", "d", "0", "0")], runs,
+                        "--period", str(PERIOD), "--t0", "0", "--settle", "8")
+    assert rc == 0
+    assert f["steady_max_v"] == pytest.approx(3.5, abs=0.005)
+    assert f["steady_drift_mv"] == pytest.approx(200, abs=2)
+
+
+def test_settle_needs_enough_periods(tmp_path):
+    t = timebase(periods=10)
+    rc, f, err = run_raws(tmp_path, [nmos("xa", "d", "0", "0")],
+                          [(["time", "v(d)"], [t, np.full_like(t, 1.0)])],
+                          "--period", str(PERIOD), "--t0", "0", "--settle", "8")
+    assert rc == 2 and not f and "needed" in err
+
+
+def test_settle_with_peak_only_fails(tmp_path):
+    t = timebase(periods=16)
+    rc, f, err = run_raws(tmp_path, [nmos("xa", "d", "0", "0")],
+                          [(["time", "v(d)"], [t, np.full_like(t, 1.0)])],
+                          "--t0", "0", "--peak-only", "--settle", "8")
+    assert rc == 2 and not f

@@ -13,11 +13,18 @@ Figures (volts, magnitudes):
   junction_max_v  largest reverse voltage of a junction to the grounded substrate:
                   NMOS drain or source above the substrate, a PMOS n-well above it
 
-Half periods start at --t0 and follow each other every --period/2; --t0 is an
-edge of the stimulus after two periods. With --peak-only (supply ramps, where no
-period exists) only peak_max_v and junction_max_v are printed. A missing or
-unreadable file, a device net that the raw file lacks, or a run with no sg13_hv
-device is an error (exit 2), never a zero.
+Half periods start at --t0 and follow each other every --period/2; --t0 is the
+first edge of the stimulus. --raw may be given more than once (runs of one
+netlist from different start states, each judged from the same --t0); the
+figures are the worst over the runs. With --settle N the worst steady and peak
+figure of each whole period are also taken, and
+  steady_drift_mv, peak_drift_mv   the largest over the runs of |worst of the
+                                   last N periods - worst of the N before|, mV
+show whether the run lasted until the figures stopped moving. With --peak-only
+(supply ramps, where no period exists) only peak_max_v and junction_max_v are
+printed. A missing or unreadable file, a device net that the raw file lacks, a
+run with no sg13_hv device, or fewer than 2N whole periods for --settle is an
+error (exit 2), never a zero.
 """
 import argparse
 import os
@@ -146,6 +153,36 @@ def window_mean(t, v, a, b):
     return float(np.trapezoid(vv, tt) / (b - a))
 
 
+def per_period(devices, names, arr, t0, period):
+    """Worst steady and worst peak figure of each whole period after t0: two arrays."""
+    t = arr[:, 0]
+    wave = node_lookup(names, arr)
+    n = int(np.floor((t[-1] - t0) / period * (1 + 1e-9)))
+    if n < 1:
+        raise StressError("the run holds no whole period after t0")
+    half = period / 2
+    steady, peak = np.zeros(n), np.zeros(n)
+    bounds = [(np.searchsorted(t, t0 + k * period), np.searchsorted(t, t0 + (k + 1) * period, "right"))
+              for k in range(n)]
+    for name, kind, d, g, s, b in devices:
+        nets = {"d": wave(d), "g": wave(g), "s": wave(s), "b": wave(b)}
+        for label, x, y in pairs(kind):
+            diff = nets[x] - nets[y]
+            for k, (i, j) in enumerate(bounds):
+                peak[k] = max(peak[k], float(np.max(np.abs(diff[i:j]))))
+                for h in (1, 2):
+                    e = t0 + k * period + h * half
+                    steady[k] = max(steady[k], abs(window_mean(t, diff, e - 0.2 * half, e)))
+    return steady, peak
+
+
+def drift(series, n):
+    """|worst of the last n entries - worst of the n before|."""
+    if len(series) < 2 * n:
+        raise StressError(f"{len(series)} whole periods after t0, {2 * n} needed to judge settling")
+    return abs(float(np.max(series[-n:])) - float(np.max(series[-2 * n:-n])))
+
+
 def stress(devices, names, arr, t0, period=None, peak_only=False):
     t = arr[:, 0]
     if t0 >= t[-1]:
@@ -192,22 +229,35 @@ def stress(devices, names, arr, t0, period=None, peak_only=False):
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     run = os.environ.get("SIGNOFF_DIR", ".")
-    p.add_argument("--raw", default=os.path.join(run, "stress.raw"))
+    p.add_argument("--raw", action="append", help="raw file of a run (repeatable)")
     p.add_argument("--listing", default=os.path.join(run, "devices.txt"))
     p.add_argument("--period", type=float, help="stimulus period in seconds")
     p.add_argument("--t0", type=float, required=True, help="first judged edge, seconds")
     p.add_argument("--peak-only", action="store_true")
+    p.add_argument("--settle", type=int, default=0, help="periods compared for settling")
     p.add_argument("--report", default=os.path.join(run, "stress_worst.txt"))
     a = p.parse_args(argv)
+    raws = a.raw or [os.path.join(run, "stress.raw")]
     try:
+        if a.settle and (a.peak_only or not a.period):
+            raise StressError("--settle needs a period and the steady figure")
         devices = read_devices(a.listing)
-        names, arr = read_raw(a.raw)
-        worst = stress(devices, names, arr, a.t0, a.period, a.peak_only)
+        worst = {"steady": (0.0, None), "peak": (0.0, None), "junction": (0.0, None)}
+        drifts = {"steady": 0.0, "peak": 0.0}
+        for raw in raws:
+            names, arr = read_raw(raw)
+            for key, (val, where) in stress(devices, names, arr, a.t0, a.period, a.peak_only).items():
+                if val > worst[key][0] or worst[key][1] is None:
+                    worst[key] = (val, f"{where} ({os.path.basename(raw)})")
+            if a.settle:
+                steady, peak = per_period(devices, names, arr, a.t0, a.period)
+                drifts["steady"] = max(drifts["steady"], drift(steady, a.settle))
+                drifts["peak"] = max(drifts["peak"], drift(peak, a.settle))
     except StressError as e:
         print(f"stress: error: {e}", file=sys.stderr)
         return 2
     with open(a.report, "w") as f:
-        f.write(f"# {len(devices)} sg13_hv transistors judged from t0 = {a.t0} s\n")
+        f.write(f"# {len(devices)} sg13_hv transistors judged from t0 = {a.t0} s in {len(raws)} run(s)\n")
         for key, (val, where) in worst.items():
             if key == "steady" and a.peak_only:
                 continue
@@ -216,6 +266,9 @@ def main(argv=None):
         print(f"steady_max_v = {worst['steady'][0]:.4f}")
     print(f"peak_max_v = {worst['peak'][0]:.4f}")
     print(f"junction_max_v = {worst['junction'][0]:.4f}")
+    if a.settle:
+        print(f"steady_drift_mv = {1e3 * drifts['steady']:.2f}")
+        print(f"peak_drift_mv = {1e3 * drifts['peak']:.2f}")
     return 0
 
 
