@@ -1,20 +1,25 @@
-* bias: bsd_bias alone; levels, quiescent current, load step, VIO-absent fallbacks
-* 0-20 us: VDDH and VIO up, no load: VMID, VCAS, VNB and quiescent current (15-20 us).
-* 20-40 us: 0.5 mA sunk into VMID (1 us ramp): VMID shift (35-40 us average vs 15-20 us).
-* 40-100 us: load off, VIO ramps to 0 V in 1 us with VDDH up: fallbacks (90-100 us).
+* bias: bsd_bias alone; start-up in both orders, levels, load steps both ways, VIO-absent fallbacks
+* 0-5 us VIO up, then VDDH up (VIO first); 15-20 us levels and quiescent current.
+* 20-35 us 0.5 mA sunk (into VMID, MP1's gate charge); 35-50 us 0.5 mA sourced.
+* 51 us VIO falls with VDDH up; 90-100 us fallbacks with 8 uA drawn from VNB (the
+* n-switch's self-bias while on). 101 us VIO returns; 125-130 us levels again.
+* 131 us VIO falls; 140-142 us VDDH falls (VIO absent); 150-152 us VDDH up first,
+* 160 us VIO up; 175-180 us levels after that start.
 * iq_ua: sum of the magnitudes of the mean VDDH and VIO supply currents.
 * The core rail is not used by this block.
 .param vcore={vdd}
-vsh vddh_s 0 {vddh}
+vsh vddh_s 0 PWL(0 0 3u 0 5u {vddh} 140u {vddh} 142u 0 150u 0 152u {vddh})
 rsh vddh_s VDDH 0.2
 csh VDDH 0 1u
-vsi vio_s 0 PWL(0 {vio} 40u {vio} 41u 0)
+vsi vio_s 0 PWL(0 0 1u 0 2u {vio} 51u {vio} 51.5u 0 101u 0 101.5u {vio} 131u {vio} 131.5u 0
++ 160u 0 160.5u {vio})
 rsi vio_s VIO 0.2
 csi VIO 0 100n
-xbias VDDH VIO 0 VMID VCAS VNB bsd_bias
-* load: current into VMID, the direction of MP1's gate charge
-iload 0 VMID PWL(0 0 20u 0 21u 0.5m 40u 0.5m 40.1u 0)
-.tran 20n 100u
+xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
+* load: positive = current into VMID, the direction of MP1's gate charge
+iload 0 VMID PWL(0 0 20u 0 21u 0.5m 34u 0.5m 36u -0.5m 49u -0.5m 50u 0)
+inb VNB 0 PWL(0 0 80u 0 81u 8u 100u 8u 100.1u 0)
+.tran 20n 180u
 .control
 set num_threads=1
 run
@@ -23,32 +28,73 @@ meas tran vcas_v avg v(VCAS) from=15u to=20u
 meas tran vnb_v avg v(VNB) from=15u to=20u
 meas tran ih avg i(vsh) from=15u to=20u
 meas tran ii avg i(vsi) from=15u to=20u
-meas tran vmid_load avg v(VMID) from=35u to=40u
+meas tran vddh_v avg v(VDDH) from=15u to=20u
+meas tran vio_v avg v(VIO) from=15u to=20u
+meas tran vmid_sink avg v(VMID) from=30u to=34u
+meas tran vmid_source avg v(VMID) from=45u to=49u
 meas tran vmid_fb_v avg v(VMID) from=90u to=100u
 meas tran vnb_fb_v avg v(VNB) from=90u to=100u
 meas tran vcas_fb_v avg v(VCAS) from=90u to=100u
 meas tran ihf avg i(vsh) from=90u to=100u
 meas tran iif avg i(vsi) from=90u to=100u
-let iq = (abs(ih) + abs(ii))*1e6
-let shift = (vmid_load - vmid_v)*1e3
-let iqf = (abs(ihf) + abs(iif))*1e6
-meas tran vddh_v avg v(VDDH) from=15u to=20u
-meas tran vio_v avg v(VIO) from=15u to=20u
 meas tran vddh_fb avg v(VDDH) from=90u to=100u
-let vmid_err = (vmid_v - (vddh_v - vio_v))*1e3
-let vmid_fb_target = vddh_fb*2/3
-let vnb_fb_target = vddh_fb/3
+meas tran vmid_ret avg v(VMID) from=125u to=130u
+meas tran vmid_up2 avg v(VMID) from=175u to=180u
+let iq_ua = (abs(ih) + abs(ii))*1e6
+let vmid_err_mv = (vmid_v - (vddh_v - vio_v))*1e3
+let vmid_shift_sink_mv = abs(vmid_sink - vmid_v)*1e3
+let vmid_shift_source_mv = abs(vmid_source - vmid_v)*1e3
+let iq_fb_ua = (abs(ihf) + abs(iif))*1e6
+let vmid_fb_target_v = vddh_fb*2/3
+let vnb_fb_target_v = vddh_fb/3
+let vmid_ret_err_mv = (vmid_ret - vmid_v)*1e3
+let vmid_start2_err_mv = (vmid_up2 - vmid_v)*1e3
+* p-side span VDDH - VMID against VIO while VIO returns (a step shows as a peak)
+let pside = v(VDDH) - v(VMID)
+meas tran pside_ret_max max pside from=100u to=130u
+let pside_ret_over_vio_mv = (pside_ret_max - vio_v)*1e3
+* lowest VNB while VIO falls with VDDH up (VNB must stop at its fallback level)
+meas tran vnb_vio_fall_min_v min v(VNB) from=51u to=60u
+* lowest rail or loop node while VDDH falls with VIO absent (the others stay above these)
+meas tran vmid_fall_min min v(VMID) from=135u to=150u
+meas tran vnb_fall_min min v(VNB) from=135u to=150u
+meas tran vcas_fall_min min v(VCAS) from=135u to=150u
+meas tran a_fall_min min v(xbias.a) from=135u to=150u
+meas tran b_fall_min min v(xbias.b) from=135u to=150u
+meas tran d1_fall_min min v(xbias.d1) from=135u to=150u
+let fall_min_v = vmid_fall_min
+if vnb_fall_min lt fall_min_v
+  let fall_min_v = vnb_fall_min
+end
+if vcas_fall_min lt fall_min_v
+  let fall_min_v = vcas_fall_min
+end
+if a_fall_min lt fall_min_v
+  let fall_min_v = a_fall_min
+end
+if b_fall_min lt fall_min_v
+  let fall_min_v = b_fall_min
+end
+if d1_fall_min lt fall_min_v
+  let fall_min_v = d1_fall_min
+end
 echo "vmid_v = $&vmid_v"
-echo "vmid_err_mv = $&vmid_err"
+echo "vmid_err_mv = $&vmid_err_mv"
 echo "vcas_v = $&vcas_v"
 echo "vnb_v = $&vnb_v"
-echo "iq_ua = $&iq"
-echo "vmid_shift_mv = $&shift"
+echo "iq_ua = $&iq_ua"
+echo "vmid_shift_sink_mv = $&vmid_shift_sink_mv"
+echo "vmid_shift_source_mv = $&vmid_shift_source_mv"
 echo "vmid_fb_v = $&vmid_fb_v"
-echo "vmid_fb_target_v = $&vmid_fb_target"
+echo "vmid_fb_target_v = $&vmid_fb_target_v"
 echo "vnb_fb_v = $&vnb_fb_v"
-echo "vnb_fb_target_v = $&vnb_fb_target"
+echo "vnb_fb_target_v = $&vnb_fb_target_v"
 echo "vcas_fb_v = $&vcas_fb_v"
-echo "iq_fb_ua = $&iqf"
+echo "iq_fb_ua = $&iq_fb_ua"
+echo "vmid_ret_err_mv = $&vmid_ret_err_mv"
+echo "pside_ret_over_vio_mv = $&pside_ret_over_vio_mv"
+echo "vnb_vio_fall_min_v = $&vnb_vio_fall_min_v"
+echo "fall_min_v = $&fall_min_v"
+echo "vmid_start2_err_mv = $&vmid_start2_err_mv"
 .endc
 .end

@@ -1,105 +1,155 @@
-* bsd_bias: fixed biases of the output stage.
-*   VNB  = max(VIO, VDDH/3): VIO through the pass PMOS MPA; with VIO absent MPA opens and the
-*          PMOS follower MPF (enabled by MPS, whose gate is VIO) holds VNB near VDDH/3.
-*   VMID = VDDH - VNB, i.e. VDDH-VIO, and 2*VDDH/3 with VIO absent:
-*          reference GP = VDDH - |Vgs(MDP)| - VNB*RT/RB (RT = 0.99 RB, matched rhigh): RB carries
-*          VNB/RB because MC's source U sits at VNB (MR is MC's replica, its source at VNB);
-*          output stage: M1 (replica of MDP, same current density) puts VMID at
-*          GP + |Vgs| = VDDH - VNB; any current into VMID raises M1's Vsg and current, node y
-*          rises and the sink MO/MOC takes it (output resistance about 1/(gm1*RY*gmo)).
-*          RPU supplies the quiescent current; 304 pF to VDDH carries each edge's charge.
-*          It sinks (MP1's gate charge) far more than it sources (RPU, 15 uA): not class AB.
-* Bias runs (benches/bias.sp): VMID - (VDDH-VIO) = +17 mV tt, +9 ff_cold, -21 fs_hot; shift
-* with 0.5 mA sunk 29 mV tt, 42 mV fs_hot; quiescent 32.8 uA tt, 53 uA fs_hot; VIO absent:
-* VNB 2.57 V, VMID 5.23 V at tt.
-*   VCAS = (VDDH + VMID)/2 = VDDH - VIO/2, divider decoupled to VDDH.
-* Ports: VDDH VIO VSS VMID VCAS VNB
-* Currents (design, tt): RPU 15 uA (M1 6, sink 7, vc divider 2), references 2 x 2 uA,
-* dividers 1.7 + 2 uA, RNB 4.5 uA, VNB pull-up 0.7 uA: about 28 uA (33 uA in the bias run,
-* which counts VIO's and VDDH's currents by magnitude).
+* bsd_bias: VMID, VCAS and VNB bias rails of the output stage
+* VMS is the VMID loop's sense input (a gate); the parent joins it to VMID.
 * rhigh: 3.24 kohm per um of length at w = 0.5 um (DC run of the kit model, tt).
-.subckt bsd_bias VDDH VIO VSS VMID VCAS VNB
+.subckt bsd_bias VDDH VIO VSS VMID VCAS VNB VMS
 
-* --- VNB ----------------------------------------------------------------------------------
-* RNB: 1 Mohm from VDDH, 4.5 uA into VNB (into VIO through MPA while VIO is up). With VIO
-* absent it is VNB's only source besides branch A: without it VNB followed VIO down to
-* 1-2 V and stayed there (bias run, 60 pF on VNB).
-XRNB VDDH VNB VSS rhigh w=0.5e-6 l=309e-6
-* MPA: VIO -> VNB while VIO is up (gate pulled to VSS by MNGA); 50 um, about 120 ohm (VNB
-* 3.20-3.40 V over a 10 MHz period at tt, stage run). Well at VNB, the higher end when VIO
-* is absent.
-XMPA VNB ga VIO VNB sg13_hv_pmos w=50u l=0.5u ng=5
-* MNGA: weak pull-down of ga (W/L 1/20) while VIO is up
+* --- VNB = max(VIO, VDDH/3) --------------------------------------------------------------
+* VIO -> VNB through two 100 um PMOS in series (about 250 ohm at tt), wells at VNB, the
+* higher end when VIO is absent. MPA1's gate sits at gf = t2 - |Vgs(MDF)|: it opens by
+* itself once VIO falls under about t2, so VNB stops at the fallback level. With one pass
+* gated from VIO, VNB followed a falling VIO down to 1.25-2.0 V and MC saw 4.1-4.9 V.
+XMPA1 np gf VIO VNB sg13_hv_pmos w=100u l=0.5u ng=10
+* MPA2 blocks the path while VIO is absent (MPA1 alone leaks VNB into VIO there):
+* gate ga pulled to VSS by MNGA (W/L 1/20) while VIO is up
+XMPA2 VNB ga np VNB sg13_hv_pmos w=100u l=0.5u ng=10
 XMNGA ga VIO VSS VSS sg13_hv_nmos w=1u l=20u ng=1
-* MPB: opens MPA once VIO falls under t2 - |Vth| (about 2 V): ga is pulled to the VDDH/3 tap
-* t2, overriding MNGA. With MNGA alone (or MPB's source at VNB, which follows VIO through
-* MPA), MPA stayed on while VIO fell to 0.8 V: VNB followed VIO down to 0.6 V and MC saw
-* 5.6-5.8 V (bias run, VIO dropped at 8.4 V).
-XMPB ga VIO t2 t2 sg13_hv_pmos w=10u l=0.5u ng=1
-* RGA: 5 Mohm, holds MPA open (ga = VNB) when VIO is absent; 0.7 uA while VIO is up
+* MPB: opens MPA2 once VIO falls under VNB - |Vth|: ga pulled to VNB. Its source was
+* the tap t2, which it dragged down by 1 V while VIO fell.
+XMPB ga VIO VNB VNB sg13_hv_pmos w=10u l=0.5u ng=1
+* RGA: 5 Mohm, holds MPA2 open (ga = VNB) while VIO is absent
 XRGA VNB ga VSS rhigh w=0.5e-6 l=1543e-6
-* fallback tap: t2 = VDDH - RF1*(VDDH-|Vgs(MDF)|)/(RF1+RF2) = VDDH/3 at |Vgs| = 1 V,
-* gf = t2 - |Vgs(MDF)|; RF1 = 3 Mohm, RF2 = 0.9 Mohm (1.7 uA)
-XRF1 VDDH t2 VSS rhigh w=0.5e-6 l=926e-6
-XMDF gf gf t2 t2 sg13_hv_pmos w=1u l=1u ng=1
-XRF2 gf VSS VSS rhigh w=0.5e-6 l=278e-6
-* MPF: 4x MDF, sinks what flows into VNB while VIO is absent (VNB about VDDH/3)
-XMPF nf gf VNB VNB sg13_hv_pmos w=4u l=1u ng=1
+* fallback tap t2 near VDDH/3: RF1, diodes MDN and MDF, RF2 (about 4.5 uA)
+* tn = t2 + Vgs(MDN), gf = t2 - |Vgs(MDF)|: the followers' gates. At 1.5 uA the tap
+* lagged a 2 us VDDH ramp (gf behind 2.3 pF) and MC saw 5.1 V while VNB caught up.
+XRF1 VDDH tn VSS rhigh w=0.5e-6 l=267e-6
+XMDN tn tn t2 VSS sg13_hv_nmos w=3u l=1u ng=1
+XMDF gf gf t2 t2 sg13_hv_pmos w=3u l=1u ng=1
+XRF2 gf VSS VSS rhigh w=0.5e-6 l=108e-6
+* gf decoupling, 1 pF: MPA1's gate charge no longer drags gf and t2 down with a falling
+* VIO (without it gf fell from 1.9 to 0.2 V and VNB to 1.34 V). None on tn: 1 pF from
+* VDDH (a compensated tap) took tn to -0.5 to -0.9 V when VDDH fell.
+XCF2 gf VSS cap_cmim w=25.8e-6 l=25.8e-6
+* class-AB fallback follower, about sqrt(13/3) x the tap current while VIO is absent:
+* MNS sources from VMID into VNB, wide enough to carry VNB's 60 pF up a 2 us VDDH ramp
+* (at 4 um VNB lagged t2 by 0.5 V and MC saw 4.2 V); MPF sinks through MPS. Both are
+* off while VIO is up (VNB = VIO sits above t2). A sink-only fallback let VNB fall to
+* 1.2 V under the n-switch's 8 uA self-bias current.
+XMNS VMID tn VNB VSS sg13_hv_nmos w=40u l=1u ng=4
+XMPF nf gf VNB VNB sg13_hv_pmos w=1u l=1u ng=1
 * MPS: off while VIO is up (gate VIO, source nf <= VIO), on while VIO is absent
 XMPS VSS VIO nf nf sg13_hv_pmos w=4u l=0.5u ng=1
-* VNB decoupling, 60 pF: MN2's gate charge (3.4 pF x 2.5 V) returns into VNB at each
-* turn-off of the n-switch; with 20 pF VNB jumped to 3.69 V at ff_cold (stage run)
+* VNB decoupling 60 pF: MN2's gate charge returns into VNB at each turn-off
 XCNB VNB VSS cap_cmim w=200e-6 l=200e-6
 
-* --- VMID reference -----------------------------------------------------------------------
-* branch A: MR diode at VNB, RA = 1.7 Mohm: (VDDH-VNB-Vgs)/RA = 2 uA, equal to branch B
-XRA VDDH g VSS rhigh w=0.5e-6 l=525e-6
+* --- VMID reference: vr = VDDH - VNB*RT/RB -----------------------------------------------
+* branch A: MR diode at VNB, RA = 1.6 Mohm: (VDDH - Vgs(MR) - VNB)/RA, about 2 uA
+XRA VDDH g VSS rhigh w=0.5e-6 l=494e-6
 XMR g g VNB VSS sg13_hv_nmos w=10u l=2u ng=1
-* branch B: MDP diode from VDDH, RT = 0.99 RB (RB = 1.6 Mohm, same unit), MC's source U = VNB.
-* RT 1% short lifts VMID by 33 mV: with RT = RB, VMID sat 8-40 mV under VDDH-VIO (bias runs)
-* and the p-side on-gates saw 3.51 V at ff_cold (stage run).
-XMDP d1 d1 VDDH VDDH sg13_hv_pmos w=10u l=1u ng=1
-XRT d1 gp VSS rhigh w=0.5e-6 l=489e-6
-XMC gp g u VSS sg13_hv_nmos w=10u l=2u ng=1
+* branch B: MC is MR's replica, so its source u sits at VNB and RB carries VNB/RB.
+* RT = 0.984 RB: VMID sits 0-60 mV above VDDH - VIO over the corners, room for the
+* ripple under the VDDH - VMID <= VIO + 0.1 V bound.
+XRT VDDH vr VSS rhigh w=0.5e-6 l=486e-6
+XMC vr g u VSS sg13_hv_nmos w=10u l=2u ng=1
 XRB u VSS VSS rhigh w=0.5e-6 l=494e-6
+* branch C: the same VNB/RB into the mirror diode MDP, the loop's current reference
+* (fed from branch A instead, the loop's currents spread 0.8-2.2 uA over the corners)
+* RD (0.5 RB) takes VNB/2 off MC2's drain: with MDP's drain on MC2 it saw 3.6-4.4 V.
+XMDP d1 d1 VDDH VDDH sg13_hv_pmos w=4u l=2u ng=2
+XRD d1 dc VSS rhigh w=0.5e-6 l=247e-6
+XMC2 dc g u2 VSS sg13_hv_nmos w=10u l=2u ng=1
+XRB2 u2 VSS VSS rhigh w=0.5e-6 l=494e-6
 
-* --- VMID output: follower with a shunt sink ----------------------------------------------
-* M1: replica of MDP at the same current density (3x W, about 3x current: 6 uA), well at its
-* source VMID (no body effect): VMID = GP + |Vgs(M1)|. Any current into VMID raises M1's Vsg;
-* M1's current into RY raises y and the sink MO/MOC takes the current. RY (not a current
-* source) keeps y proportional, so VMID (304 pF) is the loop's only slow pole. With a current
-* source there (2-6 uA) y slewed, the sink overshot and VMID swung 4.3-4.75 V (stage run).
-XM1 y1 gp VMID VMID sg13_hv_pmos w=30u l=1u ng=3
-* M1C: cascode, gate at vc2 = 0.5 VMID: splits VMID between M1 (about 1.3-2 V) and itself
-* (<= 3.1 V); with its gate at 0.65 VMID it saw 3.64 V at sf_cold (stage run)
-XM1C y vc2 y1 y1 sg13_hv_pmos w=10u l=1u ng=1
-* RY: 133 k, y = 0.7 V at 5.3 uA (MO's Vgs at its 7 uA quiescent)
-XRY y VSS VSS rhigh w=0.5e-6 l=41e-6
-* sink: MOC (gate vc = 0.75 VMID) over MO (gate y), 80 um each: the wider MO, the less y
-* (and VMID) moves from 7 uA to 0.5 mA; at 40 um the shift reached 51 mV at fs_hot (bias run)
-XMOC VMID vc mo VSS sg13_hv_nmos w=80u l=0.6u ng=8
-XMO mo y VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8
-* vc = 0.75 VMID, vc2 = 0.5 VMID (625 k, 625 k, 1.25 M; 1.8 uA). With vc at 0.65 VMID,
-* MOC saw 3.58 V drain-source at sf_cold (stage run): its source sits 1.7 V under its gate.
-XRV1 VMID vc VSS rhigh w=0.5e-6 l=193e-6
-XRV2 vc vc2 VSS rhigh w=0.5e-6 l=193e-6
-XRV3 vc2 VSS VSS rhigh w=0.5e-6 l=386e-6
-* RPU: 220 k from VDDH, (VDDH-VMID)/RPU = 15 uA quiescent (M1 6, dividers 2, sink 7); VMID
-* only ever needs to sink on average (MP1's gate charge)
-XRPU VDDH VMID VSS rhigh w=0.5e-6 l=68e-6
-* decoupling VMID-VDDH, 4 x 76 pF = 304 pF (>= 300 pF, D8)
+* --- VMID loop: error pair, integrating node, class-AB followers -------------------------
+* tail 6 uA (MDP mirror, six units); MA senses vr, MB senses VMS. The chain's 3 uA and
+* the tail's 6 uA slew a at 1 V/us either way: with 1 and 2 uA, VMID lagged a 2 us
+* VDDH ramp and VDDH - VMID reached 3.95 V.
+XMT1 s d1 VDDH VDDH sg13_hv_pmos w=12u l=2u ng=6
+* 200 k degeneration each side: MK's share about 2.4 uS, sets the crossover with CC
+* (with 120 k the margin was 51 deg at fs_hot)
+XRSA s sa VSS rhigh w=0.5e-6 l=62e-6
+XRSB s sb VSS rhigh w=0.5e-6 l=62e-6
+XMA da vr sa sa sg13_hv_pmos w=10u l=1u ng=1
+XMB db VMS sb sb sg13_hv_pmos w=10u l=1u ng=1
+* cascodes at vcp = 0.55 VMID hold the pair's drains near 0.55 VMID + 0.9 V
+XMAC ya vcp da da sg13_hv_pmos w=10u l=1u ng=1
+XMBC yb vcp db db sg13_hv_pmos w=10u l=1u ng=1
+XMDA ya ya VSS VSS sg13_hv_nmos w=2u l=6u ng=1
+XMDB yb yb VSS VSS sg13_hv_nmos w=2u l=6u ng=1
+* MK: MA's current pulls the chain down; cascode MKC at vcp
+XMK k ya VSS VSS sg13_hv_nmos w=2u l=6u ng=1
+XMKC b vcp k VSS sg13_hv_nmos w=2u l=1u ng=1
+* MT2: three units, half the tail, feeds the chain: balance at MA = MB
+XMT2 a d1 VDDH VDDH sg13_hv_pmos w=6u l=2u ng=3
+* chain a - m - b: replicas of the followers at 1/5 (same body bias: m sits at VMID)
+XDN a a m VSS sg13_hv_nmos w=20u l=1u ng=8
+XDP b b m m sg13_hv_pmos w=40u l=1u ng=8
+* CC: the loop's dominant pole (a and b move together), 1.33 pF a to VDDH and 0.67 pF b
+* to VSS: a follows 2/3 of a VDDH ramp as VMID does; b's share keeps it above VSS when
+* VDDH falls (with none, MPO's gate charge took b to -0.38 V; with 3/4 on VDDH, a reached
+* -0.31 V). RZ (450 k each) puts a zero near the followers' no-load pole (VMID's 484 pF
+* over about 1.3 mS); without it the loop crossed at 90 kHz for 60 deg and VMID took
+* 6 us to settle once switching started. With 1.5 pF and 600 k: 58 deg at fs_hot.
+XCC1 VDDH za cap_cmim w=29.8e-6 l=29.8e-6
+XRZ1 za a VSS rhigh w=0.5e-6 l=139e-6
+XCC2 zb VSS cap_cmim w=21.1e-6 l=21.1e-6
+XRZ2 b zb VSS rhigh w=0.5e-6 l=139e-6
+* followers, 5x the chain (about 15 uA), fingers as wide as the chain's (2.5 and 5 um),
+* L = 1 um: with 10 um fingers or L = 0.5 um (DIBL at 3 V against the diodes' 1 V) the
+* quiescent came out 2-3x the ratio. MNO sources from VDDH, MPO sinks through MPOC.
+XMNO VDDH a VMID VSS sg13_hv_nmos w=100u l=1u ng=40
+XMPO c b VMID VMID sg13_hv_pmos w=200u l=1u ng=40
+* MPOC at vcq = 0.4 VMID: c about 0.4 VMID + 1 V, within 3.5 V at VMID 5.6 V
+XMPOC VSS vcq c c sg13_hv_pmos w=100u l=0.5u ng=10
+* cascode gates: 0.55 and 0.4 VMID (1.125 M, 0.375 M, 1.0 M; about 2 uA). At 0.5 VMID
+* MA saw 3.53 V with VMID at 2/3 of 8.4 V (VIO absent).
+XRV1 VMID vcp VSS rhigh w=0.5e-6 l=347e-6
+XRV2 vcp vcq VSS rhigh w=0.5e-6 l=116e-6
+XRV3 vcq VSS VSS rhigh w=0.5e-6 l=309e-6
+* decoupling VMID-VDDH 4 x 76 pF = 304 pF (>= 300 pF), VMID-VSS 2 x 90 pF.
+* The split (0.63 to VDDH) holds VMID near 2/3 of VDDH through a ramp of VDDH with the
+* loop off; with all of it to VDDH, VMID fell to -0.8 V when VDDH fell with VIO absent,
+* and at 2/3 exactly it still reached -0.30 V at fs_hot.
 XCM1 VDDH VMID cap_cmim w=225e-6 l=225e-6
 XCM2 VDDH VMID cap_cmim w=225e-6 l=225e-6
 XCM3 VDDH VMID cap_cmim w=225e-6 l=225e-6
 XCM4 VDDH VMID cap_cmim w=225e-6 l=225e-6
+XCM5 VMID VSS cap_cmim w=245e-6 l=245e-6
+XCM6 VMID VSS cap_cmim w=245e-6 l=245e-6
 
-* --- VCAS -------------------------------------------------------------------------------
-* 2 x 800 k between VDDH and VMID: 2 uA. 10 pF of decoupling, split 5 pF to VDDH and 5 pF to
-* VMID (a compensated divider, R1*C1 = R2*C2): VCAS stays at (VDDH+VMID)/2 through a supply
-* ramp. With all 10 pF on VDDH it followed the ramp to 7.26 V against 6.0 V and settled over
-* tau = 4 us: the upper latch's static path (XSA2/XSB2) saw 3.7-3.8 V (startup bench).
+* --- VCAS = (VDDH + VMID)/2 --------------------------------------------------------------
+* 2 x 800 k, 2 uA; 5 pF to VDDH and 5 pF to VMID: a compensated divider through a ramp
 XRC1 VDDH VCAS VSS rhigh w=0.5e-6 l=247e-6
 XRC2 VCAS VMID VSS rhigh w=0.5e-6 l=247e-6
 XCCAS1 VDDH VCAS cap_cmim w=58e-6 l=58e-6
 XCCAS2 VCAS VMID cap_cmim w=58e-6 l=58e-6
+
+* --- estimated wire loads (block not drawn) ----------------------------------------------
+cw_d1 d1 VSS 5f
+cw_dc dc VSS 3f
+cw_g g VSS 5f
+cw_vr vr VSS 5f
+cw_s s VSS 3f
+cw_da da VSS 3f
+cw_db db VSS 3f
+cw_ya ya VSS 3f
+cw_yb yb VSS 3f
+cw_k k VSS 2f
+cw_a a VSS 10f
+cw_za za VSS 3f
+cw_zb zb VSS 3f
+cw_sa sa VSS 2f
+cw_sb sb VSS 2f
+cw_b b VSS 10f
+cw_m m VSS 5f
+cw_c c VSS 10f
+cw_vcp vcp VSS 5f
+cw_vcq vcq VSS 5f
+cw_tn tn VSS 3f
+cw_t2 t2 VSS 5f
+cw_gf gf VSS 3f
+cw_nf nf VSS 2f
+cw_ga ga VSS 3f
+cw_np np VSS 5f
+cw_u u VSS 3f
+cw_u2 u2 VSS 3f
 .ends bsd_bias
