@@ -1,28 +1,26 @@
-* bias: bsd_bias alone; start-up in both orders, levels, load steps both ways, VIO-absent fallbacks
-* 0-5 us VIO up, then VDDH up (VIO first); 15-20 us levels and quiescent current.
-* 20-35 us 0.5 mA sunk (into VMID, MP1's gate charge); 35-50 us 0.5 mA sourced.
-* 51 us VIO falls with VDDH up; 90-100 us fallbacks with 8 uA drawn from VNB (the
-* n-switch's self-bias while on). 101 us VIO returns; 125-130 us levels again.
-* 131 us VIO falls; 140-142 us VDDH falls (VIO absent); 150-152 us VDDH up first,
-* 160 us VIO up; 175-180 us levels after that start.
-* iq_ua: sum of the magnitudes of the mean VDDH and VIO supply currents.
-* The core rail is not used by this block.
+* bias: bsd_bias alone; start-up in both orders, load steps both ways, VIO-absent fallbacks
 .param vcore={vdd}
+* the core rail is not used by this block
+* VDDH up at 3-5 us (VIO first); falls at 140-142 us with VIO absent; up first at 150-152 us
 vsh vddh_s 0 PWL(0 0 3u 0 5u {vddh} 140u {vddh} 142u 0 150u 0 152u {vddh})
 rsh vddh_s VDDH 0.2
 csh VDDH 0 1u
+* VIO up at 1-2 us; falls at 51 us, returns at 101 us; falls at 131 us, returns at 160 us
 vsi vio_s 0 PWL(0 0 1u 0 2u {vio} 51u {vio} 51.5u 0 101u 0 101.5u {vio} 131u {vio} 131.5u 0
 + 160u 0 160.5u {vio})
 rsi vio_s VIO 0.2
 csi VIO 0 100n
 xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
-* load: positive = current into VMID, the direction of MP1's gate charge
+* load: positive = current into VMID, the direction of MP1's gate charge; 0.5 mA sunk
+* at 21-34 us, 0.5 mA sourced at 36-49 us; 8 uA out of VNB (the n-switch's self-bias
+* while on) at 81-100 us, VIO absent
 iload 0 VMID PWL(0 0 20u 0 21u 0.5m 34u 0.5m 36u -0.5m 49u -0.5m 50u 0)
 inb VNB 0 PWL(0 0 80u 0 81u 8u 100u 8u 100.1u 0)
 .tran 20n 180u
 .control
 set num_threads=1
 run
+* iq_ua: sum of the magnitudes of the mean VDDH and VIO supply currents
 meas tran vmid_v avg v(VMID) from=15u to=20u
 meas tran vcas_v avg v(VCAS) from=15u to=20u
 meas tran vnb_v avg v(VNB) from=15u to=20u

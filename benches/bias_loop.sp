@@ -1,13 +1,4 @@
 * bias_loop: loop gain of the VMID regulator of bsd_bias, broken at its sense input VMS
-* The loop is opened between VMID and VMS by Middlebrook's double injection (1975): a
-* series voltage vinj, then a shunt current iinj into VMID, one ac run each;
-* T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(VMID)/v(VMS), Ti = i into VMID / i into VMS.
-* vinj holds VMS at VMID for the operating point, so each case's bias is the closed loop's.
-* Load cases: none, 0.5 mA into VMID (the regulator sinks it), 0.5 mA out of VMID
-* (it sources it). pm_deg is the least of the three phase margins.
-* VMID's load is the real p-switch block held on (PIN at VMID): the last buffer stage's
-* pull-down then ties MP1's gate (about 8.8 pF) to VMID and MP2's gate sits on it, the
-* most that hangs on VMID between edges; its output drives the specification's load.
 .param vcore={vdd}
 vsh vddh_s 0 {vddh}
 rsh vddh_s VDDH 0.2
@@ -16,14 +7,21 @@ vsi vio_s 0 {vio}
 rsi vio_s VIO 0.2
 csi VIO 0 100n
 xbias VDDH VIO 0 VMID VCAS VNB VMS bsd_bias
+* VMID's load: the real p-switch block held on (PIN at VMID), so the last buffer stage's
+* pull-down ties MP1's gate (about 8.8 pF) to VMID and MP2's gate sits on it, the most that
+* hangs on VMID between edges (held off, the margin was 3 deg higher at fs_hot)
 xp OUT PIN VDDH VMID bsd_pswitch
 rpin PIN VMID 1k
 rload OUT lmid 100
 cload lmid 0 10n
 cpin OUT 0 20p
+* probe: Middlebrook's double injection (1975), a series voltage vinj, then a shunt current
+* iinj into VMID, one ac run each; T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(VMID)/v(VMS),
+* Ti = current into VMID / current into VMS. vinj holds VMS at VMID for the operating point.
 vinj VMS VMID dc 0 ac 1
 iinj 0 VMID dc 0 ac 0
-* load: positive = current into VMID, the direction of MP1's gate charge
+* load: positive = current into VMID, the direction of MP1's gate charge; cases: none,
+* 0.5 mA into VMID (sunk by the regulator), 0.5 mA out of VMID (sourced); pm_deg is the least
 iload 0 VMID dc 0
 .control
 set num_threads=1
