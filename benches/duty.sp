@@ -37,6 +37,10 @@ VA3 a3n 0 {vddh/3}
 VXX xn 0 {x}
 
 XD OUT VDDH 0 RST_N SENSE REF VDD VIO bsd_duty
+* its load: the comparator with its clock held low (in the whole circuit it strobes once a bit)
+XC SENSE REF 0 DEC VDD VIO 0 bsd_comp
+CWS SENSE 0 20f
+CWR REF 0 20f
 
 * long reset: the chains start near their periodic state. OUT's divider nodes at their mean
 * ((0.5+x)*VDDH*(15-k)/15 after k units), S1 at the top of its triangle (OUT has just fallen at

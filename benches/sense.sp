@@ -1,14 +1,14 @@
-* sense: bsd_duty and bsd_comp together at 4 MHz, duty 50.4% and 49.6%
-* Two sensor-comparator pairs on the same supplies: OUT_HI at 50.4%, OUT_LO at 49.6%, each a
-* 0/VDDH square wave through 6 ohm, rising on CLK's rising edges (125 ns + k*250 ns).
-* RST_N released at 1 us; the comparators strobe on every CLK rising edge (kickback every
-* period). Figures: dec_hi, dec_lo = DEC (1/0) at 7.2 us, after the strobe at 7.125 us, i.e.
-* 24 CLK periods after the release; they must read 1 and 0. diff_hi_mv, diff_lo_mv:
-* SENSE-REF at that strobe (expected +-0.4% of VDDH/3 = +-10.4 mV at tt).
-
-.param tper=250n
-.param thi_hi={0.004*tper + tper/2 - 0.5n}
-.param thi_lo={-0.004*tper + tper/2 - 0.5n}
+* sense: decision point of bsd_duty and bsd_comp together, static, one mismatch sample a run
+* OUT is held at a DC level through 6 ohm (the filter then carries no ripple); RST_N is high,
+* so the tie switch is open. Each step of a 12-step binary search sets OUT, lets the operating
+* point settle the dividers and filters, strobes the comparator once on a CLK rising edge with
+* a real edge and reads DEC. The dividers' ratio comes from the operating point at OUT = VDDH/2.
+* Figures:
+*  dpoint_pct     decision point: OUT/VDDH at the flip, minus 50%, in % duty (signed)
+*  dpoint_abs_pct its magnitude
+*  div_pct        dividers alone: REF against SENSE at OUT = VDDH/2, in % duty
+*  comp_mv        SENSE-REF at the flip (comparator offset with its kickback)
+*  comp_pct       the same in % duty; div_pct + comp_pct restates dpoint_pct
 
 VDDS vdd_s 0 {vdd}
 RDD  vdd_s VDD 0.2
@@ -20,42 +20,69 @@ VHS  vh_s 0 {vddh}
 RHS  vh_s VDDH 0.2
 CHS  VDDH 0 100n
 
-VOH oh_s 0 PULSE(0 {vddh} 125n 0.5n 0.5n {thi_hi} {tper})
-ROH oh_s OUT_HI 6
-VOL ol_s 0 PULSE(0 {vddh} 125n 0.5n 0.5n {thi_lo} {tper})
-ROL ol_s OUT_LO 6
+VOUT out_s 0 DC {vddh/2}
+ROUT out_s OUT 6
 
-VCK ck_s 0 PULSE(0 {vdd} 125n 0.5n 0.5n 124.5n {tper})
+* one strobe: CLK rises at 20 ns with a 0.5 ns edge through 100 ohm; DEC read at 55 ns
+VCK ck_s 0 PULSE(0 {vdd} 20n 0.5n 0.5n 60n 200n)
 RCK ck_s CLK 100
-VRST rst_s 0 PWL(0 0 1u 0 1.0005u {vdd})
+VRST rst_s 0 DC {vdd}
 RRST rst_s RST_N 100
 
-XDH OUT_HI VDDH 0 RST_N SENSE_HI REF_HI VDD VIO bsd_duty
-XCH SENSE_HI REF_HI CLK DEC_HI VDD VIO 0 bsd_comp
-XDL OUT_LO VDDH 0 RST_N SENSE_LO REF_LO VDD VIO bsd_duty
-XCL SENSE_LO REF_LO CLK DEC_LO VDD VIO 0 bsd_comp
-
-* long reset: filter nodes start at VDDH/6
-.ic v(xdh.s1)={vddh/6} v(xdh.r1)={vddh/6} v(SENSE_HI)={vddh/6} v(REF_HI)={vddh/6}
-.ic v(xdl.s1)={vddh/6} v(xdl.r1)={vddh/6} v(SENSE_LO)={vddh/6} v(REF_LO)={vddh/6}
+XD OUT VDDH 0 RST_N SENSE REF VDD VIO bsd_duty
+XC SENSE REF CLK DEC VDD VIO 0 bsd_comp
+* wire loads between the blocks, as in bsd_top
+CWS SENSE 0 20f
+CWR REF 0 20f
+* the output latch holds a state between decisions: every transient starts it in one (an
+* operating point left it mid-rail at one seed, and its start stopped the run)
+.ic v(xc.q)={vdd} v(xc.qb)=0
 
 .control
-save v(DEC_HI) v(DEC_LO) v(VDD) v(SENSE_HI) v(REF_HI) v(SENSE_LO) v(REF_LO)
-tran 0.1n 7.2u
-let half = v(VDD)[0]/2
-meas tran vhi find v(DEC_HI) at=7.2u
-meas tran vlo find v(DEC_LO) at=7.2u
-let dh = v(SENSE_HI) - v(REF_HI)
-let dl = v(SENSE_LO) - v(REF_LO)
-meas tran dhv find dh at=7.125u
-meas tran dlv find dl at=7.125u
-let diff_hi_mv = 1000*dhv
-let diff_lo_mv = 1000*dlv
-let dec_hi = vhi gt half
-let dec_lo = vlo gt half
-echo "dec_hi = $&dec_hi"
-echo "dec_lo = $&dec_lo"
-echo "diff_hi_mv = $&diff_hi_mv"
-echo "diff_lo_mv = $&diff_lo_mv"
+op
+let t1 = v(VDDH)
+set vh = "$&t1"
+let t1 = v(SENSE)
+set vs0 = "$&t1"
+let t1 = v(REF)
+set vr0 = "$&t1"
+let t1 = v(VDD)
+set vdh = "$&t1"
+* search over OUT/VDDH - 0.5 in [-2%, +2%]; loop state in variables (vectors die with a plot)
+set lo = -0.02
+set hi = 0.02
+let k = 0
+set kk = 0
+while $kk lt 12
+  let mid = ($lo + $hi)/2
+  set md = "$&mid"
+  let vo = $vh*(0.5 + mid)
+  alter vout dc = $&vo
+  tran 0.1n 55n
+  let dv = v(DEC)[length(v(DEC)) - 1]
+  if dv gt $vdh/2
+    set hi = $md
+  else
+    set lo = $md
+  end
+  let k = $kk + 1
+  set kk = "$&k"
+end
+* flip point: the last interval's middle; SENSE-REF there from an operating point
+let mid = ($lo + $hi)/2
+let vo = $vh*(0.5 + mid)
+alter vout dc = $&vo
+op
+let vfl = v(SENSE) - v(REF)
+let dpoint_pct = 100*(v(OUT)/v(VDDH) - 0.5)
+let dpoint_abs_pct = abs(dpoint_pct)
+let div_pct = 50*($vr0 - $vs0)/$vs0
+let comp_mv = 1000*vfl
+let comp_pct = 50*vfl/$vs0
+echo "dpoint_pct = $&dpoint_pct"
+echo "dpoint_abs_pct = $&dpoint_abs_pct"
+echo "div_pct = $&div_pct"
+echo "comp_mv = $&comp_mv"
+echo "comp_pct = $&comp_pct"
 .endc
 .end

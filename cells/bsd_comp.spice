@@ -6,14 +6,11 @@
 *
 * Sizing (kit model at tt unless stated):
 *  Input pair: hv PMOS mismatch sigma(Vth) = 4.5 mV/sqrt(W*L[um2]) (kit mismatch file); pair
-*  W*L = 16 um2 -> 1.6 mV sigma of the pair, 3 sigma ~ 5 mV = 0.2% of VDDH/3. Gate area
-*  16 um2 ~ 70 fF, small beside the 1 pF filter capacitor at each input.
-*  Latch NMOS 4x0.6 um: 7 mV/sqrt(2.4) -> 6.4 mV pair, divided by the pair's gain at the
-*  start of regeneration.
-*  Measured (comp bench, tt, no mismatch, 1.5 pF filter capacitor at each input): flip points
-*  +-0.13 mV (ramp step 0.25 mV), CLK rise to DEC 2.24 ns at 10 mV; kickback 77 mV common mode
-*  (tail and drains swing through the pair's gate capacitance), 5.6 mV differential peak while
-*  deciding, about 0.3 mV differential between decisions (seen with 1 pF).
+*  W*L = 32 um2 -> 1.1 mV sigma of the pair. Gate area 32 um2 ~ 140 fF beside the 1.5 pF filter
+*  capacitor at each input.
+*  Weak tail (1/2 um): high gm/I of the pair, so D1-D2 grows before the latch starts and the
+*  latch pairs' mismatch (6.4 mV each) is divided by that gain; with an 8/0.5 um tail the
+*  latch set the offset (8 mV sigma).
 *  CLK up-shifter: hv NMOS at Vgs = VDD gives 37 uA/um (1.08 V); 6 um = 220 uA against the
 *  0.5/0.5 um PMOS load (~85 uA tt, ~100 uA sf_cold at Vgs -3.3).
 *
@@ -36,9 +33,9 @@ XMB2P CKR CKV VIO VIO sg13_hv_pmos w=6u l=0.5u ng=2       ; CKR = NOT CLK at VIO
 XMB2N CKR CKV VSS VSS sg13_hv_nmos w=3u l=0.6u ng=1
 
 * --- StrongARM latch on VIO, PMOS input (flipped: outputs reset to VSS) ---
-XMT  TL  CKR VIO VIO sg13_hv_pmos w=8u l=0.5u ng=2        ; tail, on while CLK high; Vgs = VIO: L 0.5
-XM1  D1  INP TL  TL  sg13_hv_pmos w=16u l=1u ng=4         ; input pair W*L = 16 um2 (offset)
-XM2  D2  INN TL  TL  sg13_hv_pmos w=16u l=1u ng=4         ; well tied to the common source (no body effect)
+XMT  TL  CKR VIO VIO sg13_hv_pmos w=1u l=2u ng=1          ; weak tail: high gm/I of the pair (offset)
+XM1  D1  INP TL  TL  sg13_hv_pmos w=32u l=1u ng=8         ; input pair W*L = 32 um2 (offset), high gm/I
+XM2  D2  INN TL  TL  sg13_hv_pmos w=32u l=1u ng=8         ; well tied to the common source (no body effect)
 XM3  ON1 ON2 D1  D1  sg13_hv_pmos w=2u l=0.5u ng=1        ; cross-coupled PMOS, well on its source
 XM4  ON2 ON1 D2  D2  sg13_hv_pmos w=2u l=0.5u ng=1
 XM5  ON1 ON2 VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1        ; cross-coupled NMOS, Vgs = VIO: L 0.6
@@ -75,5 +72,27 @@ XMO1P QI Q   VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1     ; output buffer, two i
 XMO1N QI Q   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMO2P DEC QI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMO2N DEC QI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* --- estimated wire loads (about 0.2 fF/um), equal on each side of the latch ---
+CWCKB CKB VSS 2f
+CWCKD CKD VSS 2f
+CWXA  XA  VSS 3f
+CWXB  XB  VSS 3f
+CWCKV CKV VSS 3f
+CWCKR CKR VSS 6f    ; tail and four reset gates, about 30 um
+CWTL  TL  VSS 4f
+CWD1  D1  VSS 3f
+CWD2  D2  VSS 3f
+CWON1 ON1 VSS 3f
+CWON2 ON2 VSS 3f
+CWSVB SVB VSS 2f
+CWRVB RVB VSS 2f
+CWS   S   VSS 3f    ; VIO to core, about 15 um
+CWR   R   VSS 3f
+CWQ1  q1  VSS 1f
+CWQ2  q2  VSS 1f
+CWQ   Q   VSS 2f
+CWQB  QB  VSS 2f
+CWQI  QI  VSS 2f
 
 .ends bsd_comp

@@ -81,8 +81,8 @@ XR2R1 R1   r_c1 VSS rppd w=0.5u l=273u b=0   ; same as the SENSE chain
 XR2R2 r_c1 r_c2 VSS rppd w=0.5u l=273u b=0
 XR2R3 r_c2 r_c3 VSS rppd w=0.5u l=273u b=0
 XR2R4 r_c3 REF  VSS rppd w=0.5u l=273u b=0
-XC2S SENSE VSS cap_cmim w=31.6u l=31.6u ; 1.5 pF at the comparator input (1.0 pF made R2 815k, its lag too large)
-XC2R REF   VSS cap_cmim w=31.6u l=31.6u ; same as SENSE
+XC2S SENSE VSS cap_cmim w=30.9u l=30.9u ; 1.43 pF: with the comparator gate (~0.15 pF) 1.58 pF, as before the pair doubled
+XC2R REF   VSS cap_cmim w=30.9u l=30.9u ; same as SENSE
 
 * --- Tie switch (on while RST_N low): SENSE to REF; Ron 3.7 kohm at 1.3 V, tt (<< R2 = 557k) ---
 * Only the comparator nodes are tied: the first sections run free during reset and hold the
@@ -102,5 +102,56 @@ XMLC  LX  LY   VIO VIO sg13_hv_pmos w=0.3u l=2u ng=1    ; weak cross-coupled loa
 XMLD  LY  LX   VIO VIO sg13_hv_pmos w=0.3u l=2u ng=1
 XMBP  TIE LY   VIO VIO sg13_hv_pmos w=1u l=0.5u ng=1     ; VIO buffer: TIE high (VIO) while RST_N low
 XMBN  TIE LY   VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1   ; drives the 1x0.6 um tie gate
+
+* --- estimated wire loads (about 0.2 fF/um): 1 fF at each joint of unit segments, equal in
+* both chains; the segments carry their own capacitance to the substrate ---
+CWSA1 s_a1 VSS 1f
+CWSA2 s_a2 VSS 1f
+CWSA3 s_a3 VSS 1f
+CWSA4 s_a4 VSS 1f
+CWSA5 s_a5 VSS 1f
+CWSA6 s_a6 VSS 1f
+CWSA7 s_a7 VSS 1f
+CWSA8 s_a8 VSS 1f
+CWSA9 s_a9 VSS 1f
+CWSB1 s_b1 VSS 1f
+CWSB2 s_b2 VSS 1f
+CWSB3 s_b3 VSS 1f
+CWSB4 s_b4 VSS 1f
+CWSC1 s_c1 VSS 1f
+CWSC2 s_c2 VSS 1f
+CWSC3 s_c3 VSS 1f
+CWRA1 r_a1 VSS 1f
+CWRA2 r_a2 VSS 1f
+CWRA3 r_a3 VSS 1f
+CWRA4 r_a4 VSS 1f
+CWRA5 r_a5 VSS 1f
+CWRA6 r_a6 VSS 1f
+CWRA7 r_a7 VSS 1f
+CWRA8 r_a8 VSS 1f
+CWRA9 r_a9 VSS 1f
+CWRA10 r_a10 VSS 1f
+CWRA11 r_a11 VSS 1f
+CWRA12 r_a12 VSS 1f
+CWRA13 r_a13 VSS 1f
+CWRA14 r_a14 VSS 1f
+CWRA15 r_a15 VSS 1f
+CWRA16 r_a16 VSS 1f
+CWRA17 r_a17 VSS 1f
+CWRA18 r_a18 VSS 1f
+CWRA19 r_a19 VSS 1f
+CWRB1 r_b1 VSS 1f
+CWRB2 r_b2 VSS 1f
+CWRB3 r_b3 VSS 1f
+CWRC1 r_c1 VSS 1f
+CWRC2 r_c2 VSS 1f
+CWRC3 r_c3 VSS 1f
+CWS1 S1 VSS 2f
+CWR1 R1 VSS 2f
+CWTIE TIE VSS 3f
+CWRSTB RSTB VSS 2f
+CWRSTD RSTD VSS 2f
+CWLX LX VSS 2f
+CWLY LY VSS 2f
 
 .ends bsd_duty
