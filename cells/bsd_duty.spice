@@ -19,7 +19,7 @@
 *  Ripple pk-pk at SENSE 0.25% of VDDH/3 at tt (duty bench). The strobe (CLK rising) falls
 *  ~12 ns before the ripple's mean crossing (lag of the resistors' own capacitance):
 *  SENSE-REF at the strobe is +0.045% duty off the true average at tt (duty bench).
-*  C2 = 1.5 pF at each comparator input: R2 stays one section apart from the first, and its
+*  C2 = 1.43 pF at each comparator input (1.58 pF with the comparator gate): R2 stays one section apart from the first, and its
 *  distributed lag (~R2^2) stays small; the comparator's kickback is common mode (duty/comp).
 *
 * Ports: OUT VDDH VSS RST_N SENSE REF VDD VIO
