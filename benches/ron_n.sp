@@ -8,7 +8,7 @@ csh VDDH 0 1u
 vsi vio_s 0 {vio}
 rsi vio_s VIO 0.2
 csi VIO 0 100n
-xbias VDDH VIO 0 VMID VCAS VNB bsd_bias
+xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
 vnin nin_s 0 {vio}
 rnin nin_s NIN 100
 xn OUT NIN VIO 0 VNB bsd_nswitch

@@ -9,7 +9,7 @@ csh VDDH 0 1u
 vsi vio_s 0 {vio}
 rsi vio_s VIO 0.2
 csi VIO 0 100n
-xbias VDDH VIO 0 VMID VCAS VNB bsd_bias
+xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
 vpin pin_s VMID 0
 rpin pin_s PIN 100
 xp OUT PIN VDDH VMID bsd_pswitch

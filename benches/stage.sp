@@ -11,7 +11,7 @@ csh VDDH 0 1u
 vsi vio_s 0 {vio}
 rsi vio_s VIO 0.2
 csi VIO 0 100n
-xbias VDDH VIO 0 VMID VCAS VNB bsd_bias
+xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
 xn OUT NIN VIO 0 VNB bsd_nswitch
 xp OUT PIN VDDH VMID bsd_pswitch
 * NIN: low (n off) 5.5..55 ns of each period

@@ -147,40 +147,27 @@ def pairs(kind):
 
 def window_mean(t, v, a, b):
     """Time average of v over [a, b] by the trapezoid rule on the run's own points."""
-    mask = (t > a) & (t < b)
-    tt = np.concatenate(([a], t[mask], [b]))
-    vv = np.concatenate(([np.interp(a, t, v)], v[mask], [np.interp(b, t, v)]))
-    return float(np.trapezoid(vv, tt) / (b - a))
+    return float(window_means(t, v, np.array([a]), np.array([b]))[0])
 
 
-def per_period(devices, names, arr, t0, period):
-    """Worst steady and worst peak figure of each whole period after t0: two arrays."""
-    t = arr[:, 0]
-    wave = node_lookup(names, arr)
-    n = int(np.floor((t[-1] - t0) / period * (1 + 1e-9)))
-    if n < 1:
-        raise StressError("the run holds no whole period after t0")
+def window_means(t, v, a, b):
+    """Time averages of the piecewise-linear v over the windows [a[k], b[k]]."""
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+
+    def integral(x):
+        i = np.clip(np.searchsorted(t, x, "right") - 1, 0, len(t) - 2)
+        vx = np.interp(x, t, v)
+        return cum[i] + 0.5 * (v[i] + vx) * (x - t[i])
+
+    return (integral(b) - integral(a)) / (b - a)
+
+
+def half_windows(t, t0, period):
+    """The last 20% of every whole half period after t0: arrays of starts and ends."""
     half = period / 2
-    steady, peak = np.zeros(n), np.zeros(n)
-    bounds = [(np.searchsorted(t, t0 + k * period), np.searchsorted(t, t0 + (k + 1) * period, "right"))
-              for k in range(n)]
-    for name, kind, d, g, s, b in devices:
-        nets = {"d": wave(d), "g": wave(g), "s": wave(s), "b": wave(b)}
-        for label, x, y in pairs(kind):
-            diff = nets[x] - nets[y]
-            for k, (i, j) in enumerate(bounds):
-                peak[k] = max(peak[k], float(np.max(np.abs(diff[i:j]))))
-                for h in (1, 2):
-                    e = t0 + k * period + h * half
-                    steady[k] = max(steady[k], abs(window_mean(t, diff, e - 0.2 * half, e)))
-    return steady, peak
-
-
-def drift(series, n):
-    """|worst of the last n entries - worst of the n before|."""
-    if len(series) < 2 * n:
-        raise StressError(f"{len(series)} whole periods after t0, {2 * n} needed to judge settling")
-    return abs(float(np.max(series[-n:])) - float(np.max(series[-2 * n:-n])))
+    n = int(np.floor((t[-1] - t0) / half * (1 + 1e-9)))
+    ends = t0 + half * np.arange(1, n + 1)
+    return ends - 0.2 * half, ends
 
 
 def stress(devices, names, arr, t0, period=None, peak_only=False):
@@ -189,17 +176,11 @@ def stress(devices, names, arr, t0, period=None, peak_only=False):
         raise StressError(f"t0 {t0} is after the end of the run ({t[-1]})")
     wave = node_lookup(names, arr)
     after = t >= t0
-    windows = []
     if not peak_only:
         if period is None or period <= 0:
             raise StressError("a period is needed for the steady figure")
-        half = period / 2
-        k = 0
-        while t0 + (k + 1) * half <= t[-1] * (1 + 1e-9):
-            end = t0 + (k + 1) * half
-            windows.append((end - 0.2 * half, end))
-            k += 1
-        if not windows:
+        starts, ends = half_windows(t, t0, period)
+        if not len(ends):
             raise StressError("the run holds no whole half period after t0")
     worst = {"steady": (0.0, None), "peak": (0.0, None), "junction": (0.0, None)}
     for name, kind, d, g, s, b in devices:
@@ -209,10 +190,11 @@ def stress(devices, names, arr, t0, period=None, peak_only=False):
             pk = float(np.max(np.abs(diff[after])))
             if pk > worst["peak"][0]:
                 worst["peak"] = (pk, f"{name} v{label}")
-            for a, e in windows:
-                st = abs(window_mean(t, diff, a, e))
-                if st > worst["steady"][0]:
-                    worst["steady"] = (st, f"{name} v{label} window ending {e:.4g}")
+            if not peak_only:
+                st = np.abs(window_means(t, diff, starts, ends))
+                k = int(np.argmax(st))
+                if st[k] > worst["steady"][0]:
+                    worst["steady"] = (float(st[k]), f"{name} v{label} window ending {ends[k]:.4g}")
         if kind == "n":
             # junctions of drain and source to the body (the substrate)
             for label, x in (("db", "d"), ("sb", "s")):
@@ -224,6 +206,37 @@ def stress(devices, names, arr, t0, period=None, peak_only=False):
             if j > worst["junction"][0]:
                 worst["junction"] = (j, f"{name} n-well")
     return worst
+
+
+def per_period(devices, names, arr, t0, period):
+    """Worst steady and worst peak figure of each whole period after t0: two arrays."""
+    t = arr[:, 0]
+    wave = node_lookup(names, arr)
+    n = int(np.floor((t[-1] - t0) / period * (1 + 1e-9)))
+    if n < 1:
+        raise StressError("the run holds no whole period after t0")
+    starts, ends = half_windows(t, t0, period)
+    starts, ends = starts[: 2 * n], ends[: 2 * n]
+    first = np.searchsorted(t, t0)
+    cuts = np.searchsorted(t, t0 + period * np.arange(n + 1))
+    steady, peak = np.zeros(n), np.zeros(n)
+    for name, kind, d, g, s, b in devices:
+        nets = {"d": wave(d), "g": wave(g), "s": wave(s), "b": wave(b)}
+        for label, x, y in pairs(kind):
+            diff = nets[x] - nets[y]
+            mag = np.abs(diff)
+            pk = np.maximum.reduceat(mag[first:cuts[-1]], cuts[:-1] - first)
+            peak = np.maximum(peak, pk)
+            st = np.abs(window_means(t, diff, starts, ends)).reshape(n, 2).max(axis=1)
+            steady = np.maximum(steady, st)
+    return steady, peak
+
+
+def drift(series, n):
+    """|worst of the last n entries - worst of the n before|."""
+    if len(series) < 2 * n:
+        raise StressError(f"{len(series)} whole periods after t0, {2 * n} needed to judge settling")
+    return abs(float(np.max(series[-n:])) - float(np.max(series[-2 * n:-n])))
 
 
 def main(argv=None):
