@@ -1,140 +1,216 @@
-* bsd_lshift bench: trimmed delay, trim step over the 32 codes, dead time, static current, stress
+* bsd_lshift bench: trimmed delay, trim step over the 32 codes, dead time at the switch gates
 *
-* One bsd_lshift with its loads: 50 fF switch-buffer input + 10 fF wire on NIN and on PIN.
-* Supplies from {vdd}, {vio}, {vddh} through 0.2 ohm with board decoupling; VMID = VDDH - VIO
-* and VCAS = VDDH - VIO/2 are bench sources (bsd_bias stands in their place in the driver).
-* PWM: 1.2 V-class source through 100 ohm with 0.5 ns edges, 4 MHz 50% for four periods,
-* then held high 300 ns and low 300 ns (static current in both states).
-* Figures (ns, uA): delay_rise_ns (PWM 50% -> PIN 50% falling), delay_fall_ns (PWM 50% ->
-* NIN 50% rising), both at code 0; dead_rise_ns (NIN falling -> PIN falling), dead_fall_ns
-* (PIN rising -> NIN rising); step_min_ns, step_max_ns over the 31 code steps (-16..15),
-* th_step_ns (TH at code 0), range_ns (code 15 - code -16); iq_ua: the larger of the two static
-* states, each the sum of the magnitudes of the five supply currents.
-* The 4 MHz run is written to stress.raw with the device listing (devices.txt) for
-* tools/stress.py (--period 250e-9 --t0 520e-9).
+* One bsd_lshift driving the real switch blocks: NIN into bsd_nswitch, PIN into bsd_pswitch,
+* OUT into 100 ohm + 10 nF with 20 pF at the pin; 30 fF of wire on NIN and PIN as in bsd_top.
+* The switch blocks have supply sources of their own (same values), so the supply currents of
+* the level shifter stay apart. VMID = VDDH - VIO, VCAS = (VDDH + VMID)/2 and
+* VNB = max(VIO, VDDH/3) are bench sources (bsd_bias stands in their place in the driver).
+* Run: 4 MHz 50% for four periods, PWM held high 300 ns and low 300 ns (static current in both
+* states), then VIO removed with VDDH up (VNB = VDDH/3, VMID = 2 VDDH/3) and held 300 ns.
+* tools/stress.py judges every sg13_hv device from the third period to the end.
+* Figures (ns, uA, V): delay_rise_ns (PWM 50% -> PIN 50% falling), delay_fall_ns (PWM 50% ->
+* NIN 50% rising), out_skew_ns (PWM -> OUT rising minus PWM -> OUT falling), all at code 0;
+* dead_p_ns: least time from MN1's gate falling through 0.6 V to MP1's gate falling through
+* VDDH - 0.6 V, dead_n_ns: least time from MP1's gate rising through VDDH - 0.6 V to MN1's
+* gate rising through 0.6 V (three edges each); step_min_ns, step_max_ns over the 31 code
+* steps, th_step_ns (TH at code 0), range_ns (code 15 - code -16), one PWM edge a code in
+* one run; iq_ua: the larger static state, the sum of the magnitudes of
+* the level shifter's five supply currents; op_* the latch nodes of the operating points with
+* PWM held low and high; points_per_period: time points of the third carrier period.
 
-* ---- supplies
+* ---- supplies of the level shifter
 VSD vdds 0 {vdd}
 RSD vdds vdd 0.2
 CSD vdd 0 100n
-VSI vios 0 {vio}
+VSI vios 0 PWL(0 {vio} 1650n {vio} 1750n 0)
 RSI vios vio 0.2
 CSI vio 0 100n
 VSH vddhs 0 {vddh}
 RSH vddhs vddh 0.2
 CSH vddh 0 100n
-VSM vmids 0 {vddh-vio}
+VSM vmids 0 PWL(0 {vddh-vio} 1650n {vddh-vio} 1750n {2*vddh/3})
 RSM vmids vmid 0.5
 CSM vmid vddh 300p
-VSC vcass 0 {vddh-vio/2}
+VSC vcass 0 PWL(0 {vddh-vio/2} 1650n {vddh-vio/2} 1750n {5*vddh/6})
 RSC vcass vcas 0.5
 CSC vcas 0 10p
+VSN vnbs 0 PWL(0 {max(vio, vddh/3)} 1650n {max(vio, vddh/3)} 1750n {vddh/3})
+RSN vnbs vnb 0.5
+CSN vnb 0 60p
+
+* ---- supplies of the switch blocks (same values, separate sources)
+VSIS viosw 0 PWL(0 {vio} 1650n {vio} 1750n 0)
+RSIS viosw vio_sw 0.2
+CSIS vio_sw 0 100n
+VSHS vddhsw 0 {vddh}
+RSHS vddhsw vddh_sw 0.2
+CSHS vddh_sw 0 100n
+VSMS vmidsw 0 PWL(0 {vddh-vio} 1650n {vddh-vio} 1750n {2*vddh/3})
+RSMS vmidsw vmid_sw 0.5
+CSMS vmid_sw vddh_sw 300p
+VSNS vnbsw 0 PWL(0 {max(vio, vddh/3)} 1650n {max(vio, vddh/3)} 1750n {vddh/3})
+RSNS vnbsw vnb_sw 0.5
+CSNS vnb_sw 0 60p
 
 * ---- stimulus
-VPW pws 0 PWL(0n 0 20n 0 20.5n {vdd} 145n {vdd} 145.5n 0 270n 0 270.5n {vdd} 395n {vdd}
-+ 395.5n 0 520n 0 520.5n {vdd} 645n {vdd} 645.5n 0 770n 0 770.5n {vdd} 895n {vdd} 895.5n 0
-+ 1020n 0 1020.5n {vdd} 1320n {vdd} 1320.5n 0)
+VPW pws 0 PWL(0 {vdd} 1u {vdd})
 RPW pws pwm 100
-* trim code: bench sources through 100 ohm, code 0 unless the loop below alters them
-VT4 t4s 0 0
+* trim code: bench sources through 100 ohm, code 0 until the sweep sets them
+VT4 t4s 0 PULSE(0 0 0 1n 1n 1u 2u)
 RT4 t4s t4 100
-VT3 t3s 0 0
+VT3 t3s 0 PULSE(0 0 0 1n 1n 1u 2u)
 RT3 t3s t3 100
-VT2 t2s 0 0
+VT2 t2s 0 PULSE(0 0 0 1n 1n 1u 2u)
 RT2 t2s t2 100
-VT1 t1s 0 0
+VT1 t1s 0 PULSE(0 0 0 1n 1n 1u 2u)
 RT1 t1s t1 100
-VT0 t0s 0 0
+VT0 t0s 0 PULSE(0 0 0 1n 1n 1u 2u)
 RT0 t0s t0 100
-VTH ths 0 0
+VTH ths 0 PULSE(0 0 0 1n 1n 1u 2u)
 RTH ths th 100
 
 * ---- device under test and its loads
-X1 pwm t4 t3 t2 t1 t0 th nin pin vdd vio vddh vmid vcas 0 bsd_lshift
-CNIN nin 0 60f
-CPIN pin 0 60f
+X1 pwm t4 t3 t2 t1 t0 th nin pin vdd vio vddh vmid vcas vnb 0 bsd_lshift
+CWN nin 0 30f
+CWP pin vddh_sw 30f
+XN out nin vio_sw 0 vnb_sw bsd_nswitch
+XP out pin vddh_sw vmid_sw bsd_pswitch
+CPAD out 0 20p
+RL out outc 100
+CL outc 0 10n
 
 .control
 set num_threads=1
 set filetype=binary
 option method=gear reltol=1e-4
-* levels for the measures and the trim sources, from the operating point
+* operating points with PWM held high, then low (the PWL's first value); each later run
+* starts from the PWM-low solution
 op
 let lv_core = v(vdds)
+set vcore = "$&lv_core"
+let opv = v(nin)
+echo op_high_nin_v = $&opv
+let opv = v(pin)
+echo op_high_pin_v = $&opv
+let opv = v(x1.ua)
+echo op_high_ua_v = $&opv
+let opv = v(x1.ub)
+echo op_high_ub_v = $&opv
+let opv = v(x1.q1)
+echo op_high_q1_v = $&opv
+let opv = v(x1.q2)
+echo op_high_q2_v = $&opv
+alter @vpw[pwl] = [ 0 0 1u 0 ]
+op
 let lv_nmid = v(vios)/2
 let lv_pmid = v(vddhs) - v(vios)/2
 let lv_cmid = v(vdds)/2
-set vcore = "$&lv_core"
+let lv_omid = v(vddhs)/2
+let lv_gpth = v(vddhsw) - 0.6
 set nmid = "$&lv_nmid"
 set pmid = "$&lv_pmid"
 set cmid = "$&lv_cmid"
+set omid = "$&lv_omid"
+set gpth = "$&lv_gpth"
+let opv = v(nin)
+echo op_low_nin_v = $&opv
+let opv = v(pin)
+echo op_low_pin_v = $&opv
+let opv = v(x1.ua)
+echo op_low_ua_v = $&opv
+let opv = v(x1.ub)
+echo op_low_ub_v = $&opv
+let opv = v(x1.q1)
+echo op_low_q1_v = $&opv
+let opv = v(x1.q2)
+echo op_low_q2_v = $&opv
 
 * figures kept in the const plot across the runs
 setplot const
 let delay_rise_ns = 0
 let delay_fall_ns = 0
-let dead_rise_ns = 0
-let dead_fall_ns = 0
+let out_skew_ns = 0
+let dead_p_ns = 0
+let dead_n_ns = 0
 let iq_high_ua = 0
 let iq_low_ua = 0
+let points_per_period = 0
 let vt = 0
 let dcode = vector(33)
 let k = 0
 
+* ---- trim sweep in one run: window k (80 ns from 80k ns) holds code k - 16 (k = 0..31) and
+* window 32 code 0 with TH; PWM rises 5 ns into each window, PIN falling is the target
+alter @vpw[pwl] = [ 0 0 5n 0 5.5n $vcore 45n $vcore 45.5n 0 85n 0 85.5n $vcore 125n $vcore 125.5n 0 165n 0 165.5n $vcore 205n $vcore 205.5n 0 245n 0 245.5n $vcore 285n $vcore 285.5n 0 325n 0 325.5n $vcore 365n $vcore 365.5n 0 405n 0 405.5n $vcore 445n $vcore 445.5n 0 485n 0 485.5n $vcore 525n $vcore 525.5n 0 565n 0 565.5n $vcore 605n $vcore 605.5n 0 645n 0 645.5n $vcore 685n $vcore 685.5n 0 725n 0 725.5n $vcore 765n $vcore 765.5n 0 805n 0 805.5n $vcore 845n $vcore 845.5n 0 885n 0 885.5n $vcore 925n $vcore 925.5n 0 965n 0 965.5n $vcore 1005n $vcore 1005.5n 0 1045n 0 1045.5n $vcore 1085n $vcore 1085.5n 0 1125n 0 1125.5n $vcore 1165n $vcore 1165.5n 0 1205n 0 1205.5n $vcore 1245n $vcore 1245.5n 0 1285n 0 1285.5n $vcore 1325n $vcore 1325.5n 0 1365n 0 1365.5n $vcore 1405n $vcore 1405.5n 0 1445n 0 1445.5n $vcore 1485n $vcore 1485.5n 0 1525n 0 1525.5n $vcore 1565n $vcore 1565.5n 0 1605n 0 1605.5n $vcore 1645n $vcore 1645.5n 0 1685n 0 1685.5n $vcore 1725n $vcore 1725.5n 0 1765n 0 1765.5n $vcore 1805n $vcore 1805.5n 0 1845n 0 1845.5n $vcore 1885n $vcore 1885.5n 0 1925n 0 1925.5n $vcore 1965n $vcore 1965.5n 0 2005n 0 2005.5n $vcore 2045n $vcore 2045.5n 0 2085n 0 2085.5n $vcore 2125n $vcore 2125.5n 0 2165n 0 2165.5n $vcore 2205n $vcore 2205.5n 0 2245n 0 2245.5n $vcore 2285n $vcore 2285.5n 0 2325n 0 2325.5n $vcore 2365n $vcore 2365.5n 0 2405n 0 2405.5n $vcore 2445n $vcore 2445.5n 0 2485n 0 2485.5n $vcore 2525n $vcore 2525.5n 0 2565n 0 2565.5n $vcore 2605n $vcore 2605.5n 0 ]
+alter @vt0[pulse] = [ 0 $vcore 80n 1n 1n 79n 160n ]
+alter @vt1[pulse] = [ 0 $vcore 160n 1n 1n 159n 320n ]
+alter @vt2[pulse] = [ 0 $vcore 320n 1n 1n 319n 640n ]
+alter @vt3[pulse] = [ 0 $vcore 640n 1n 1n 639n 1280n ]
+alter @vt4[pulse] = [ $vcore 0 1280n 1n 1n 10u 20u ]
+alter @vth[pulse] = [ 0 $vcore 2560n 1n 1n 10u 20u ]
+save v(pwm) v(pin)
+tran 0.1n 2640n 0 1n
+set sweepplot = $curplot
+setplot const
+while k < 33
+  let kk = k + 1
+  setplot $sweepplot
+  meas tran dk trig v(pwm) val=$cmid rise=$&kk targ v(pin) val=$pmid fall=$&kk
+  let const.dcode[const.k] = dk
+  setplot const
+  let k = k + 1
+end
+setplot const
 * ---- 4 MHz run at code 0; third period: PWM rises at 520 ns and falls at 645 ns
-tran 0.02n 1620n
+save all
+alter @vt0[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vt1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vt2[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vt3[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vt4[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vth[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vpw[pwl] = [ 0 0 20n 0 20.5n $vcore 145n $vcore 145.5n 0 270n 0 270.5n $vcore 395n $vcore 395.5n 0 520n 0 520.5n $vcore 645n $vcore 645.5n 0 770n 0 770.5n $vcore 895n $vcore 895.5n 0 1020n 0 1020.5n $vcore 1320n $vcore 1320.5n 0 ]
+tran 0.1n 2050n 0 2n
 write stress.raw all
 listing e > devices.txt
 meas tran delay_rise trig v(pwm) val=$cmid rise=3 targ v(pin) val=$pmid fall=3
 meas tran delay_fall trig v(pwm) val=$cmid fall=3 targ v(nin) val=$nmid rise=3
-meas tran nin_fall trig v(pwm) val=$cmid rise=3 targ v(nin) val=$nmid fall=3
-meas tran pin_rise trig v(pwm) val=$cmid fall=3 targ v(pin) val=$pmid rise=3
+meas tran out_rise trig v(pwm) val=$cmid rise=3 targ v(out) val=$omid rise=3
+meas tran out_fall trig v(pwm) val=$cmid fall=3 targ v(out) val=$omid fall=3
+* gate non-overlap on the 2nd to 4th edges of each kind
+meas tran dp2 trig v(xn.gn) val=0.6 fall=2 targ v(xp.gp) val=$gpth fall=2
+meas tran dp3 trig v(xn.gn) val=0.6 fall=3 targ v(xp.gp) val=$gpth fall=3
+meas tran dp4 trig v(xn.gn) val=0.6 fall=4 targ v(xp.gp) val=$gpth fall=4
+meas tran dn2 trig v(xp.gp) val=$gpth rise=2 targ v(xn.gn) val=0.6 rise=2
+meas tran dn3 trig v(xp.gp) val=$gpth rise=3 targ v(xn.gn) val=0.6 rise=3
+meas tran dn4 trig v(xp.gp) val=$gpth rise=4 targ v(xn.gn) val=0.6 rise=4
 * static currents at the end of each hold (PWM high 1020-1320 ns, low 1320-1620 ns)
 meas tran ihd avg i(vsd) from=1270n to=1320n
 meas tran ihi avg i(vsi) from=1270n to=1320n
 meas tran ihh avg i(vsh) from=1270n to=1320n
 meas tran ihm avg i(vsm) from=1270n to=1320n
 meas tran ihc avg i(vsc) from=1270n to=1320n
+meas tran ihn avg i(vsn) from=1270n to=1320n
 meas tran ild avg i(vsd) from=1570n to=1620n
 meas tran ili avg i(vsi) from=1570n to=1620n
 meas tran ilh avg i(vsh) from=1570n to=1620n
 meas tran ilm avg i(vsm) from=1570n to=1620n
 meas tran ilc avg i(vsc) from=1570n to=1620n
-let iq_high = abs(ihd) + abs(ihi) + abs(ihh) + abs(ihm) + abs(ihc)
-let iq_low = abs(ild) + abs(ili) + abs(ilh) + abs(ilm) + abs(ilc)
+meas tran iln avg i(vsn) from=1570n to=1620n
+let inper = (time ge 520e-9) and (time lt 770e-9)
+let const.points_per_period = mean(inper)*length(inper)
+let iq_high = abs(ihd) + abs(ihi) + abs(ihh) + abs(ihm) + abs(ihc) + abs(ihn)
+let iq_low = abs(ild) + abs(ili) + abs(ilh) + abs(ilm) + abs(ilc) + abs(iln)
 let const.delay_rise_ns = delay_rise*1e9
 let const.delay_fall_ns = delay_fall*1e9
-let const.dead_rise_ns = (delay_rise - nin_fall)*1e9
-let const.dead_fall_ns = (delay_fall - pin_rise)*1e9
+let const.out_skew_ns = (out_rise - out_fall)*1e9
+let dpa = (dp2 + dp3 - abs(dp2 - dp3))/2
+let const.dead_p_ns = 1e9*(dpa + dp4 - abs(dpa - dp4))/2
+let dna = (dn2 + dn3 - abs(dn2 - dn3))/2
+let const.dead_n_ns = 1e9*(dna + dn4 - abs(dna - dn4))/2
 let const.iq_high_ua = 1e6*iq_high
 let const.iq_low_ua = 1e6*iq_low
 
-* ---- trim sweep: PWM period 60 ns (rises at 5 and 65 ns); second rising edge to PIN falling,
-* codes -16..15, then code 0 with TH
-alter @vpw[pwl] = [ 0 0 5n 0 5.5n $vcore 35n $vcore 35.5n 0 65n 0 65.5n $vcore ]
-setplot const
-while k < 33
-  * u = code + 16: T4 = NOT bit 4 of u, T3..T0 = bits 3..0 of u; run 32 is code 0 with TH
-  let u = k - 16*floor(k/32)
-  let const.vt = $vcore*(1 - floor(u/16))
-  alter vt4 dc = const.vt
-  let const.vt = $vcore*(floor(u/8) - 2*floor(u/16))
-  alter vt3 dc = const.vt
-  let const.vt = $vcore*(floor(u/4) - 2*floor(u/8))
-  alter vt2 dc = const.vt
-  let const.vt = $vcore*(floor(u/2) - 2*floor(u/4))
-  alter vt1 dc = const.vt
-  let const.vt = $vcore*(u - 2*floor(u/2))
-  alter vt0 dc = const.vt
-  let const.vt = $vcore*floor(k/32)
-  alter vth dc = const.vt
-  save v(pwm) v(pin)
-  tran 0.02n 100n
-  meas tran dk trig v(pwm) val=$cmid rise=2 targ v(pin) val=$pmid fall=2
-  let const.dcode[const.k] = dk
-  setplot const
-  let k = k + 1
-end
 let steps = dcode[1,31] - dcode[0,30]
 let step_min_ns = 1e9*vecmin(steps)
 let step_max_ns = 1e9*vecmax(steps)
@@ -150,8 +226,9 @@ if iq_low_ua > iq_high_ua
 end
 echo delay_rise_ns = $&delay_rise_ns
 echo delay_fall_ns = $&delay_fall_ns
-echo dead_rise_ns = $&dead_rise_ns
-echo dead_fall_ns = $&dead_fall_ns
+echo out_skew_ns = $&out_skew_ns
+echo dead_p_ns = $&dead_p_ns
+echo dead_n_ns = $&dead_n_ns
 echo step_min_ns = $&step_min_ns
 echo step_max_ns = $&step_max_ns
 echo th_step_ns = $&th_step_ns
@@ -160,5 +237,7 @@ echo nonmonotonic_steps = $&nonmonotonic_steps
 echo iq_ua = $&iq_ua
 echo iq_high_ua = $&iq_high_ua
 echo iq_low_ua = $&iq_low_ua
+echo points_per_period = $&points_per_period
+rusage totcputime
 .endc
 .end
