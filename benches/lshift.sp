@@ -6,7 +6,8 @@
 * the level shifter stay apart. VMID = VDDH - VIO, VCAS = (VDDH + VMID)/2 and
 * VNB = max(VIO, VDDH/3) are bench sources (bsd_bias stands in their place in the driver).
 * Run: 4 MHz 50% for four periods, PWM held high 300 ns and low 300 ns (static current in both
-* states), then VIO removed with VDDH up (VNB = VDDH/3, VMID = 2 VDDH/3) and held 300 ns.
+* states), PWM low to 2.7 us, then VIO removed with VDDH up (VNB = VDDH/3, VMID = 2 VDDH/3)
+* and held 300 ns.
 * tools/stress.py judges every sg13_hv device from the third period to the end.
 * Figures (ns, uA, V): delay_rise_ns (PWM 50% -> PIN 50% falling), delay_fall_ns (PWM 50% ->
 * NIN 50% rising), out_skew_ns (PWM -> OUT rising minus PWM -> OUT falling), all at code 0;
@@ -22,33 +23,33 @@
 VSD vdds 0 {vdd}
 RSD vdds vdd 0.2
 CSD vdd 0 100n
-VSI vios 0 PWL(0 {vio} 1650n {vio} 1750n 0)
+VSI vios 0 PWL(0 {vio} 2700n {vio} 2800n 0)
 RSI vios vio 0.2
 CSI vio 0 100n
 VSH vddhs 0 {vddh}
 RSH vddhs vddh 0.2
 CSH vddh 0 100n
-VSM vmids 0 PWL(0 {vddh-vio} 1650n {vddh-vio} 1750n {2*vddh/3})
+VSM vmids 0 PWL(0 {vddh-vio} 2700n {vddh-vio} 2800n {2*vddh/3})
 RSM vmids vmid 0.5
 CSM vmid vddh 300p
-VSC vcass 0 PWL(0 {vddh-vio/2} 1650n {vddh-vio/2} 1750n {5*vddh/6})
+VSC vcass 0 PWL(0 {vddh-vio/2} 2700n {vddh-vio/2} 2800n {5*vddh/6})
 RSC vcass vcas 0.5
 CSC vcas 0 10p
-VSN vnbs 0 PWL(0 {max(vio, vddh/3)} 1650n {max(vio, vddh/3)} 1750n {vddh/3})
+VSN vnbs 0 PWL(0 {max(vio, vddh/3)} 2700n {max(vio, vddh/3)} 2800n {vddh/3})
 RSN vnbs vnb 0.5
 CSN vnb 0 60p
 
 * ---- supplies of the switch blocks (same values, separate sources)
-VSIS viosw 0 PWL(0 {vio} 1650n {vio} 1750n 0)
+VSIS viosw 0 PWL(0 {vio} 2700n {vio} 2800n 0)
 RSIS viosw vio_sw 0.2
 CSIS vio_sw 0 100n
 VSHS vddhsw 0 {vddh}
 RSHS vddhsw vddh_sw 0.2
 CSHS vddh_sw 0 100n
-VSMS vmidsw 0 PWL(0 {vddh-vio} 1650n {vddh-vio} 1750n {2*vddh/3})
+VSMS vmidsw 0 PWL(0 {vddh-vio} 2700n {vddh-vio} 2800n {2*vddh/3})
 RSMS vmidsw vmid_sw 0.5
 CSMS vmid_sw vddh_sw 300p
-VSNS vnbsw 0 PWL(0 {max(vio, vddh/3)} 1650n {max(vio, vddh/3)} 1750n {vddh/3})
+VSNS vnbsw 0 PWL(0 {max(vio, vddh/3)} 2700n {max(vio, vddh/3)} 2800n {vddh/3})
 RSNS vnbsw vnb_sw 0.5
 CSNS vnb_sw 0 60p
 
@@ -140,7 +141,8 @@ let dcode = vector(33)
 let k = 0
 
 * ---- trim sweep in one run: window k (80 ns from 80k ns) holds code k - 16 (k = 0..31) and
-* window 32 code 0 with TH; PWM rises 5 ns into each window, PIN falling is the target
+* window 32 code 0 with TH; PWM rises 5 ns into each window and stays high 40 ns, PIN falling
+* is the target; the sweep ends before the supply sources remove VIO at 2700 ns
 alter @vpw[pwl] = [ 0 0 5n 0 5.5n $vcore 45n $vcore 45.5n 0 85n 0 85.5n $vcore 125n $vcore 125.5n 0 165n 0 165.5n $vcore 205n $vcore 205.5n 0 245n 0 245.5n $vcore 285n $vcore 285.5n 0 325n 0 325.5n $vcore 365n $vcore 365.5n 0 405n 0 405.5n $vcore 445n $vcore 445.5n 0 485n 0 485.5n $vcore 525n $vcore 525.5n 0 565n 0 565.5n $vcore 605n $vcore 605.5n 0 645n 0 645.5n $vcore 685n $vcore 685.5n 0 725n 0 725.5n $vcore 765n $vcore 765.5n 0 805n 0 805.5n $vcore 845n $vcore 845.5n 0 885n 0 885.5n $vcore 925n $vcore 925.5n 0 965n 0 965.5n $vcore 1005n $vcore 1005.5n 0 1045n 0 1045.5n $vcore 1085n $vcore 1085.5n 0 1125n 0 1125.5n $vcore 1165n $vcore 1165.5n 0 1205n 0 1205.5n $vcore 1245n $vcore 1245.5n 0 1285n 0 1285.5n $vcore 1325n $vcore 1325.5n 0 1365n 0 1365.5n $vcore 1405n $vcore 1405.5n 0 1445n 0 1445.5n $vcore 1485n $vcore 1485.5n 0 1525n 0 1525.5n $vcore 1565n $vcore 1565.5n 0 1605n 0 1605.5n $vcore 1645n $vcore 1645.5n 0 1685n 0 1685.5n $vcore 1725n $vcore 1725.5n 0 1765n 0 1765.5n $vcore 1805n $vcore 1805.5n 0 1845n 0 1845.5n $vcore 1885n $vcore 1885.5n 0 1925n 0 1925.5n $vcore 1965n $vcore 1965.5n 0 2005n 0 2005.5n $vcore 2045n $vcore 2045.5n 0 2085n 0 2085.5n $vcore 2125n $vcore 2125.5n 0 2165n 0 2165.5n $vcore 2205n $vcore 2205.5n 0 2245n 0 2245.5n $vcore 2285n $vcore 2285.5n 0 2325n 0 2325.5n $vcore 2365n $vcore 2365.5n 0 2405n 0 2405.5n $vcore 2445n $vcore 2445.5n 0 2485n 0 2485.5n $vcore 2525n $vcore 2525.5n 0 2565n 0 2565.5n $vcore 2605n $vcore 2605.5n 0 ]
 alter @vt0[pulse] = [ 0 $vcore 80n 1n 1n 79n 160n ]
 alter @vt1[pulse] = [ 0 $vcore 160n 1n 1n 159n 320n ]
@@ -170,7 +172,7 @@ alter @vt3[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vt4[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vth[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vpw[pwl] = [ 0 0 20n 0 20.5n $vcore 145n $vcore 145.5n 0 270n 0 270.5n $vcore 395n $vcore 395.5n 0 520n 0 520.5n $vcore 645n $vcore 645.5n 0 770n 0 770.5n $vcore 895n $vcore 895.5n 0 1020n 0 1020.5n $vcore 1320n $vcore 1320.5n 0 ]
-tran 0.1n 2050n 0 2n
+tran 0.1n 3100n 0 2n
 write stress.raw all
 listing e > devices.txt
 meas tran delay_rise trig v(pwm) val=$cmid rise=3 targ v(pin) val=$pmid fall=3
