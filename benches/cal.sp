@@ -1,5 +1,6 @@
 BedsideStackDriver cal: whole circuit at 4 MHz, calibration from reset, then duty error at 50, 10 and 90%
-* Reset is released at 1 us. PWM is a 50% square wave in phase with CLK until t10, then, with
+* Reset is released at 1 us, the sensor filled at the start (below). PWM is a 50% square wave
+* in phase with CLK until t10, then, with
 * the trim held, 10% for 5 us and 90% for 6 us: three pulse sources in series, each 0 outside
 * its burst. The load's 100 ohm and 10 nF settle in 1 us steps, so each window is judged over
 * its last 1 us (4 periods), 4 and 5 time constants after the duty step; the 50% figure over
@@ -26,6 +27,30 @@ rrst rst_src rst_n 100
 xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 * loaded start near steady state: the load capacitor at half VDDH, the bias rails at their levels
 .ic v(lmid)={vddh/2} v(xdut.xcore.vmid)={vddh-vio} v(xdut.xcore.vcas)={vddh-vio/2} v(xdut.xcore.vnb)={max(vio,vddh/3)}
+* the sensor filled, as the calibration interface asks (PWM running before RST_N rises): every
+* divider and filter node at its 50% average
+.ic v(xdut.xcore.xd.s_a1)={vddh*14/30} v(xdut.xcore.xd.s_a2)={vddh*13/30}
++ v(xdut.xcore.xd.s_a3)={vddh*12/30} v(xdut.xcore.xd.s_a4)={vddh*11/30}
++ v(xdut.xcore.xd.s_a5)={vddh*10/30} v(xdut.xcore.xd.s_a6)={vddh*9/30}
++ v(xdut.xcore.xd.s_a7)={vddh*8/30} v(xdut.xcore.xd.s_a8)={vddh*7/30}
++ v(xdut.xcore.xd.s_a9)={vddh*6/30} v(xdut.xcore.xd.s1)={vddh/6}
++ v(xdut.xcore.xd.s_b1)={vddh*4/30} v(xdut.xcore.xd.s_b2)={vddh*3/30}
++ v(xdut.xcore.xd.s_b3)={vddh*2/30} v(xdut.xcore.xd.s_b4)={vddh*1/30}
++ v(xdut.xcore.xd.r_a1)={vddh*23/24} v(xdut.xcore.xd.r_a2)={vddh*22/24}
++ v(xdut.xcore.xd.r_a3)={vddh*21/24} v(xdut.xcore.xd.r_a4)={vddh*20/24}
++ v(xdut.xcore.xd.r_a5)={vddh*19/24} v(xdut.xcore.xd.r_a6)={vddh*18/24}
++ v(xdut.xcore.xd.r_a7)={vddh*17/24} v(xdut.xcore.xd.r_a8)={vddh*16/24}
++ v(xdut.xcore.xd.r_a9)={vddh*15/24} v(xdut.xcore.xd.r_a10)={vddh*14/24}
++ v(xdut.xcore.xd.r_a11)={vddh*13/24} v(xdut.xcore.xd.r_a12)={vddh*12/24}
++ v(xdut.xcore.xd.r_a13)={vddh*11/24} v(xdut.xcore.xd.r_a14)={vddh*10/24}
++ v(xdut.xcore.xd.r_a15)={vddh*9/24} v(xdut.xcore.xd.r_a16)={vddh*8/24}
++ v(xdut.xcore.xd.r_a17)={vddh*7/24} v(xdut.xcore.xd.r_a18)={vddh*6/24}
++ v(xdut.xcore.xd.r_a19)={vddh*5/24} v(xdut.xcore.xd.r1)={vddh/6}
++ v(xdut.xcore.xd.r_b1)={vddh*3/24} v(xdut.xcore.xd.r_b2)={vddh*2/24}
++ v(xdut.xcore.xd.r_b3)={vddh*1/24} v(xdut.xcore.xd.s_c1)={vddh/6}
++ v(xdut.xcore.xd.r_c1)={vddh/6} v(xdut.xcore.xd.s_c2)={vddh/6} v(xdut.xcore.xd.r_c2)={vddh/6}
++ v(xdut.xcore.xd.s_c3)={vddh/6} v(xdut.xcore.xd.r_c3)={vddh/6} v(xdut.xcore.sense)={vddh/6}
++ v(xdut.xcore.ref)={vddh/6}
 .control
 save v(out) v(vddh) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 + v(xdut.th) v(xdut.xcore.vmid) v(xdut.xcore.sense) v(xdut.xcore.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid) v(pwm)

@@ -50,3 +50,26 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 ## Whole circuit at the corners
 34. **Open: duty error after trim 1.009% at sf_cold** (cal bench, whole circuit, schematic; limit 1.0%). The search ended at code 0 with +0.41% left at 50% (pretrim there +0.39%), so the sensor and comparator read about 0.3% low at sf_cold; the 90% window then adds the dead-time term. Not yet separated between the dividers' ratio (rppd segments at different voltages to their body) and the strobe error at -20 C.
 35. **The efficiency bench judged 1-3 us after its loaded start**, while the bias and self-bias networks still settle (about 4 us, see 28). Fix: judged over 4-6 us.
+
+## Second round: corners, first edges, cost
+
+### Output stage
+36. **Hard-switched first edges over the peak limit (stage bench from an operating point, ff_cold).** After a long idle the load capacitor sits at the idle level, so the first edges are hard-switched: no load current moves OUT in the dead time, and the turning-on switch slews OUT alone. With the p-side buffer's 210 um turn-on pull-down, p2 ran ahead of OUT and MP3 saw 4.32 V drain-source on the first rising edge after an idle low; with the n-side's 60 um turn-on pull-up, MN3 saw 4.13 V on the first falling edge after an idle high (4.14 and 4.08 V at tt). The excess decayed over 5-8 periods as the load came to its mean, not with the self-bias time constants. Fix: weaker turn-on stages (p-side pull-down 60 um, n-side pull-up 10 um); the same runs gave 3.53 and 3.47 V at ff_cold, 3.77 V at sf_cold (first edge after an idle high), swing unchanged (96.9% ff_cold).
+37. **Two runs in one deck with d_cosim hang.** A second `tran` after `alter` waited for the co-simulator forever, and `alterparam` with `reset` left d_cosim with no ports ("mismatched XSPICE/co-simulator input counts 4/0"). Fix: the analog blocks sit in bsd_core below the logic; benches that hold the logic in reset tie its reset levels and run without d_cosim.
+
+### Bias (bsd_bias)
+38. **Follower quiescent 35-74 uA instead of the designed 22 uA** (bias bench operating points): replica devices with different finger widths, and L 0.5 um (DIBL at 3 V against 1 V on the replicas). Fix: equal fingers, L 1 um.
+39. **MC2 drain-source 3.6-4.4 V:** the mirror diode sat directly on MC2's drain. Fix: RD = 0.5 RB in series.
+40. **VNB followed a falling VIO down to 1.25 V, MC saw 4.9 V:** the single pass device opened only below about 0.8 V of VIO. Fix: a self-opening pass MPA1, 1 pF on its gate node, MPB sourced from VNB. Tried and reverted: the pass gate pulled to gf (body effect left the pull-down off at sf_cold, VNB rose to 3.8 V); a compensated tap with 1 pF from VDDH (the tap went to -0.5 to -0.9 V when VDDH fell).
+41. **With VDDH first, MC saw 5.1 V:** the 1.5 uA tap and a 4 um follower lagged a 2 us ramp. Fix: 4.5 uA tap, 40 um follower.
+42. **Loop offset -35 to -60 mV:** MK's drain at 1.4-1.75 V against its diode's 0.84 V, with L 2 um. Fix: L 6 um; offset 6-15 mV.
+43. **VDDH falling with VIO absent took the chain's bottom node to -0.38 V and VMID to -0.30 V.** Fix: 0.63 split on VMID and part of the integrating capacitor to VSS; lowest node -0.22 to -0.29 V (d1).
+44. **Phase margin 51 deg at fs_hot** with 120 kohm degeneration and no zero. Fix: 200 kohm and a 450 kohm zero resistor; 64 deg.
+45. **Open: VDDH - VMID peaks at 3.57-4.03 V for about 0.5 us on a 2 us VIO-first VDDH ramp** (bias bench): the loop cannot follow a ramp that steep, and how much of VDDH the integrating node follows passively trades this ramp against VDDH falling with VIO absent (all of VDDH: ramp peak 3.5-3.7 V but node a fell to -0.72 V; three quarters: -0.39 V and 3.90 V). A switched capacitor keyed to VIO left a floating plate at 5 V and kicked VMID when VIO fell.
+
+### Duty sensor and comparator
+46. **Comparator offset about 8 mV sigma** (sense bench, 20 seeds, tt: worst -21.1 mV, -0.87% duty): the strong tail gave no gain before the latch, so the latch pairs set the offset. Fix: 1/2 um tail and a 32 um2 pair; 1.96 mV sigma, worst seed 0.26% duty.
+47. **Tried and reverted: 16 um2 latch devices and a 64 um2 pair with the old tail.** The comparator decided by its own imbalance: the no-mismatch run flipped at -52 mV and every seed hit the search rail.
+48. **Sense bench stopped at one seed ('timestep too small', node vdd):** the NOR output latch sat mid-rail in an operating point. Fix: `.ic` on Q and QB.
+49. **Duty after trim 1.009% at sf_cold was the sensor starting empty** (scratch copy of the cal deck at sf_cold): at the first strobe SENSE-REF read -0.06% against +0.35% true, the MSB was lost and the search ended at code 0. The divider ratio (+0.0004%), the strobe error (+0.038%) and the comparator offset (0.0004 mV) were not the cause. From empty the sensor needs about 11-12 us of PWM to come within 0.05%. Fix: the calibration interface asks for PWM running before RST_N rises (doc/ports.md), and the cal bench starts with the sensor filled.
+50. **Open: a faster two-section sensor is out of reach.** For two RC sections the ripple at 4 MHz goes as 1/(tau_a tau_b) and the slow pole is at least about 1.25 sqrt(tau_a tau_b); ripple <= 0.3% at fs_hot then puts the slow pole at 1.47 us (108 kHz) at sf_cold. Three and four sections (ideal-RC search) put the strobe near the ripple's peak. A sensor that integrates over whole carrier periods is not built.

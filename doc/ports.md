@@ -5,15 +5,28 @@ reason follows.
 
 | cell | ports | change from the plan |
 |---|---|---|
-| bsd_lshift | PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VSS | none |
+| bsd_lshift | PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VNB VSS | VNB added: the gates of the upper latch's middle static pull-downs (XSA2, XSB2), so that with VIO absent and VDDH up they sit at VDDH/3, not at 0 |
 | bsd_nswitch | OUT NIN VIO VSS VNB | VNB added: MN2's gate and g3's on-bias and return take the n-side fixed bias from bsd_bias, max(VIO, VDDH/3), so that the stack stays biased with VIO absent (D4); VIO still feeds the buffer |
 | bsd_pswitch | OUT PIN VDDH VMID | none; the substrate ties inside (buffer NMOS bodies, M4P's body, resistor bodies) go to the global ground node 0, the grounded substrate |
-| bsd_bias | VDDH VIO VSS VMID VCAS VNB | VNB added (above) |
+| bsd_bias | VDDH VIO VSS VMID VCAS VNB VMS | VNB added (above); VMS, the VMID loop's sense input (a gate), joined to VMID in bsd_core, so that the bias_loop bench can break the loop there |
 | bsd_duty | OUT VDDH VSS RST_N SENSE REF VDD VIO | RST becomes RST_N, core-level and active low like the top's reset; VDD and VIO added for its own core-to-VIO up-shifter, which drives the SENSE-to-REF tie switch at about 1.3 V |
 | bsd_comp | INP INN CLK DEC VDD VIO VSS | none |
-| bsd_top | OUT PWM CLK RST_N DONE ERR VDDH VIO VDD VSS | none |
+| bsd_core | OUT PWM RST_N T4 T3 T2 T1 T0 TH CMPCLK DEC VDDH VIO VDD VSS | new level: the six leaves, the VIO decoupling and the wire loads between blocks, below the logic; benches that hold the logic in reset tie T4..T0, TH, CMPCLK at their reset levels (0) and run without d_cosim |
+| bsd_top | OUT PWM CLK RST_N DONE ERR VDDH VIO VDD VSS | none; bsd_cal_x over bsd_core |
 | bsd_cal (SystemVerilog) | clk rst_n pwm dec / trim[4:0] th cmp_clk done err | none; parameters WAIT_B4..WAIT_B0 (carrier periods each bit waits) |
 | bsd_cal_x (rtl/bsd_cal.spice) | CLK RST_N PWM DEC T4 T3 T2 T1 T0 TH CMPCLK DONE ERR VDD VSS | the logic's view for ngspice: d_cosim with input bridges at VDD/2 and each output through two core inverters |
 
 Levels: PWM, CLK, RST_N, T4..T0, TH, CMPCLK, DEC, DONE, ERR swing 0 to VDD. NIN swings 0 to VIO
 (high: n-switch on). PIN swings VMID to VDDH (low: p-switch on). PWM high gives OUT high.
+
+## Calibration interface
+
+- Before RST_N rises, PWM runs as a 50% square wave in phase with CLK for at least 12 us (the
+  duty sensor fills from empty in about 11-12 us to within 0.05% duty, scratch run of bsd_duty at
+  sf_cold; doc/failures.md, the sensor starting empty), and the supplies have been up for at
+  least the settling time of the bias rails.
+- During the search (RST_N high until DONE) PWM stays a 50% square wave in phase with CLK: the
+  comparator strobes on CLK's rising edge, where the filtered ripple crosses its mean. The
+  tolerance on PWM's skew to CLK during the search is not yet shown by a run (pending:
+  cal-pwm-skew); by hand calculation a quarter period of skew costs up to 0.125% duty.
+- After DONE the trim is held until the next reset; PWM may take any duty.

@@ -1,0 +1,45 @@
+# Simulation cost
+
+Where the time of the whole-circuit benches goes, what was tried, and what it moved. Runs are
+ngspice on one thread, schematic netlists, at tt unless stated.
+
+## Where the time goes
+
+Scratch copy of the pretrim deck (whole circuit in reset, 4 MHz, 50%), every node saved over
+2.25-2.75 us:
+
+- About 2000 time points each 250 ns carrier period: about 900 in 10-18 ns after PWM rises and
+  800 in 136-143 ns after it falls, the rest at the 1 ns maximum step. The bursts are the
+  level shifter's propagation and the output stage's edges in sequence: core stage and latches
+  (10-11 ns, about 130 points), n-side buffer and MN1's gate (12-13 ns, about 300), the upper
+  latch's kick (14-15 ns, about 130), MP1's gate and OUT (16-17 ns, about 320). Steps of 2-15 ps
+  hold through each of these 0.3-1 ns edges.
+- `rusage` over 0.75 us: 8473 time points, of which 2698 (32%) rejected by the truncation
+  check, 3.2 Newton iterations a point; device evaluation (matrix load) took 83% of the run,
+  factoring 10%. The operating point, which converges only through ngspice's transient
+  fallback, took about a third of that short run.
+- The output stage and bias alone (stage bench, ideal NIN/PIN edges) take about 640 steps under
+  50 ps each period against 1760 for the whole circuit: the level shifter's own events add the
+  rest.
+- Per-step cost by block (whole circuit with a block removed, 0.75 us): without bsd_duty and
+  bsd_comp the run took 32 s against 52 s (same time points); without bsd_duty alone 40 s. The
+  47 rppd segments of the sensor cost about as much as 47 PSP transistors.
+
+## Tried
+
+| change | time points a period | CPU | kept |
+|---|---|---|---|
+| 2 fF on every internal net of every block (scratch) | 2123 against 2067 | 54 s against 52 s (0.75 us) | no: small-capacitance nodes do not hold the step |
+| sensor and comparator removed (scratch, to weigh them) | 2120 | 32 s against 52 s | no: both are in every whole-circuit bench |
+| stress post script vectorised (window means from a cumulative integral, per-period maxima by reduceat) | | 9 s against 3 min for two 3 us runs | yes: same figures to 0.1 mV |
+
+Tolerances were not changed: reltol=1e-3 moved the pretrim duty error by 0.8 points (doc/failures.md,
+reltol 1e-3).
+
+## Bench lengths
+
+The cal bench simulates 45 us: 1 us of reset, a search of 111 carrier periods (27.75 us, the
+slowest sensor's settling per bit, which a two-section RC sensor cannot shorten:
+doc/failures.md, a faster two-section sensor is out of reach), and 12.5 us of windows after DONE
+whose length the load's 1 us time constant sets. At about 2000 points a period that is about
+32 CPU-min a corner, against the plan's 8.
