@@ -73,3 +73,10 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 48. **Sense bench stopped at one seed ('timestep too small', node vdd):** the NOR output latch sat mid-rail in an operating point. Fix: `.ic` on Q and QB.
 49. **Duty after trim 1.009% at sf_cold was the sensor starting empty** (scratch copy of the cal deck at sf_cold): at the first strobe SENSE-REF read -0.06% against +0.35% true, the MSB was lost and the search ended at code 0. The divider ratio (+0.0004%), the strobe error (+0.038%) and the comparator offset (0.0004 mV) were not the cause. From empty the sensor needs about 11-12 us of PWM to come within 0.05%. Fix: the calibration interface asks for PWM running before RST_N rises (doc/ports.md), and the cal bench starts with the sensor filled.
 50. **Open: a faster two-section sensor is out of reach.** For two RC sections the ripple at 4 MHz goes as 1/(tau_a tau_b) and the slow pole is at least about 1.25 sqrt(tau_a tau_b); ripple <= 0.3% at fs_hot then puts the slow pole at 1.47 us (108 kHz) at sf_cold. Three and four sections (ideal-RC search) put the strobe near the ripple's peak. A sensor that integrates over whole carrier periods is not built.
+
+### Level shifter (bsd_lshift)
+51. **Operating point failed on floating trim-leg plates** (scratch op of the lshift deck, tt): the bottom plates of off legs connected only to an off switch, so every gmin and source step failed; without the MIMs the op converged, and a 10 Mohm path converged where 100 Mohm did not. Fix: a transmission gate on each off cell ties its plate to the starved node. The block's operating point with PWM held high still needs ngspice's transient fallback (open).
+52. **Trim steps not linear** (old cell): carry steps 20-30% large; one transmission gate per leg gave each leg a fixed offset (the 8-unit leg counted as 9.0 units), and multi-finger switches do not scale. Fix: repeated unit cells (MIM, switch, transmission gate); steps within 3% at each corner (scratch runs of stage A).
+53. **Trim step 0.336-0.746 ns over the corners with the delay bias from VDD** (scratch runs of stage A): the current (VDD - Vgs)/R fell at 1.08 V and -20 C. Fix: the bias from VIO through rppd and skewed trip inverters that trip near Vth, so the swing tracks VDD; 0.379-0.606 ns. Tried and dropped: a self-biased Vgs/R reference (spread ratio 1.31, but its operating point failed) and a 2Vgs - Vgs follower reference (ratio 1.57).
+54. **The one-run trim sweep misread codes** when it overlapped the bench's VIO removal, and with a 49 ns window at ss_hot. Fix: VIO removed after the sweep; 80 ns windows.
+55. **Open: with VIO absent, XSB2 holds VCAS - VNB = VDDH/2 drain-source** (lshift bench, sf_cold: 3.78 V steady, against 3.6 V). A fourth device in the static stack or a higher middle gate is not built.

@@ -1,0 +1,58 @@
+# bsd_bias
+
+Schematic runs of cells/bsd_bias.spice. The run is named where it was recorded; otherwise the
+corner or the condition is given as recorded.
+
+## Kit figures
+
+- rhigh: 3.24 kohm per um of length at w = 0.5 um (DC run of the kit model, tt). The
+  resistances beside the devices are this figure times the drawn length.
+
+## VNB fallback
+
+- The two 100 um pass PMOS (MPA1, MPA2) in series: about 250 ohm at tt.
+- With one pass gated from VIO, VNB followed a falling VIO down to 1.25-2.0 V and MC saw
+  4.1-4.9 V (doc/failures.md, **VNB followed a falling VIO down to 1.25 V, MC saw 4.9 V**).
+- MPB with its source on the tap t2 dragged t2 down by 1 V while VIO fell; its source is now VNB.
+- Without the 1 pF on gf (XCF2), MPA1's gate charge took gf from 1.9 to 0.2 V and VNB to 1.34 V
+  with a falling VIO.
+- 1 pF from VDDH on tn (a compensated tap) took tn to -0.5 to -0.9 V when VDDH fell; tn carries
+  no capacitor.
+- At 1.5 uA the tap lagged a 2 us VDDH ramp (gf behind 2.3 pF) and MC saw 5.1 V while VNB caught
+  up; with MNS at 4 um, VNB lagged t2 by 0.5 V and MC saw 4.2 V (doc/failures.md, **With VDDH
+  first, MC saw 5.1 V**). Now 4.5 uA and 40 um.
+- A sink-only fallback let VNB fall to 1.2 V under the n-switch's 8 uA self-bias current
+  (doc/failures.md, **Open: start-up stress 6.06 V**).
+
+## VMID reference
+
+- RT = 0.984 RB: VMID sits 0-60 mV above VDDH - VIO over the corners (doc/failures.md, **VMID
+  8-40 mV under VDDH-VIO**).
+- With the loop's current reference fed from branch A instead of branch C, the loop's currents
+  spread 0.8-2.2 uA over the corners.
+- With MDP's drain directly on MC2 (no RD), MC2 saw 3.6-4.4 V (doc/failures.md, **MC2
+  drain-source 3.6-4.4 V**).
+
+## VMID loop
+
+- Slew: with 1 uA in the chain and 2 uA in the tail, VMID lagged a 2 us VDDH ramp and
+  VDDH - VMID reached 3.95 V. With 3 and 6 uA node a slews at 1 V/us either way.
+- Degeneration: with 120 k each side the margin was 51 deg at fs_hot (doc/failures.md, **Phase
+  margin 51 deg at fs_hot**).
+- Zero: without RZ the loop crossed at 90 kHz for 60 deg and VMID took 6 us to settle once
+  switching started. With 1.5 pF and 600 k: 58 deg at fs_hot.
+- Integrating capacitor split: with none on b to VSS, MPO's gate charge took b to -0.38 V; with
+  3/4 on VDDH, a reached -0.31 V (doc/failures.md, **VDDH falling with VIO absent took the
+  chain's bottom node to -0.38 V and VMID to -0.30 V**).
+- MK at L 2 um left a loop offset (doc/failures.md, **Loop offset -35 to -60 mV**); L 6 um.
+- Followers: with 10 um fingers or L = 0.5 um (DIBL at 3 V against the diodes' 1 V) the
+  quiescent came out 2-3x the ratio (doc/failures.md, **Follower quiescent 35-74 uA instead of
+  the designed 22 uA**).
+- Cascode gates at 0.5 VMID: MA saw 3.53 V with VMID at 2/3 of 8.4 V (VIO absent); now 0.55 VMID.
+- Decoupling split: with all of it to VDDH, VMID fell to -0.8 V when VDDH fell with VIO absent;
+  at 2/3 exactly it still reached -0.30 V at fs_hot. Now 0.63 to VDDH.
+
+## Open
+
+- doc/failures.md, **Open: VDDH - VMID peaks at 3.57-4.03 V for about 0.5 us on a 2 us VIO-first
+  VDDH ramp**.
