@@ -19,7 +19,7 @@ xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .control
 set filetype=binary
 listing e > devices.txt
-tran 1n 3.0u
+tran 0.5n 3.0u
 write stress_0.raw all
 meas tran omax0 max v(out) from=2.8u to=3.0u
 meas tran omin0 min v(out) from=2.8u to=3.0u
@@ -33,9 +33,18 @@ meas tran tnoff0 when v(xdut.xn.gn)=0.7 fall=last
 meas tran tpon0 when vgp0=0.7 rise=last
 meas tran tpoff0 when vgp0=0.7 fall=last
 meas tran tnon0 when v(xdut.xn.gn)=0.7 rise=last
+let sw0 = 100 * (omax0 - omin0) / hmean0
+let dnp0 = (tpon0 - tnoff0) * 1e9
+let dpn0 = (tnon0 - tpoff0) * 1e9
+set sw0 = "$&sw0"
+set vmn0 = "$&vmn0"
+set vmv0 = "$&vmv0"
+set hdm0 = "$&hdm0"
+set dnp0 = "$&dnp0"
+set dpn0 = "$&dpn0"
 let vhi = v(vdd_reg)[0]
 alter @vpwm[pulse] = [ $&vhi 0 100n 0.5n 0.5n 49.5n 100n ]
-tran 1n 3.0u
+tran 0.5n 3.0u
 write stress_1.raw all
 meas tran omax1 max v(out) from=2.8u to=3.0u
 meas tran omin1 min v(out) from=2.8u to=3.0u
@@ -49,25 +58,33 @@ meas tran tnoff1 when v(xdut.xn.gn)=0.7 fall=last
 meas tran tpon1 when vgp1=0.7 rise=last
 meas tran tpoff1 when vgp1=0.7 fall=last
 meas tran tnon1 when v(xdut.xn.gn)=0.7 rise=last
-let sw0 = 100 * (omax0 - omin0) / hmean0
 let sw1 = 100 * (omax1 - omin1) / hmean1
-let swing_pct = min(sw0, sw1)
-let vmid_min_v = min(vmn0, vmn1)
-let vmid_avg_v = min(vmv0, vmv1)
-let vddh_vmid_over_vio_mv = 1e3 * max(hdm0, hdm1)
-let dnp0 = (tpon0 - tnoff0) * 1e9
-let dpn0 = (tnon0 - tpoff0) * 1e9
 let dnp1 = (tpon1 - tnoff1) * 1e9
 let dpn1 = (tnon1 - tpoff1) * 1e9
-let dead_min_ns = min(min(dnp0, dpn0), min(dnp1, dpn1))
-print dnp0
-print dpn0
-print dnp1
-print dpn1
+set sw1 = "$&sw1"
+set vmn1 = "$&vmn1"
+set vmv1 = "$&vmv1"
+set hdm1 = "$&hdm1"
+set dnp1 = "$&dnp1"
+set dpn1 = "$&dpn1"
+* the two runs' figures, carried across their plots as variables
+let swing_pct = min($sw0, $sw1)
+let vmid_min_v = min($vmn0, $vmn1)
+let vmid_avg_v = min($vmv0, $vmv1)
+let vddh_vmid_over_vio_mv = 1e3 * max($hdm0, $hdm1)
+let dead_min_ns = min(min($dnp0, $dpn0), min($dnp1, $dpn1))
+let dead_np_idle_low_ns = $dnp0
+let dead_pn_idle_low_ns = $dpn0
+let dead_np_idle_high_ns = $dnp1
+let dead_pn_idle_high_ns = $dpn1
 print swing_pct
 print vmid_min_v
 print vmid_avg_v
 print vddh_vmid_over_vio_mv
 print dead_min_ns
+print dead_np_idle_low_ns
+print dead_pn_idle_low_ns
+print dead_np_idle_high_ns
+print dead_pn_idle_high_ns
 .endc
 .end
