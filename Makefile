@@ -1,9 +1,4 @@
-# BedsideStackDriver: build, simulate and sign off.
-#   make sim      the whole circuit at typical (cal bench): done time, trim code, duty error
-#   make test     measurement-code tests, the logic's Icarus bench, then `signoff run` whole on
-#                 each configuration in signoff/, then the pending list
-#   make bench B=NAME [CORNER=tt]   one bench at one corner
-#   make corners B=NAME             one bench at every corner
+# BedsideStackDriver: build, simulate and sign off (targets: README.md, Commands)
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CORNER  ?= tt

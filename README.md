@@ -20,43 +20,7 @@ within 1% of VDDH of the commanded duty. Core 1.2 V, I/O 3.3 V, carrier 4 MHz.
 
 ## Results
 
-Figures from `signoff run signoff/driver.toml` as run by `.ci/run` on a clean clone of commit
-7da387d (2026-12-22), all five corners, every block simulated from its schematic netlist (no
-block is drawn yet). "Worst" is the worst corner's figure; "Least" and "Greatest" span the five
-corners. The rows of the model, the logic bench and the flow are not built yet and stand in
-signoff/pending with every row missed here.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| On-resistance of the n-switch block (extracted once drawn) | at most 12 | 6.8825 | ohm | ss_hot | 3.7845 | 6.8825 | met on the schematic |
-| On-resistance of the p-switch block (schematic) | at most 12 | 7.3718 | ohm | ss_hot | 3.7142 | 7.3718 | met on the schematic |
-| Largest settled Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.6 | 3.5923 | V | ff_cold | 3.164 | 3.5923 | met on the schematic |
-| Largest instantaneous Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.9 | 3.8771 | V | ff_cold | 3.381 | 3.8771 | met on the schematic |
-| Largest reverse voltage of a junction to the grounded substrate, against the kit's 12 V junction breakdown | at most 12 | 8.6244 | V | ff_cold | 7.3015 | 8.6244 | met on the schematic |
-| Output swing at 10 MHz as a share of VDDH, on transistors | at least 85 | 93.688 | % | ss_hot | 93.688 | 96.917 | met on the schematic |
-| Largest terminal voltage of any sg13_hv device while the supplies come up in either order, and while VIO drops out with VDDH up | at most 3.9 | 6.6071 | V | fs_hot | 5.4862 | 6.6071 | missed on the schematic |
-| Output swing at 10 MHz right after VDDH has ramped up (the self-biased blocks have started) | at least 85 | 94.092 | % | ss_hot | 94.092 | 97.123 | met on the schematic |
-| Main function at typical: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.66398 | % | tt | 0.66398 | 0.66398 | met on the schematic |
-| Main function at every corner: duty error at 4 MHz after calibration, whole circuit | at most 1 | 1.0089 | % | sf_cold | 0.34649 | 1.0089 | missed on the schematic |
-| Calibration ends after reset, whole circuit | at most 40 | 30.253 | us | ss_hot | 30.252 | 30.253 | met on the schematic |
-| Duty error at 4 MHz before trim (printed; signed) | no limit | 0.12701 | % | tt | -0.10984 | 0.39237 | measured on the schematic (stretch) |
-| Power in the 100 ohm over power from all supplies, 4 MHz, 50% duty | at least 75 | 88.851 | % | ss_hot | 88.851 | 90.416 | met on the schematic |
-| Current from all supplies, output static high or low, on transistors | at most 200 | 79.809 | uA | tt | 79.809 | 79.809 | met on the schematic |
-
-Whole circuit per corner (cal bench, same run, schematic; duty error after trim at 50, 10 and
-90% duty with the trim held, signed, in %; calibration time from the reset release):
-
-| corner | trim code | done (us) | 50% | 10% | 90% | before trim (pretrim, 50%) | efficiency (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 30.25 | +0.15 | -0.32 | +0.66 | +0.13 | 89.3 |
-| ss_hot | 0 | 30.25 | +0.20 | -0.50 | +1.00 | +0.18 | 88.9 |
-| sf_cold | 0 | 30.25 | +0.41 | -0.23 | +1.01 | +0.39 | 90.4 |
-| ff_cold | +1 | 30.25 | -0.05 | -0.35 | +0.26 | +0.07 | 90.2 |
-| fs_hot | 0 | 30.25 | -0.10 | -0.52 | +0.46 | -0.11 | 89.1 |
-
-Open: start-up stress (6.6 V worst, with VIO absent and VDDH up) and duty error after trim at
-sf_cold (1.009%); both are in signoff/pending with their causes (docs/failures.md 33 and 34).
-CI time: 283 CPU-min, 46 min on 8 cores (cal 178 CPU-min), over the plan's 155 CPU-min.
+RESULTS_TABLE
 
 ## Commands
 
@@ -65,7 +29,7 @@ CI time: 283 CPU-min, 46 min on 8 cores (cal 178 CPU-min), over the plan's 155 C
                  # configuration in signoff/, then the pending list (.ci/run calls this)
 
 Other targets: `make bench B=NAME [CORNER=tt]` (one bench at one corner), `make corners B=NAME`,
-`make tb` (Icarus bench of bsd_cal), `make pwm` (regenerates the cal bench's PWM stimulus).
+`make tb` (Icarus bench of bsd_cal).
 
 ## Sign-off
 
@@ -80,13 +44,12 @@ row not yet met or not yet built, with its figure or reason.
 
 | path | what |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: bsd_lshift, bsd_nswitch, bsd_pswitch, bsd_bias, bsd_duty, bsd_comp, and bsd_top (the parent: wiring, VIO decoupling, estimated wire loads) |
+| cells/ | one hand-written SPICE subcircuit a block: the six leaves bsd_lshift, bsd_nswitch, bsd_pswitch, bsd_bias, bsd_duty, bsd_comp; bsd_core (the leaves, VIO decoupling and wire loads between blocks) and bsd_top (the logic over the core) |
 | rtl/ | bsd_cal.sv (the calibration SAR) and bsd_cal.spice (its mixed-signal view for ngspice's d_cosim) |
 | tb/ | bsd_cal_tb.sv, a self-checking Icarus bench of the logic |
 | benches/ | plain ngspice decks, one a bench; board.inc (supplies, decoupling, load) |
-| tools/ | stress.py (device stress over every sg13_hv device of a run), pwm_wave.py (cal stimulus), size_switch.py and size_lshift.py (sizing tables quoted in the cells) |
-| signoff/ | driver.toml (the configuration), driver.limits.toml (locked), pending |
-| tests/ | pytest of the measurement code (cases/ for own inputs, fixtures/ for outside files, faults/ for planted faults) |
-| docs/ | failures.md (each design failure: cause, fix), review.md (review findings and what covers them), ports.md |
-| doc/design_review.rst | cases of the second review of the plan that held |
+| tools/ | stress.py (device stress over every sg13_hv device of a run, and its settling), runtimes.py (bench runtimes for the CI log), size_switch.py and size_lshift.py (sizing tables quoted in the cells) |
+| signoff/ | driver.toml (the configuration), driver.limits.toml and nswitch.limits.toml (locked copies), pending |
+| tests/ | pytest of the measurement code |
+| doc/ | failures.md (each design failure: cause, fix), design_review.rst (the review table), ports.md (ports and the calibration interface), simulation.md (simulation cost), one note a block (bsd_*.md) |
 | .ci/run | CI: installs what it uses, runs `make test` |
