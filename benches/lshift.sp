@@ -19,7 +19,7 @@
 * the level shifter's five supply currents; op_* the latch nodes of the operating points with
 * PWM held low and high; points_per_period: time points of the third carrier period.
 
-* ---- supplies of the level shifter
+* supplies of the level shifter
 VSD vdds 0 {vdd}
 RSD vdds vdd 0.2
 CSD vdd 0 100n
@@ -39,7 +39,7 @@ VSN vnbs 0 PWL(0 {max(vio, vddh/3)} 2700n {max(vio, vddh/3)} 2800n {vddh/3})
 RSN vnbs vnb 0.5
 CSN vnb 0 60p
 
-* ---- supplies of the switch blocks (same values, separate sources)
+* supplies of the switch blocks (same values, separate sources)
 VSIS viosw 0 PWL(0 {vio} 2700n {vio} 2800n 0)
 RSIS viosw vio_sw 0.2
 CSIS vio_sw 0 100n
@@ -53,7 +53,7 @@ VSNS vnbsw 0 PWL(0 {max(vio, vddh/3)} 2700n {max(vio, vddh/3)} 2800n {vddh/3})
 RSNS vnbsw vnb_sw 0.5
 CSNS vnb_sw 0 60p
 
-* ---- stimulus
+* stimulus
 VPW pws 0 PWL(0 {vdd} 1u {vdd})
 RPW pws pwm 100
 * trim code: bench sources through 100 ohm, code 0 until the sweep sets them
@@ -70,7 +70,7 @@ RT0 t0s t0 100
 VTH ths 0 PULSE(0 0 0 1n 1n 1u 2u)
 RTH ths th 100
 
-* ---- device under test and its loads
+* device under test and its loads
 X1 pwm t4 t3 t2 t1 t0 th nin pin vdd vio vddh vmid vcas vnb 0 bsd_lshift
 CWN nin 0 30f
 CWP pin vddh_sw 30f
@@ -140,7 +140,7 @@ let vt = 0
 let dcode = vector(33)
 let k = 0
 
-* ---- trim sweep in one run: window k (80 ns from 80k ns) holds code k - 16 (k = 0..31) and
+* trim sweep in one run: window k (80 ns from 80k ns) holds code k - 16 (k = 0..31) and
 * window 32 code 0 with TH; PWM rises 5 ns into each window and stays high 40 ns, PIN falling
 * is the target; the sweep ends before the supply sources remove VIO at 2700 ns
 alter @vpw[pwl] = [ 0 0 5n 0 5.5n $vcore 45n $vcore 45.5n 0 85n 0 85.5n $vcore 125n $vcore 125.5n 0 165n 0 165.5n $vcore 205n $vcore 205.5n 0 245n 0 245.5n $vcore 285n $vcore 285.5n 0 325n 0 325.5n $vcore 365n $vcore 365.5n 0 405n 0 405.5n $vcore 445n $vcore 445.5n 0 485n 0 485.5n $vcore 525n $vcore 525.5n 0 565n 0 565.5n $vcore 605n $vcore 605.5n 0 645n 0 645.5n $vcore 685n $vcore 685.5n 0 725n 0 725.5n $vcore 765n $vcore 765.5n 0 805n 0 805.5n $vcore 845n $vcore 845.5n 0 885n 0 885.5n $vcore 925n $vcore 925.5n 0 965n 0 965.5n $vcore 1005n $vcore 1005.5n 0 1045n 0 1045.5n $vcore 1085n $vcore 1085.5n 0 1125n 0 1125.5n $vcore 1165n $vcore 1165.5n 0 1205n 0 1205.5n $vcore 1245n $vcore 1245.5n 0 1285n 0 1285.5n $vcore 1325n $vcore 1325.5n 0 1365n 0 1365.5n $vcore 1405n $vcore 1405.5n 0 1445n 0 1445.5n $vcore 1485n $vcore 1485.5n 0 1525n 0 1525.5n $vcore 1565n $vcore 1565.5n 0 1605n 0 1605.5n $vcore 1645n $vcore 1645.5n 0 1685n 0 1685.5n $vcore 1725n $vcore 1725.5n 0 1765n 0 1765.5n $vcore 1805n $vcore 1805.5n 0 1845n 0 1845.5n $vcore 1885n $vcore 1885.5n 0 1925n 0 1925.5n $vcore 1965n $vcore 1965.5n 0 2005n 0 2005.5n $vcore 2045n $vcore 2045.5n 0 2085n 0 2085.5n $vcore 2125n $vcore 2125.5n 0 2165n 0 2165.5n $vcore 2205n $vcore 2205.5n 0 2245n 0 2245.5n $vcore 2285n $vcore 2285.5n 0 2325n 0 2325.5n $vcore 2365n $vcore 2365.5n 0 2405n 0 2405.5n $vcore 2445n $vcore 2445.5n 0 2485n 0 2485.5n $vcore 2525n $vcore 2525.5n 0 2565n 0 2565.5n $vcore 2605n $vcore 2605.5n 0 ]
@@ -163,7 +163,7 @@ while k < 33
   let k = k + 1
 end
 setplot const
-* ---- 4 MHz run at code 0; third period: PWM rises at 520 ns and falls at 645 ns
+* 4 MHz run at code 0; third period: PWM rises at 520 ns and falls at 645 ns
 save all
 alter @vt0[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vt1[pulse] = [ 0 0 0 1n 1n 1u 2u ]

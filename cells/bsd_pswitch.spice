@@ -13,8 +13,8 @@ XB3P b3 b2 VDDH VDDH sg13_hv_pmos w=114u l=0.5u ng=6    $ taper 3.8
 XB3N b3 b2 VMID 0 sg13_hv_nmos w=114u l=0.6u ng=6
 * Hazard: MP1's turn-on sets the slew of a hard-switched rising edge (first edges after an
 * idle low, the duty extremes). With a 210 um pull-down p2 ran ahead of OUT and MP3 saw
-* 4.32 V drain-source on the first edge after an idle low at ff_cold (doc/failures.md,
-* hard-switched first edges).
+* 4.32 V drain-source on the first edge after an idle low (stage run, ff models;
+* doc/failures.md, hard-switched first edges).
 XB4P gp b3 VDDH VDDH sg13_hv_pmos w=420u l=0.5u ng=21   $ strong turn-off into 8.8 pF
 XB4N gp b3 VMID 0 sg13_hv_nmos w=60u l=0.6u ng=3        $ weak turn-on: hard-edge slew
 

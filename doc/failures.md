@@ -54,7 +54,7 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 ## Second round: corners, first edges, cost
 
 ### Output stage
-36. **Hard-switched first edges over the peak limit (stage bench from an operating point, ff_cold).** After a long idle the load capacitor sits at the idle level, so the first edges are hard-switched: no load current moves OUT in the dead time, and the turning-on switch slews OUT alone. With the p-side buffer's 210 um turn-on pull-down, p2 ran ahead of OUT and MP3 saw 4.32 V drain-source on the first rising edge after an idle low; with the n-side's 60 um turn-on pull-up, MN3 saw 4.13 V on the first falling edge after an idle high (4.14 and 4.08 V at tt). The excess decayed over 5-8 periods as the load came to its mean, not with the self-bias time constants. Fix: weaker turn-on stages (p-side pull-down 60 um, n-side pull-up 10 um); the same runs gave 3.53 and 3.47 V at ff_cold, 3.77 V at sf_cold (first edge after an idle high), swing unchanged (96.9% ff_cold).
+36. **Hard-switched first edges over the peak limit (stage bench from an operating point).** After a long idle the load capacitor sits at the idle level, so the first edges are hard-switched: no load current moves OUT in the dead time, and the turning-on switch slews OUT alone. With the p-side buffer's 210 um turn-on pull-down, p2 ran ahead of OUT and MP3 saw 4.32 V drain-source on the first rising edge after an idle low; with the n-side's 60 um turn-on pull-up, MN3 saw 4.13 V on the first falling edge after an idle high (ff models at -20 C; 4.14 and 4.08 V at tt). The excess decayed over 5-8 periods as the load came to its mean, not with the self-bias time constants. Fix: weaker turn-on stages (p-side pull-down 60 um, n-side pull-up 10 um); the same stage runs gave 3.53 and 3.47 V. Those scratch stage runs kept the typical supplies (7.8/3.3 V) with the fast and slow models (see doc/simulation.md, a copied deck keeps its corner's supplies); the whole circuit at ff_cold's 8.4/3.45 V still reached 4.10 V on MN3 on the first falling edge after an idle high (stress bench, open: signoff/pending, stress_peak).
 37. **Two runs in one deck with d_cosim hang.** A second `tran` after `alter` waited for the co-simulator forever, and `alterparam` with `reset` left d_cosim with no ports ("mismatched XSPICE/co-simulator input counts 4/0"). Fix: the analog blocks sit in bsd_core below the logic; benches that hold the logic in reset tie its reset levels and run without d_cosim.
 
 ### Bias (bsd_bias)
@@ -80,3 +80,7 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 53. **Trim step 0.336-0.746 ns over the corners with the delay bias from VDD** (scratch runs of stage A): the current (VDD - Vgs)/R fell at 1.08 V and -20 C. Fix: the bias from VIO through rppd and skewed trip inverters that trip near Vth, so the swing tracks VDD; 0.379-0.606 ns. Tried and dropped: a self-biased Vgs/R reference (spread ratio 1.31, but its operating point failed) and a 2Vgs - Vgs follower reference (ratio 1.57).
 54. **The one-run trim sweep misread codes** when it overlapped the bench's VIO removal, and with a 49 ns window at ss_hot. Fix: VIO removed after the sweep; 80 ns windows.
 55. **Open: with VIO absent, XSB2 holds VCAS - VNB = VDDH/2 drain-source** (lshift bench, sf_cold: 3.78 V steady, against 3.6 V). A fourth device in the static stack or a higher middle gate is not built.
+
+### Whole circuit from an idle
+56. **M5 under threshold at sf_cold (stress bench, idle high).** The R2 return switch M5 of bsd_nswitch has its gate on n2 and its source on VNB; at VDDH 8.4 V, VIO 3.15 V and -20 C its Vgs is about 1.2 V with its body 3.15 V below its source, under threshold, so R2 carries no current and g3's static level is not held by R1/R2: after an idle high MN3 held 3.95 V drain-source (steady) and M5 4.63 V gate-drain (peak). Tried in a scratch operating point: M5's gate on g3 (Vgs = g3 - VNB, 2.3-3.5 V while off, 0 while on) held r2 at VNB, but g3 still crept with n2's leakage (5.76 V after a 100 us idle, 5.87 V after 400 us). Open.
+57. **The transient fallback is a short idle, not a settled one.** Every whole-circuit bench's operating point converges only through ngspice's transient fallback, which runs 10 us by default; slow nodes do not settle in it: at sf_cold g3p sat 130 mV under its value after a 100 us transient operating point (idle low), g3 0.34 V under (idle high, 5.43 against 5.77 V), r2 at g3 instead of VNB. Nodesets on the latches (q1, q2, ua, ub, the comparator's and the sensor's latches) did not make Newton converge. Open.

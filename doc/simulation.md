@@ -36,6 +36,17 @@ Scratch copy of the pretrim deck (whole circuit in reset, 4 MHz, 50%), every nod
 Tolerances were not changed: reltol=1e-3 moved the pretrim duty error by 0.8 points (doc/failures.md,
 reltol 1e-3).
 
+## Device count
+
+Transistor, resistor and MIM instances of each block after expanding its own subcircuits
+(counted from cells/ at commit 3a5474b): bsd_lshift 301 / 1 / 70, bsd_comp 43 / 0 / 0,
+bsd_bias 28 / 17 / 12, bsd_nswitch 13 / 2 / 2, bsd_pswitch 13 / 2 / 3, bsd_duty 11 / 47 / 4.
+The level shifter's trim legs as repeated unit cells (a MIM, a switch and a transmission gate
+each, 66 cells in stages A, B and E) took it from about 90 to 301 transistors; the cal bench
+then ran past 53 CPU-min at tt and sf_cold (scratch `signoff sim` runs stopped there) against
+32-39 before. Stage B is a replica at code 0 and E a fixed dead-time leg: their cells switch
+nothing, and 99 of those transistors could go if the replica's delay is matched another way.
+
 ## Bench lengths
 
 The cal bench simulates 45 us: 1 us of reset, a search of 111 carrier periods (27.75 us, the
@@ -43,3 +54,16 @@ slowest sensor's settling per bit, which a two-section RC sensor cannot shorten:
 doc/failures.md, a faster two-section sensor is out of reach), and 12.5 us of windows after DONE
 whose length the load's 1 us time constant sets. At about 2000 points a period that is about
 32 CPU-min a corner, against the plan's 8.
+
+## Traps met
+
+- signoff writes the corner's `.param vdd/vio/vddh` lines after the deck's `.endc` as well as in
+  the header: a deck copied from one corner's run folder and given another corner's header keeps
+  the first corner's supplies. Scratch stage runs named "ff models" in doc/failures.md had the
+  typical supplies this way.
+- A second `tran` in a deck with d_cosim waits for the co-simulator forever, and `alterparam`
+  with `reset` leaves d_cosim with no ports: benches that run twice use bsd_core without the logic.
+- `min()` and `max()` of ngspice's `let` take two scalars, not a vector; measures of one `tran`
+  are gone from the next plot: carry them as variables (`set x = "$&x"`).
+- A 1 ns largest step stopped the stress bench at ff_cold on 'timestep too small' at node vddh
+  as a level-shifter inverter began to switch after a quiet stretch; 0.5 ns ran.
