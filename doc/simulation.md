@@ -67,3 +67,16 @@ whose length the load's 1 us time constant sets. At about 2000 points a period t
   are gone from the next plot: carry them as variables (`set x = "$&x"`).
 - A 1 ns largest step stopped the stress bench at ff_cold on 'timestep too small' at node vddh
   as a level-shifter inverter began to switch after a quiet stretch; 0.5 ns ran.
+
+## Bench changes, with figures before and after
+
+The design changed between these runs too, so the pairs below do not isolate the bench change;
+"before" is the CI run of commit 7da387d, "after" run CI1 (commit 3a5474b), both schematic.
+
+| bench | change | before | after |
+|---|---|---|---|
+| stress | start: a guessed loaded `.ic`, judged over 1.0-1.2 us, became two idle operating points (PWM held low, held high) judged from the first edge to 3 us; largest step 0.2 ns became 0.5 ns | steady 3.16-3.59 V, peak 3.38-3.88 V | steady 3.32-3.95 V, peak 3.82-4.63 V (first edges after an idle, M5 under threshold at sf_cold) |
+| cal | start: the duty sensor filled (every divider and filter node at its 50% average) instead of empty, as the calibration interface now asks | sf_cold 1.009%, ss_hot 1.00%, fs_hot 0.52% | sf_cold not measured (time limit), ss_hot 0.621%, fs_hot 0.591% |
+| cal | PWM from three series pulse sources instead of a generated PWL; same times | | |
+| cal | time limit 75 min became 50 min after run CI1 | ran past 75 min at tt, sf_cold, ff_cold | times out at every corner (rows pending) |
+| pretrim, efficiency, idle, startup | the logic's reset levels tied at the bench (bsd_core) instead of the logic in d_cosim held in reset | pretrim tt +0.127% (commit 7da387d) | pretrim tt +0.400% (design changed too: level shifter, switch buffers, bias) |
