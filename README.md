@@ -71,6 +71,7 @@ plan's 155 CPU-min (doc/simulation.md).
 ## Commands
 
     make sim     # the whole circuit at typical (cal bench): done time, trim code, duty error
+                 # (today it runs past the cal bench's 50 min limit: signoff/pending, ci-time)
     make test    # measurement-code tests, the logic's Icarus bench, `signoff run` on each
                  # configuration in signoff/, then the pending list (.ci/run calls this)
 
