@@ -10,7 +10,6 @@ BedsideStackDriver cal: whole circuit at 4 MHz, calibration from reset, then dut
 * fails.
 .param t10=34u
 .param t90={t10+5u}
-.param tend={t90+6u}
 .include $ROOT/benches/board.inc
 .include $ROOT/rtl/bsd_cal.spice
 .include $ROOT/cells/bsd_core.spice

@@ -145,11 +145,6 @@ def pairs(kind):
     return base
 
 
-def window_mean(t, v, a, b):
-    """Time average of v over [a, b] by the trapezoid rule on the run's own points."""
-    return float(window_means(t, v, np.array([a]), np.array([b]))[0])
-
-
 def window_means(t, v, a, b):
     """Time averages of the piecewise-linear v over the windows [a[k], b[k]]."""
     cum = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
