@@ -1,6 +1,7 @@
 * comp: bsd_comp offset, decision delay and kickback, slow differential ramp at 4 MHz
 * Inputs: common mode VDDH/6, difference -10 mV -> +10 mV -> -10 mV (0.25 mV per CLK
-* period), each input through the sensor's filter impedance (166k, 5.3 pF, 557k, 1.5 pF).
+* period), each input through the sensor's filter impedance (166k, 2.2 pF, twin-T of 247k and
+* 178 fF, 506k, 0.25 pF).
 * An equal network without the comparator gives the undisturbed input (kickback reference).
 * Figures: offset_mv (mean of the up and down flip points, INP-INN at the strobing CLK edge),
 * hyst_mv (up minus down flip point), t_decide_ns (CLK rising edge to DEC 50%, 10 mV input),
@@ -27,22 +28,46 @@ VN  n_s 0 PWL(0 {vcm-dlo/2} 2u {vcm-dlo/2} 22u {vcm-dhi/2} 42u {vcm-dlo/2} 44u {
 
 * source impedance of the filter (comparator side)
 RP1 p_s p1 166k
-CP1 p1 0 5.3p
-RP2 p1 INP 557k
-CP2 INP 0 1.5p
+CP1 p1 0 2.2p
+RPT1 p1 pt 247k
+RPT2 pt p2 247k
+CPT3 pt 0 356f
+CPT1 p1 pn 178f
+CPT2 pn p2 178f
+RPT3 pn 0 123.5k
+RP2 p2 INP 506k
+CP2 INP 0 0.25p
 RN1 n_s n1 166k
-CN1 n1 0 5.3p
-RN2 n1 INN 557k
-CN2 INN 0 1.5p
+CN1 n1 0 2.2p
+RNT1 n1 nt 247k
+RNT2 nt n2 247k
+CNT3 nt 0 356f
+CNT1 n1 nn 178f
+CNT2 nn n2 178f
+RNT3 nn 0 123.5k
+RN2 n2 INN 506k
+CN2 INN 0 0.25p
 * reference copies without the comparator
 RQ1 p_s q1 166k
-CQ1 q1 0 5.3p
-RQ2 q1 INPR 557k
-CQ2 INPR 0 1.5p
+CQ1 q1 0 2.2p
+RQT1 q1 qt 247k
+RQT2 qt q2 247k
+CQT3 qt 0 356f
+CQT1 q1 qn 178f
+CQT2 qn q2 178f
+RQT3 qn 0 123.5k
+RQ2 q2 INPR 506k
+CQ2 INPR 0 0.25p
 RM1 n_s m1 166k
-CM1 m1 0 5.3p
-RM2 m1 INNR 557k
-CM2 INNR 0 1.5p
+CM1 m1 0 2.2p
+RMT1 m1 mt 247k
+RMT2 mt m2 247k
+CMT3 mt 0 356f
+CMT1 m1 mn 178f
+CMT2 mn m2 178f
+RMT3 mn 0 123.5k
+RM2 m2 INNR 506k
+CM2 INNR 0 0.25p
 
 XC INP INN CLK DEC VDD VIO 0 bsd_comp
 

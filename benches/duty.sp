@@ -1,17 +1,27 @@
-* duty: bsd_duty settling after reset, ripple, strobe error and VDDH current at 4 MHz
-* OUT: 0/VDDH square wave through 6 ohm (like the switches), 4 MHz, duty 50.5% (x = 0.5%),
-* rising edges at 125 ns + k*250 ns, the instants where the comparator strobes (CLK rising).
-* RST_N (core level) is released at 1 us; the filter nodes start near their periodic state.
+* duty: bsd_duty settling after reset and after a trim step, ripple and strobe error at 4 MHz
+* CLK rises at 125 ns + k*250 ns, where the comparator strobes; OUT is a 0/VDDH square wave
+* through 6 ohm (like the switches), duty 50.5% (x = 0.5%), its edges tdrv after CLK's: the
+* driver's CLK-to-OUT delay (19-29 ns over the corners) less the comparator's own (about 2 ns).
+* RST_N (core level) is released at 3 us; at 11 us every rising edge moves dtr = 4 ns later,
+* the 8-step move of the search's second bit.
 * Figures:
 *  settle_us      time after the release until SENSE-REF at every later strobe is within
-*                 0.05% of VDDH/3 (1/4 LSB of a 0.2% trim step) of its final value
-*  ripple_pct     peak-to-peak of SENSE over the last 4 periods, % of VDDH/3
-*  strobe_err_pct SENSE-REF at the strobes (mean of the last 8), in % duty, minus x
-*  iq_ua          mean current drawn from VDDH and from OUT by the block, last 4 us
+*                 0.05% of VDDH/3 (1/4 LSB of a 0.2% trim step) of its value before 11 us
+*  settle40_us    the same to within 1/40 of that value (10 steps settled to 1/4 step)
+*  ripple_pct     peak-to-peak of SENSE over the 4 periods before 11 us, % of VDDH/3
+*  strobe_err_pct SENSE-REF at the strobes (mean of the 8 before 11 us), in % duty, minus x
+*  strobe_slope_pct_ns its change per ns of strobe delay, % duty per ns
+*  step4_us .. step32_us  time after the trim step until SENSE-REF at every later strobe is
+*                 within 1/4 .. 1/32 of the step of its final value (mean of the last 8)
+*  iq_ua          mean current drawn from VDDH and from OUT by the block, 7-11 us
 *  diff0_pct      SENSE-REF at the first strobe after the release, in % duty
 
 .param x=0.005
 .param tper=250n
+.param tdrv=21n
+.param dtr=4n
+.param trel=3u
+.param tstep=11u
 .param thi={x*tper + tper/2 - 0.5n}
 
 VDDS vdd_s 0 {vdd}
@@ -25,11 +35,13 @@ RHS  vh_s VDDH 0.2
 CHS  VDDH 0 100n
 
 * OUT through 6 ohm; 0.5 ns edges, duty 50% + x between the 50% points
-VOUT out_s 0 PULSE(0 {vddh} 125n 0.5n 0.5n {thi} {tper})
+VOUT out_m 0 PULSE(0 {vddh} {125n + tdrv} 0.5n 0.5n {thi} {tper})
+* trim step: from tstep on, OUT is held low for dtr after each rising edge of VOUT
+VTR  out_s out_m PULSE(0 {-vddh} {tstep + 125n + tdrv} 0.5n 0.5n {dtr - 0.5n} {tper})
 ROUT out_s OUT 6
 
-* RST_N: low until 1 us, through 100 ohm
-VRST rst_s 0 PWL(0 0 1u 0 1.0005u {vdd})
+* RST_N: low until trel, through 100 ohm
+VRST rst_s 0 PWL(0 0 {trel} 0 {trel + 0.5n} {vdd})
 RRST rst_s RST_N 100
 
 * scale references for the figures
@@ -42,11 +54,9 @@ XC SENSE REF 0 DEC VDD VIO 0 bsd_comp
 CWS SENSE 0 20f
 CWR REF 0 20f
 
-* long reset: the chains start near their periodic state. OUT's divider nodes at their mean
-* ((0.5+x)*VDDH*(15-k)/15 after k units), S1 at the top of its triangle (OUT has just fallen at
-* t = 0; pk-pk 7.1% of VDDH/3 for tau1 = 0.88 us), the tied SENSE = REF between the two means.
-.param s1ic={(0.5+x+0.0355)*vddh/3}
-.ic v(xd.s1)={s1ic} v(xd.r1)={vddh/6} v(SENSE)={(1+x)*vddh/6} v(REF)={(1+x)*vddh/6}
+* the chains start at their averages and run 3 us (about 4 slow time constants) in reset;
+* the tied SENSE = REF sits between the two means
+.ic v(xd.s1)={(0.5+x)*vddh/3} v(xd.r1)={vddh/6} v(SENSE)={(1+x)*vddh/6} v(REF)={(1+x)*vddh/6}
 .ic v(xd.s_a1)={(0.5+x)*vddh*14/15} v(xd.s_a2)={(0.5+x)*vddh*13/15} v(xd.s_a3)={(0.5+x)*vddh*12/15} v(xd.s_a4)={(0.5+x)*vddh*11/15}
 .ic v(xd.s_a5)={(0.5+x)*vddh*10/15} v(xd.s_a6)={(0.5+x)*vddh*9/15} v(xd.s_a7)={(0.5+x)*vddh*8/15} v(xd.s_a8)={(0.5+x)*vddh*7/15}
 .ic v(xd.s_a9)={(0.5+x)*vddh*6/15} v(xd.s_b1)={(0.5+x)*vddh*4/15} v(xd.s_b2)={(0.5+x)*vddh*3/15} v(xd.s_b3)={(0.5+x)*vddh*2/15}
@@ -54,45 +64,89 @@ CWR REF 0 20f
 
 .control
 save v(SENSE) v(REF) i(VHS) i(VOUT) v(a3n) v(xn)
-tran 0.25n 17u
+tran 0.25n 18u
 * strobe samples on a 0.25 ns grid: index 501 + 1000*k is 125.25 ns + k*250 ns
 linearize v(SENSE) v(REF) i(VHS) i(VOUT) v(a3n) v(xn)
 let a3 = v(a3n)[0]
 let xx = v(xn)[0]
 let d = v(SENSE) - v(REF)
-let ns = 67
+let ns = 71
 let dk = vector(ns)
+let dkp = vector(ns)
+let dkm = vector(ns)
 let k = 0
 while k lt ns
   let dk[k] = d[501 + 1000*k]
+  let dkp[k] = d[505 + 1000*k]
+  let dkm[k] = d[497 + 1000*k]
   let k = k + 1
 end
-* final value: mean of the last 8 strobes
-let dfin = mean(dk[ns-8,ns-1])
+* before the trim step: strobes k = 36..43 (9.125-10.875 us); first strobe after the release k = 12
+let dfin = mean(dk[36,43])
 let thr = 0.0005*a3
-* first strobe after the release is k = 4 (1.125 us); find the last one outside thr
-let klast = 3
-let k = 4
-while k lt ns
+let klast = 11
+let klast40 = 11
+let k = 12
+while k lt 44
   if abs(dk[k] - dfin) gt thr
     let klast = k
   end
+  if abs(dk[k] - dfin) gt abs(dfin)/40
+    let klast40 = k
+  end
   let k = k + 1
 end
-let settle_us = (125.25n + (klast + 1)*250n - 1u)*1e6
+let settle_us = (125.25n + (klast + 1)*250n - 3u)*1e6
+let settle40_us = (125.25n + (klast40 + 1)*250n - 3u)*1e6
 let strobe_err_pct = 100*(dfin/a3 - xx)
-let diff0_pct = 100*dk[4]/a3
-* ripple of SENSE over the last 4 periods (16 us .. 17 us)
+let strobe_slope_pct_ns = 100*mean(dkp[36,43] - dkm[36,43])/(2*a3)
+let diff0_pct = 100*dk[12]/a3
+* after the trim step: the first strobe with the new edge is k = 44 (11.125 us); final value
+* from the last 8 strobes
+let dend = mean(dk[ns-8,ns-1])
+let dstep = abs(dend - dfin)
+let k4 = 43
+let k8 = 43
+let k16 = 43
+let k32 = 43
+let k = 44
+while k lt ns
+  let ee = abs(dk[k] - dend)
+  if ee gt dstep/4
+    let k4 = k
+  end
+  if ee gt dstep/8
+    let k8 = k
+  end
+  if ee gt dstep/16
+    let k16 = k
+  end
+  if ee gt dstep/32
+    let k32 = k
+  end
+  let k = k + 1
+end
+let step4_us = (125.25n + (k4 + 1)*250n - 11u)*1e6
+let step8_us = (125.25n + (k8 + 1)*250n - 11u)*1e6
+let step16_us = (125.25n + (k16 + 1)*250n - 11u)*1e6
+let step32_us = (125.25n + (k32 + 1)*250n - 11u)*1e6
+* ripple of SENSE over the 4 periods before the step (10 us .. 11 us)
 let s = v(SENSE)
-let sl = s[64000,68000]
+let sl = s[40000,44000]
 let ripple_pct = 100*(vecmax(sl) - vecmin(sl))/a3
-* current from VDDH and from OUT, mean over 13 us .. 17 us
+* current from VDDH and from OUT, mean over 7 us .. 11 us
 let ih = i(VHS)
 let io = i(VOUT)
-let iq_ua = -1e6*(mean(ih[52000,68000]) + mean(io[52000,68000]))
+let iq_ua = -1e6*(mean(ih[28000,44000]) + mean(io[28000,44000]))
 echo "settle_us = $&settle_us"
+echo "settle40_us = $&settle40_us"
 echo "ripple_pct = $&ripple_pct"
 echo "strobe_err_pct = $&strobe_err_pct"
+echo "strobe_slope_pct_ns = $&strobe_slope_pct_ns"
+echo "step4_us = $&step4_us"
+echo "step8_us = $&step8_us"
+echo "step16_us = $&step16_us"
+echo "step32_us = $&step32_us"
 echo "iq_ua = $&iq_ua"
 echo "diff0_pct = $&diff0_pct"
 .endc

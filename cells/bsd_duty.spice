@@ -1,4 +1,4 @@
-* bsd_duty: duty sensor, OUT/3 against VDDH/6 through two RC sections each
+* bsd_duty: duty sensor, OUT/3 against VDDH/6, each through RC, twin-T notch and RC
 * SENSE tied to REF while RST_N (core level, active low) is low; the tie gate swings VIO.
 .subckt bsd_duty OUT VDDH VSS RST_N SENSE REF VDD VIO
 * junction areas of every device: computed by the kit's model from w, l and ng
@@ -51,21 +51,35 @@ XRR23 r_b2  r_b3  VSS rppd w=0.5u l=97.5u b=0
 XRR24 r_b3  VSS   VSS rppd w=0.5u l=97.5u b=0
 
 * section 1: the divider's source resistance (166 k) into C1
-XC1S S1 VSS cap_cmim w=59.4u l=59.4u                    $ 5.3 pF: 166k * 5.3p = 0.88 us
-XC1R R1 VSS cap_cmim w=59.4u l=59.4u                    $ as XC1S
+XC1S S1 VSS cap_cmim w=38.3u l=38.3u                    $ 2.2 pF: 166k * 2.2p = 0.37 us
+XC1R R1 VSS cap_cmim w=38.3u l=38.3u                    $ as XC1S
 
-* section 2: R2 = 4 x 138.8 k rppd (low TC) into C2 and the comparator gate;
-* R2 kept short, its distributed lag goes as R2^2
-XR2S1 S1   s_c1 VSS rppd w=0.5u l=273u b=0              $ 557k * 1.58 pF = 0.88 us
-XR2S2 s_c1 s_c2 VSS rppd w=0.5u l=273u b=0
-XR2S3 s_c2 s_c3 VSS rppd w=0.5u l=273u b=0
-XR2S4 s_c3 SENSE VSS rppd w=0.5u l=273u b=0
-XR2R1 R1   r_c1 VSS rppd w=0.5u l=273u b=0              $ as XR2S1
-XR2R2 r_c1 r_c2 VSS rppd w=0.5u l=273u b=0
-XR2R3 r_c2 r_c3 VSS rppd w=0.5u l=273u b=0
-XR2R4 r_c3 REF  VSS rppd w=0.5u l=273u b=0
-XC2S SENSE VSS cap_cmim w=30.9u l=30.9u                 $ 1.43 pF, 1.58 pF with comparator gate
-XC2R REF   VSS cap_cmim w=30.9u l=30.9u                 $ as XC2S; kickback common mode
+* twin-T notch at the carrier: Rt = 247 k, Ct = 178 fF (3.7 MHz at tt, 3.0-4.5 MHz over corners)
+* Hazard: the comparator strobes 17-27 ns before OUT's edges, far from the ripple's mean
+* crossing; the notch takes out the fundamental, so the strobe's phase hardly matters
+* (doc/bsd_duty.md, Ripple at the strobe).
+XRTS1 S1   s_c1 VSS rppd w=0.5u l=485.8u b=0            $ Rt 247 k
+XRTS2 s_c1 s_c2 VSS rppd w=0.5u l=485.8u b=0            $ Rt
+XCTS3 s_c1 VSS cap_cmim w=10.9u l=10.9u                 $ 2 Ct: two Ct units for the ratio
+XCTS4 s_c1 VSS cap_cmim w=10.9u l=10.9u
+XCTS1 S1   s_n1 cap_cmim w=10.9u l=10.9u                $ Ct 178 fF; bottom plate on s_n1
+XCTS2 s_c2 s_n1 cap_cmim w=10.9u l=10.9u                $ Ct; bottom plate on s_n1
+XRTS3 s_n1 VSS VSS rppd w=0.5u l=242.9u b=0             $ Rt/2: half of XRTS1's length
+XRTR1 R1   r_c1 VSS rppd w=0.5u l=485.8u b=0            $ REF chain as the SENSE chain
+XRTR2 r_c1 r_c2 VSS rppd w=0.5u l=485.8u b=0
+XCTR3 r_c1 VSS cap_cmim w=10.9u l=10.9u
+XCTR4 r_c1 VSS cap_cmim w=10.9u l=10.9u
+XCTR1 R1   r_n1 cap_cmim w=10.9u l=10.9u
+XCTR2 r_c2 r_n1 cap_cmim w=10.9u l=10.9u
+XRTR3 r_n1 VSS VSS rppd w=0.5u l=242.9u b=0
+
+* section 2: R2 = 2 x 253 k rppd into C2 and the comparator gate
+XR2S1 s_c2 s_c3  VSS rppd w=0.5u l=497.6u b=0           $ 506k * 0.4 pF = 0.2 us
+XR2S2 s_c3 SENSE VSS rppd w=0.5u l=497.6u b=0
+XR2R1 r_c2 r_c3  VSS rppd w=0.5u l=497.6u b=0           $ as XR2S1
+XR2R2 r_c3 REF   VSS rppd w=0.5u l=497.6u b=0
+XC2S SENSE VSS cap_cmim w=12.8u l=12.8u                 $ 0.25 pF, 0.4 pF with comparator gate
+XC2R REF   VSS cap_cmim w=12.8u l=12.8u                 $ as XC2S; kickback common mode
 
 * tie switch, on while RST_N is low: SENSE to REF
 * Only the comparator nodes are tied: the first sections run free during reset and hold the
@@ -128,6 +142,8 @@ CWRB3 r_b3 VSS 1f
 CWRC1 r_c1 VSS 1f
 CWRC2 r_c2 VSS 1f
 CWRC3 r_c3 VSS 1f
+CWSN1 s_n1 VSS 3f                                       $ notch node and two bottom plates
+CWRN1 r_n1 VSS 3f
 CWS1 S1 VSS 2f                                          $ C1 tap, both chains alike
 CWR1 R1 VSS 2f
 CWTIE TIE VSS 3f                                        $ buffer to tie gate

@@ -25,13 +25,15 @@
 `timescale 1ns / 1ps
 module bsd_cal #(
     // Carrier periods each bit waits for the sensor to settle to a quarter of a trim step, at
-    // the slowest sensor (sf_cold, bsd_duty's two RC sections): the first decision starts from
-    // the precharge (up to 10 steps off), each later trial moves the code by 8, 4, 2, 1 steps.
-    parameter int WAIT_B4 = 25,
-    parameter int WAIT_B3 = 29,
-    parameter int WAIT_B2 = 24,
-    parameter int WAIT_B1 = 19,
-    parameter int WAIT_B0 = 14
+    // the slowest sensor (ss_hot, bsd_duty's RC, notch and RC; doc/bsd_duty.md): the first
+    // decision starts from the precharge (up to 10 steps off), each later trial moves the code
+    // by 8, 4, 2, 1 steps; one period more than the step alone needs carries the last bit's
+    // quarter-step residue.
+    parameter int WAIT_B4 = 16,
+    parameter int WAIT_B3 = 17,
+    parameter int WAIT_B2 = 15,
+    parameter int WAIT_B1 = 12,
+    parameter int WAIT_B0 = 9
 ) (
     input  logic       clk,
     input  logic       rst_n,

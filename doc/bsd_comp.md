@@ -25,3 +25,23 @@ Figures for cells/bsd_comp.spice: kit model at tt unless stated.
 - The NOR latch can sit mid-rail in an operating point; the comp and sense benches set Q and
   QB with `.ic` (doc/failures.md, **Sense bench stopped at one seed ('timestep too small', node
   vdd)**).
+
+## Source impedance and kickback
+
+The comp bench feeds each input through the sensor's impedance: 166 kohm into 2.2 pF, the
+twin-T (247 kohm, 178 fF), 506 kohm into 0.25 pF, as cells/bsd_duty.spice. The comparator's own
+gate (about 0.15 pF) is then more than a third of the input's capacitance, and the kickback
+grows with it. Comp bench, tt, schematic, against the two-section filter (166 kohm, 5.3 pF,
+557 kohm, 1.5 pF):
+
+| figure | notch filter | two-section filter |
+|---|---|---|
+| offset_mv | -0.0000 | -0.0002 |
+| hyst_mv | 0.401 | 0.266 |
+| t_decide_ns | 10.88 | 10.56 |
+| kick_mv | 602 | 155 |
+| kick_diff_mv | 21.0 | 5.0 |
+
+The kick is common mode while the two inputs' networks are equal; its differential part comes
+after the decision. The hysteresis is the previous period's kick left at the next strobe; in
+the search the strobes are at least 11 periods apart.
