@@ -31,16 +31,16 @@ Figures for cells/bsd_comp.spice: kit model at tt unless stated.
 The comp bench feeds each input through the sensor's impedance: 166 kohm into 2.2 pF, the
 twin-T (247 kohm, 178 fF), 506 kohm into 0.25 pF, as cells/bsd_duty.spice. The comparator's own
 gate (about 0.15 pF) is then more than a third of the input's capacitance, and the kickback
-grows with it. Comp bench, tt, schematic, against the two-section filter (166 kohm, 5.3 pF,
-557 kohm, 1.5 pF):
+grows with it. Comp bench, schematic, against the two-section filter (166 kohm, 5.3 pF,
+557 kohm, 1.5 pF; scratch run of the deck at tt):
 
-| figure | notch filter | two-section filter |
-|---|---|---|
-| offset_mv | -0.0000 | -0.0002 |
-| hyst_mv | 0.401 | 0.266 |
-| t_decide_ns | 10.88 | 10.56 |
-| kick_mv | 602 | 155 |
-| kick_diff_mv | 21.0 | 5.0 |
+| figure | notch filter, tt | notch filter, sf_cold | two-section filter, tt |
+|---|---|---|---|
+| offset_mv | -0.0000 | -0.0000 | -0.0002 |
+| hyst_mv | 0.401 | 0.391 | 0.266 |
+| t_decide_ns | 10.88 | 10.46 | 10.56 |
+| kick_mv | 602 | 495 | 155 |
+| kick_diff_mv | 21.0 | 20.9 | 5.0 |
 
 The kick is common mode while the two inputs' networks are equal; its differential part comes
 after the decision. The hysteresis is the previous period's kick left at the next strobe; in
