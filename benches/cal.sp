@@ -8,7 +8,7 @@ BedsideStackDriver cal: whole circuit at 4 MHz, calibration from reset, then dut
 * duty_err_pct is the largest magnitude of the three (e50, e10, e90 signed). done_us counts from
 * the reset release; a calibration not ended by t10 - 1.6 us leaves no duty figure, and the run
 * fails.
-.param t10=34u
+.param t10=24u
 .param t90={t10+5u}
 .include $ROOT/benches/board.inc
 .include $ROOT/rtl/bsd_cal.spice
@@ -53,32 +53,32 @@ xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 .control
 save v(out) v(vddh) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 + v(xdut.th) v(xdut.xcore.vmid) v(xdut.xcore.sense) v(xdut.xcore.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid) v(pwm)
-tran 1n 45u
+tran 1n 35u
 meas tran hvdd avg v(vdd) from=1u to=2u
 meas tran t_done when v(done)=0.6 rise=1
 let done_us = (t_done - 1u) * 1e6
 print done_us
-if t_done gt 32.4u
+if t_done gt 22.4u
   echo cal: calibration still running 1.6 us before the 10% window, no duty figure
   quit 1
 end
-meas tran b4 find v(xdut.t4) at=32.45u
-meas tran b3 find v(xdut.t3) at=32.45u
-meas tran b2 find v(xdut.t2) at=32.45u
-meas tran b1 find v(xdut.t1) at=32.45u
-meas tran b0 find v(xdut.t0) at=32.45u
-meas tran v_err find v(err) at=32.45u
+meas tran b4 find v(xdut.t4) at=22.45u
+meas tran b3 find v(xdut.t3) at=22.45u
+meas tran b2 find v(xdut.t2) at=22.45u
+meas tran b1 find v(xdut.t1) at=22.45u
+meas tran b0 find v(xdut.t0) at=22.45u
+meas tran v_err find v(err) at=22.45u
 let h = hvdd / 2
 let trim_code = -16 * (b4 gt h) + 8 * (b3 gt h) + 4 * (b2 gt h) + 2 * (b1 gt h) + (b0 gt h)
 let err = v_err gt h
 print trim_code
 print err
-meas tran o50 avg v(out) from=32.5u to=34u
-meas tran h50 avg v(vddh) from=32.5u to=34u
-meas tran o10 avg v(out) from=38u to=39u
-meas tran h10 avg v(vddh) from=38u to=39u
-meas tran o90 avg v(out) from=44u to=45u
-meas tran h90 avg v(vddh) from=44u to=45u
+meas tran o50 avg v(out) from=22.5u to=24u
+meas tran h50 avg v(vddh) from=22.5u to=24u
+meas tran o10 avg v(out) from=28u to=29u
+meas tran h10 avg v(vddh) from=28u to=29u
+meas tran o90 avg v(out) from=34u to=35u
+meas tran h90 avg v(vddh) from=34u to=35u
 let e50 = 100 * (o50 / h50 - 0.5)
 let e10 = 100 * (o10 / h10 - 0.1)
 let e90 = 100 * (o90 / h90 - 0.9)
@@ -87,7 +87,7 @@ print e10
 print e90
 let duty_err_pct = max(abs(e50), max(abs(e10), abs(e90)))
 print duty_err_pct
-meas tran vmid_min_v min v(xdut.xcore.vmid) from=2u to=45u
-meas tran vmid_avg_v avg v(xdut.xcore.vmid) from=2u to=45u
+meas tran vmid_min_v min v(xdut.xcore.vmid) from=2u to=35u
+meas tran vmid_avg_v avg v(xdut.xcore.vmid) from=2u to=35u
 .endc
 .end

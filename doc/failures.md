@@ -85,3 +85,12 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 56. **M5 under threshold at sf_cold (stress bench, idle high).** The R2 return switch M5 of bsd_nswitch has its gate on n2 and its source on VNB; at VDDH 8.4 V, VIO 3.15 V and -20 C its Vgs is about 1.2 V with its body 3.15 V below its source, under threshold, so R2 carries no current and g3's static level is not held by R1/R2: after an idle high MN3 held 3.95 V drain-source (steady) and M5 4.63 V gate-drain (peak). Tried in a scratch operating point: M5's gate on g3 (Vgs = g3 - VNB, 2.3-3.5 V while off, 0 while on) held r2 at VNB, but g3 still crept with n2's leakage (5.76 V after a 100 us idle, 5.87 V after 400 us). Open.
 57. **The transient fallback is a short idle, not a settled one.** Every whole-circuit bench's operating point converges only through ngspice's transient fallback, which runs 10 us by default; slow nodes do not settle in it: at sf_cold g3p sat 130 mV under its value after a 100 us transient operating point (idle low), g3 0.34 V under (idle high, 5.43 against 5.77 V), r2 at g3 instead of VNB. Nodesets on the latches (q1, q2, ua, ub, the comparator's and the sensor's latches) did not make Newton converge. Open.
 58. **The R2 return M5 is not under threshold in a settled idle; M4 leaks instead** (scratch operating point of bsd_nswitch alone at sf_cold, NIN low, OUT held at 8.4 V, VNB at VIO; Newton converged). Settled, n2 sits at 5.20 V, so M5 has 2.05 V gate-source and carries 2.7 uA, and r2 sits at VNB; g3 settles at 6.14 V, MN3 holds 3.20 V drain-source, MN2 2.63 V. What pulls g3 under its divider level (6.6 V) is M4: its gate n2 sits one MN3 threshold (1.37 V with body effect) under g3, above M4's 0.70 V, so M4 carries 1.28 uA of R1's 5.55 uA while the switch is off. The 3.95 V of the stress bench at sf_cold came from a start state that had not settled (**The transient fallback is a short idle, not a settled one**), not from the circuit's idle. Open: the stress bench's start state; M4's leak.
+
+## Third round: cost and the sensor
+
+### Duty sensor (bsd_duty)
+59. **Strobe 30-40 ns before the ripple's mean crossing in the whole circuit** (duty bench with OUT 21 ns after CLK, old sensor: +0.093% at tt, +0.131% at fs_hot, against +0.045/+0.058% with OUT's edge on the strobe). OUT's edges come 19-29 ns after CLK in the whole circuit (scratch copies of the pretrim deck) and the resistors' own capacitance adds 11-16 ns of lag (AC runs), which the old duty bench hid by putting OUT's edge on the strobe. Fix: a twin-T notch at the carrier in each chain (REF an exact copy of SENSE), so the strobe's phase hardly matters (0.0003-0.0012% per ns); the duty bench now puts OUT 21 ns after CLK. Closes **Open: slow pole about 105 kHz at tt** and **Open: a faster two-section sensor is out of reach**: the slow pole is now 161-238 kHz over the corners (ss_hot the slowest, not sf_cold), the strobe error within 0.065%.
+60. **Tried and dropped: a 150 kHz two-section sensor, with and without a lead capacitor from OUT to S1** (lumped model fitted to the kit): the ripple doubled and the strobe error was 0.23-0.43%; the lead capacitor realigns one corner but moves the error 0.015% per ns of driver delay, about +-0.07% over the corners.
+61. **The duty bench judged the tie settling against an unsettled value** (scratch, ss_hot): with the reference taken 4-6 us after reset release the settling read 3.63 us, with it taken 6-8 us after, 3.88 us. Fix: the later reference.
+62. **Comparator kickback four times larger with 0.4 pF at its input** (comp bench at tt, common mode 155 to 602 mV, differential 5.0 to 21.0 mV): the notch's smaller second section. Accepted: common mode, estimated at about 0.01% at the next strobe.
+

@@ -14,19 +14,20 @@ reason follows.
 | bsd_core | OUT PWM RST_N T4 T3 T2 T1 T0 TH CMPCLK DEC VDDH VIO VDD VSS | new level: the six leaves, the VIO decoupling and the wire loads between blocks, below the logic; benches that hold the logic in reset tie T4..T0, TH, CMPCLK at their reset levels (0) and run without d_cosim |
 | bsd_top | OUT PWM CLK RST_N DONE ERR VDDH VIO VDD VSS | none; bsd_cal_x over bsd_core |
 | bsd_cal (SystemVerilog) | clk rst_n pwm dec / trim[4:0] th cmp_clk done err | none; parameters WAIT_B4..WAIT_B0 (carrier periods each bit waits) |
-| bsd_cal_x (rtl/bsd_cal.spice) | CLK RST_N PWM DEC T4 T3 T2 T1 T0 TH CMPCLK DONE ERR VDD VSS | the logic's view for ngspice: d_cosim with input bridges at VDD/2 and each output through two core inverters |
+| bsd_cal_x (rtl/bsd_cal.spice) | CLK RST_N PWM DEC T4 T3 T2 T1 T0 TH CMPCLK DONE ERR VDD VSS | the logic's view for ngspice: d_cosim with input bridges at VDD/2 and each output through one core inverter |
 
 Levels: PWM, CLK, RST_N, T4..T0, TH, CMPCLK, DEC, DONE, ERR swing 0 to VDD. NIN swings 0 to VIO
 (high: n-switch on). PIN swings VMID to VDDH (low: p-switch on). PWM high gives OUT high.
 
 ## Calibration interface
 
-- Before RST_N rises, PWM runs as a 50% square wave in phase with CLK for at least 12 us (the
-  duty sensor fills from empty in about 11-12 us to within 0.05% duty, scratch run of bsd_duty at
-  sf_cold; doc/failures.md, the sensor starting empty), and the supplies have been up for at
-  least the settling time of the bias rails.
+- Before RST_N rises, PWM runs as a 50% square wave in phase with CLK for at least 8 us (scratch
+  runs of bsd_duty at ss_hot, its slowest corner, with 4, 6 and 8 us of PWM before RST_N: the
+  first decision settled as from a filled start; doc/bsd_duty.md), and the supplies have been up
+  for at least the settling time of the bias rails.
 - During the search (RST_N high until DONE) PWM stays a 50% square wave in phase with CLK: the
-  comparator strobes on CLK's rising edge, where the filtered ripple crosses its mean. The
+  comparator strobes on CLK's rising edge; the sensor's notch at the carrier makes the strobe's
+  phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). The
   tolerance on PWM's skew to CLK during the search is not yet shown by a run (pending:
   cal-pwm-skew); by hand calculation a quarter period of skew costs up to 0.125% duty.
 - After DONE the trim is held until the next reset; PWM may take any duty.
