@@ -1,25 +1,23 @@
-* bias: bsd_bias alone; start-up in both orders, load steps both ways, VIO-absent fallbacks
-.param vcore={vdd}
-* the core rail is not used by this block
-* VDDH up at 3-5 us (VIO first); falls at 140-142 us with VIO absent; up first at 150-152 us
+BedsideStackDriver bias: bsd_bias start-up, load steps and VIO-absent fallback
+.param vcore={vdd}                    $ core rail unused here
+* vddh: up 3-5 us after VIO; down 140-142 us, VIO absent; up first 150-152 us
 vsh vddh_s 0 PWL(0 0 3u 0 5u {vddh} 140u {vddh} 142u 0 150u 0 152u {vddh})
 rsh vddh_s VDDH 0.2
 csh VDDH 0 1u
-* VIO up at 1-2 us; falls at 51 us, returns at 101 us; falls at 131 us, returns at 160 us
+* vio: up 1-2 us; down 51 us, back 101 us; down 131 us, back 160 us
 vsi vio_s 0 PWL(0 0 1u 0 2u {vio} 51u {vio} 51.5u 0 101u 0 101.5u {vio} 131u {vio} 131.5u 0
 + 160u 0 160.5u {vio})
 rsi vio_s VIO 0.2
 csi VIO 0 100n
 xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
-* load: positive = current into VMID, the direction of MP1's gate charge; 0.5 mA sunk
-* at 21-34 us, 0.5 mA sourced at 36-49 us; 8 uA out of VNB (the n-switch's self-bias
-* while on) at 81-100 us, VIO absent
-iload 0 VMID PWL(0 0 20u 0 21u 0.5m 34u 0.5m 36u -0.5m 49u -0.5m 50u 0)
-inb VNB 0 PWL(0 0 80u 0 81u 8u 100u 8u 100.1u 0)
+* load sign: positive into VMID, the direction of MP1's gate charge
+iload 0 VMID PWL(0 0 20u 0 21u 0.5m 34u 0.5m 36u -0.5m 49u -0.5m 50u 0)    $ 0.5 mA sunk, then sourced
+inb VNB 0 PWL(0 0 80u 0 81u 8u 100u 8u 100.1u 0)    $ n-switch self-bias, VIO absent
 .tran 20n 180u
 .control
 set num_threads=1
 run
+* operating point, 15-20 us
 * iq_ua: sum of the magnitudes of the mean VDDH and VIO supply currents
 meas tran vmid_v avg v(VMID) from=15u to=20u
 meas tran vcas_v avg v(VCAS) from=15u to=20u
@@ -28,15 +26,19 @@ meas tran ih avg i(vsh) from=15u to=20u
 meas tran ii avg i(vsi) from=15u to=20u
 meas tran vddh_v avg v(VDDH) from=15u to=20u
 meas tran vio_v avg v(VIO) from=15u to=20u
+* last 4 us of each load step
 meas tran vmid_sink avg v(VMID) from=30u to=34u
 meas tran vmid_source avg v(VMID) from=45u to=49u
+* fallback, VIO absent and 8 uA out of VNB
 meas tran vmid_fb_v avg v(VMID) from=90u to=100u
 meas tran vnb_fb_v avg v(VNB) from=90u to=100u
 meas tran vcas_fb_v avg v(VCAS) from=90u to=100u
 meas tran ihf avg i(vsh) from=90u to=100u
 meas tran iif avg i(vsi) from=90u to=100u
 meas tran vddh_fb avg v(VDDH) from=90u to=100u
+* VIO back
 meas tran vmid_ret avg v(VMID) from=125u to=130u
+* second start, VDDH first
 meas tran vmid_up2 avg v(VMID) from=175u to=180u
 let iq_ua = (abs(ih) + abs(ii))*1e6
 let vmid_err_mv = (vmid_v - (vddh_v - vio_v))*1e3

@@ -1,4 +1,4 @@
-* bias_loop: loop gain of the VMID regulator of bsd_bias, broken at its sense input VMS
+BedsideStackDriver bias_loop: VMID regulator loop gain, broken at VMS
 .param vcore={vdd}
 vsh vddh_s 0 {vddh}
 rsh vddh_s VDDH 0.2
@@ -7,26 +7,23 @@ vsi vio_s 0 {vio}
 rsi vio_s VIO 0.2
 csi VIO 0 100n
 xbias VDDH VIO 0 VMID VCAS VNB VMS bsd_bias
-* VMID's load: the real p-switch block held on (PIN at VMID), so the last buffer stage's
-* pull-down ties MP1's gate (about 8.8 pF) to VMID and MP2's gate sits on it, the most that
-* hangs on VMID between edges (held off, the margin was 3 deg higher at fs_hot)
+* VMID's heaviest load between edges: the p-switch held on, so the last buffer stage's
+* pull-down ties MP1's gate (about 8.8 pF) to VMID and MP2's gate sits on it.
 xp OUT PIN VDDH VMID bsd_pswitch
-rpin PIN VMID 1k
+rpin PIN VMID 1k                      $ p-switch held on
 rload OUT lmid 100
 cload lmid 0 10n
 cpin OUT 0 20p
-* probe: Middlebrook's double injection (1975), a series voltage vinj, then a shunt current
-* iinj into VMID, one ac run each; T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(VMID)/v(VMS),
-* Ti = current into VMID / current into VMS. vinj holds VMS at VMID for the operating point.
-vinj VMS VMID dc 0 ac 1
-iinj 0 VMID dc 0 ac 0
-* load: positive = current into VMID, the direction of MP1's gate charge; cases: none,
-* 0.5 mA into VMID (sunk by the regulator), 0.5 mA out of VMID (sourced); pm_deg is the least
-iload 0 VMID dc 0
+* Middlebrook double injection (1975): T = (Tv*Ti - 1)/(Tv + Ti + 2)
+* Tv = -v(VMID)/v(VMS), Ti = current into VMID / current into VMS, one ac run each
+vinj VMS VMID dc 0 ac 1               $ series voltage, holds VMS at VMID in the op
+iinj 0 VMID dc 0 ac 0                 $ shunt current into VMID
+* load sign: positive into VMID, the direction of MP1's gate charge
+iload 0 VMID dc 0                     $ none, 0.5 mA sunk, 0.5 mA sourced
 .control
 set num_threads=1
 
-* --- no load ---
+* no load
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 40 100 1g
@@ -51,7 +48,7 @@ set pm_noload = "$&pm_noload_deg"
 set ugf_noload = "$&ugf_noload_mhz"
 set t0_noload = "$&t0_noload_db"
 
-* --- 0.5 mA sunk (into VMID) ---
+* 0.5 mA sunk, into VMID
 alter @iload[dc] = 0.5m
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
@@ -77,7 +74,7 @@ set pm_sink = "$&pm_sink_deg"
 set ugf_sink = "$&ugf_sink_mhz"
 set t0_sink = "$&t0_sink_db"
 
-* --- 0.5 mA sourced (out of VMID) ---
+* 0.5 mA sourced, out of VMID
 alter @iload[dc] = -0.5m
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
@@ -104,6 +101,7 @@ set ugf_source = "$&ugf_source_mhz"
 set t0_source = "$&t0_source_db"
 
 * figures live in each case's plot: carried here as variables
+* pm_deg: the least of the three
 let pm_deg = $pm_noload
 if $pm_sink lt pm_deg
   let pm_deg = $pm_sink

@@ -1,27 +1,20 @@
-BedsideStackDriver cal: whole circuit at 4 MHz, calibration from reset, then duty error at 50, 10 and 90%
-* Reset is released at 1 us, the sensor filled at the start (below). PWM is a 50% square wave
-* in phase with CLK until t10, then, with
-* the trim held, 10% for 5 us and 90% for 6 us: three pulse sources in series, each 0 outside
-* its burst. The load's 100 ohm and 10 nF settle in 1 us steps, so each window is judged over
-* its last 1 us (4 periods), 4 and 5 time constants after the duty step; the 50% figure over
-* the 1.5 us before t10, after DONE. Duty error of a window = mean(OUT) / mean(VDDH pin) - duty;
-* duty_err_pct is the largest magnitude of the three (e50, e10, e90 signed). done_us counts from
-* the reset release; a calibration not ended by t10 - 1.6 us leaves no duty figure, and the run
-* fails.
-.param t10=24u
-.param t90={t10+5u}
+BedsideStackDriver cal: calibration from reset, then duty error at 50, 10 and 90%
+.param t10=24u                        $ 10% window from here
+.param t90={t10+5u}                   $ 90% window from here
 .include $ROOT/benches/board.inc
 .include $ROOT/rtl/bsd_cal.spice
 .include $ROOT/cells/bsd_core.spice
 .include $ROOT/cells/bsd_top.spice
 .model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
-vpwm50 pwm_a 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n {t10/250n})
-vpwm10 pwm_b pwm_a pulse(0 {vdd} {t10} 0.5n 0.5n 24.5n 250n 20)
-vpwm90 pwm_src pwm_b pulse(0 {vdd} {t90} 0.5n 0.5n 224.5n 250n 24)
+* pwm: three pulse sources in series, each 0 outside its burst, 100 ohm
+vpwm50 pwm_a 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n {t10/250n})    $ 50%, in phase with CLK
+vpwm10 pwm_b pwm_a pulse(0 {vdd} {t10} 0.5n 0.5n 24.5n 250n 20)    $ 10%, 5 us, trim held
+vpwm90 pwm_src pwm_b pulse(0 {vdd} {t90} 0.5n 0.5n 224.5n 250n 24)    $ 90%, 6 us
 rpwm pwm_src pwm 100
+* clk: 4 MHz, 0.5 ns edges, 100 ohm
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
 rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 1u 0 1.0005u {vdd})
+vrst rst_src 0 pwl(0 0 1u 0 1.0005u {vdd})    $ reset released at 1 us
 rrst rst_src rst_n 100
 xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 * loaded start near steady state: the load capacitor at half VDDH, the bias rails at their levels
@@ -55,13 +48,16 @@ save v(out) v(vddh) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdu
 + v(xdut.th) v(xdut.xcore.vmid) v(xdut.xcore.sense) v(xdut.xcore.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid) v(pwm)
 tran 1n 35u
 meas tran hvdd avg v(vdd) from=1u to=2u
+* done_us from the reset release
 meas tran t_done when v(done)=0.6 rise=1
 let done_us = (t_done - 1u) * 1e6
 print done_us
+* a calibration not ended by t10 - 1.6 us leaves no duty figure: the run fails
 if t_done gt 22.4u
   echo cal: calibration still running 1.6 us before the 10% window, no duty figure
   quit 1
 end
+* trim code and ERR after DONE
 meas tran b4 find v(xdut.t4) at=22.45u
 meas tran b3 find v(xdut.t3) at=22.45u
 meas tran b2 find v(xdut.t2) at=22.45u
@@ -73,6 +69,10 @@ let trim_code = -16 * (b4 gt h) + 8 * (b3 gt h) + 4 * (b2 gt h) + 2 * (b1 gt h) 
 let err = v_err gt h
 print trim_code
 print err
+* duty error of a window: mean(OUT)/mean(VDDH pin) - duty, signed
+* 50%: the 1.5 us before t10, after DONE
+* 10%, 90%: the last 1 us (4 periods) of each, 4 and 5 load time constants (1 us each) after
+* its duty step
 meas tran o50 avg v(out) from=22.5u to=24u
 meas tran h50 avg v(vddh) from=22.5u to=24u
 meas tran o10 avg v(out) from=28u to=29u
@@ -85,8 +85,10 @@ let e90 = 100 * (o90 / h90 - 0.9)
 print e50
 print e10
 print e90
+* duty_err_pct: the largest magnitude of the three
 let duty_err_pct = max(abs(e50), max(abs(e10), abs(e90)))
 print duty_err_pct
+* VMID over the run after start
 meas tran vmid_min_v min v(xdut.xcore.vmid) from=2u to=35u
 meas tran vmid_avg_v avg v(xdut.xcore.vmid) from=2u to=35u
 .endc

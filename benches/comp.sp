@@ -1,14 +1,6 @@
-* comp: bsd_comp offset, decision delay and kickback, slow differential ramp at 4 MHz
-* Inputs: common mode VDDH/6, difference -10 mV -> +10 mV -> -10 mV (0.25 mV per CLK
-* period), each input through the sensor's filter impedance (166k, 2.2 pF, twin-T of 247k and
-* 178 fF, 506k, 0.25 pF).
-* An equal network without the comparator gives the undisturbed input (kickback reference).
-* Figures: offset_mv (mean of the up and down flip points, INP-INN at the strobing CLK edge),
-* hyst_mv (up minus down flip point), t_decide_ns (CLK rising edge to DEC 50%, 10 mV input),
-* kick_mv (largest disturbance of one input), kick_diff_mv (largest differential disturbance).
-
-.param vcm={vddh/6}
-.param dlo=-0.010 dhi=0.010
+BedsideStackDriver comp: bsd_comp offset, decision delay and kickback at 4 MHz
+.param vcm={vddh/6}                   $ sensor common mode
+.param dlo=-0.010 dhi=0.010           $ ramp ends, INP-INN
 
 * supplies through 0.2 ohm with board decoupling
 VDDS vdd_s 0 {vdd}
@@ -18,18 +10,18 @@ VIOS vio_s 0 {vio}
 RIO  vio_s VIO 0.2
 CIO  VIO 0 100n
 
-* CLK: 4 MHz, 1.2 V class pulse with 0.5 ns edges through 100 ohm; first rise at 125 ns
+* clk: 4 MHz, core level, 0.5 ns edges, 100 ohm; first rise at 125 ns
 VCK  ck_s 0 PULSE(0 {vdd} 125n 0.5n 0.5n 124.5n 250n)
 RCK  ck_s CLK 100
 
-* differential ramp, split around the common mode
+* differential ramp: -10 mV to +10 mV to -10 mV, 0.25 mV a CLK period
 VP  p_s 0 PWL(0 {vcm+dlo/2} 2u {vcm+dlo/2} 22u {vcm+dhi/2} 42u {vcm+dlo/2} 44u {vcm+dlo/2})
 VN  n_s 0 PWL(0 {vcm-dlo/2} 2u {vcm-dlo/2} 22u {vcm-dhi/2} 42u {vcm-dlo/2} 44u {vcm-dlo/2})
 
-* source impedance of the filter (comparator side)
+* sensor filter impedance, comparator side: 166k, 2.2 pF, twin-T, 506k, 0.25 pF
 RP1 p_s p1 166k
 CP1 p1 0 2.2p
-RPT1 p1 pt 247k
+RPT1 p1 pt 247k                       $ twin-T, 247k and 178 fF
 RPT2 pt p2 247k
 CPT3 pt 0 356f
 CPT1 p1 pn 178f
@@ -47,7 +39,7 @@ CNT2 nn n2 178f
 RNT3 nn 0 123.5k
 RN2 n2 INN 506k
 CN2 INN 0 0.25p
-* reference copies without the comparator
+* undisturbed copies, kickback reference
 RQ1 p_s q1 166k
 CQ1 q1 0 2.2p
 RQT1 q1 qt 247k
@@ -78,6 +70,7 @@ XC INP INN CLK DEC VDD VIO 0 bsd_comp
 save v(INP) v(INN) v(INPR) v(INNR) v(DEC) v(CLK) v(VDD)
 tran 0.1n 44u
 let half = v(VDD)[0]/2
+* DEC 50% crossings: first fall (10 mV input), up flip, down flip
 meas tran tfall1 when v(DEC)=$&half fall=1
 meas tran tup when v(DEC)=$&half rise=1
 meas tran tdn when v(DEC)=$&half fall=2
@@ -87,11 +80,15 @@ let kdn = floor((tdn - 125n)/250n)
 let tsu = 125.25n + kup*250n
 let tsd = 125.25n + kdn*250n
 let dv = v(INP) - v(INN)
+* flip points: INP-INN at the strobing edge
 meas tran vup find dv at=$&tsu
 meas tran vdn find dv at=$&tsd
+* offset: mean of the up and down flip points; hysteresis: up minus down
 let offset_mv = 1000*(vup + vdn)/2
 let hyst_mv = 1000*(vup - vdn)
+* CLK rise to DEC 50%, 10 mV input
 let t_decide_ns = (tfall1 - 125.25n)*1e9
+* kick_mv: largest disturbance of one input; kick_diff_mv: differential
 let kp = abs(v(INP) - v(INPR))
 let kn = abs(v(INN) - v(INNR))
 let kd = abs(v(INP) - v(INN) - v(INPR) + v(INNR))

@@ -1,27 +1,11 @@
-* duty: bsd_duty settling after reset and after a trim step, ripple and strobe error at 4 MHz
-* CLK rises at 125 ns + k*250 ns, where the comparator strobes; OUT is a 0/VDDH square wave
-* through 6 ohm (like the switches), duty 50.5% (x = 0.5%), its edges tdrv after CLK's: the
-* driver's CLK-to-OUT delay (19-29 ns over the corners) less the comparator's own (about 2 ns).
-* RST_N (core level) is released at 3 us; at 11 us every rising edge moves dtr = 4 ns later,
-* the 8-step move of the search's second bit.
-* Figures:
-*  settle_us      time after the release until SENSE-REF at every later strobe is within
-*                 0.05% of VDDH/3 (1/4 LSB of a 0.2% trim step) of its value before 11 us
-*  settle40_us    the same to within 1/40 of that value (10 steps settled to 1/4 step)
-*  ripple_pct     peak-to-peak of SENSE over the 4 periods before 11 us, % of VDDH/3
-*  strobe_err_pct SENSE-REF at the strobes (mean of the 8 before 11 us), in % duty, minus x
-*  strobe_slope_pct_ns its change per ns of strobe delay, % duty per ns
-*  step4_us .. step32_us  time after the trim step until SENSE-REF at every later strobe is
-*                 within 1/4 .. 1/32 of the step of its final value (mean of the last 8)
-*  iq_ua          mean current drawn from VDDH and from OUT by the block, 7-11 us
-*  diff0_pct      SENSE-REF at the first strobe after the release, in % duty
-
-.param x=0.005
-.param tper=250n
+BedsideStackDriver duty: bsd_duty settling, ripple and strobe error at 4 MHz
+.param x=0.005                        $ duty 50.5%
+.param tper=250n                      $ 4 MHz; strobes at 125 ns + k*tper
+* tdrv: the driver's CLK-to-OUT delay less the comparator's own
 .param tdrv=21n
-.param dtr=4n
-.param trel=3u
-.param tstep=11u
+.param dtr=4n                         $ 8 trim steps, the second bit
+.param trel=3u                        $ reset release
+.param tstep=11u                      $ trim step
 .param thi={x*tper + tper/2 - 0.5n}
 
 VDDS vdd_s 0 {vdd}
@@ -34,11 +18,11 @@ VHS  vh_s 0 {vddh}
 RHS  vh_s VDDH 0.2
 CHS  VDDH 0 100n
 
-* OUT through 6 ohm; 0.5 ns edges, duty 50% + x between the 50% points
+* OUT: 0/VDDH, 0.5 ns edges, duty 50% + x between the 50% points
 VOUT out_m 0 PULSE(0 {vddh} {125n + tdrv} 0.5n 0.5n {thi} {tper})
 * trim step: from tstep on, OUT is held low for dtr after each rising edge of VOUT
 VTR  out_s out_m PULSE(0 {-vddh} {tstep + 125n + tdrv} 0.5n 0.5n {dtr - 0.5n} {tper})
-ROUT out_s OUT 6
+ROUT out_s OUT 6                      $ like the switches
 
 * RST_N: low until trel, through 100 ohm
 VRST rst_s 0 PWL(0 0 {trel} 0 {trel + 0.5n} {vdd})
@@ -83,6 +67,8 @@ while k lt ns
 end
 * before the trim step: strobes k = 36..43 (9.125-10.875 us); first strobe after the release k = 12
 let dfin = mean(dk[36,43])
+* settle_us: release to the strobe from which SENSE-REF stays within 0.05% of VDDH/3
+* (1/4 LSB of a 0.2% trim step) of dfin; settle40_us: within dfin/40 (10 steps to 1/4 step)
 let thr = 0.0005*a3
 let klast = 11
 let klast40 = 11
@@ -98,8 +84,10 @@ while k lt 44
 end
 let settle_us = (125.25n + (klast + 1)*250n - 3u)*1e6
 let settle40_us = (125.25n + (klast40 + 1)*250n - 3u)*1e6
+* strobe error in % duty, less x; its slope per ns of strobe delay
 let strobe_err_pct = 100*(dfin/a3 - xx)
 let strobe_slope_pct_ns = 100*mean(dkp[36,43] - dkm[36,43])/(2*a3)
+* SENSE-REF at the first strobe after the release
 let diff0_pct = 100*dk[12]/a3
 * after the trim step: the first strobe with the new edge is k = 44 (11.125 us); final value
 * from the last 8 strobes
@@ -126,15 +114,16 @@ while k lt ns
   end
   let k = k + 1
 end
+* stepN_us: trim step to the strobe from which SENSE-REF stays within 1/N of the step of dend
 let step4_us = (125.25n + (k4 + 1)*250n - 11u)*1e6
 let step8_us = (125.25n + (k8 + 1)*250n - 11u)*1e6
 let step16_us = (125.25n + (k16 + 1)*250n - 11u)*1e6
 let step32_us = (125.25n + (k32 + 1)*250n - 11u)*1e6
-* ripple of SENSE over the 4 periods before the step (10 us .. 11 us)
+* ripple: SENSE peak-to-peak, 10-11 us, % of VDDH/3
 let s = v(SENSE)
 let sl = s[40000,44000]
 let ripple_pct = 100*(vecmax(sl) - vecmin(sl))/a3
-* current from VDDH and from OUT, mean over 7 us .. 11 us
+* iq: mean current from VDDH and OUT, 7-11 us
 let ih = i(VHS)
 let io = i(VOUT)
 let iq_ua = -1e6*(mean(ih[28000,44000]) + mean(io[28000,44000]))

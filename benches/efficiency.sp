@@ -1,21 +1,21 @@
-BedsideStackDriver efficiency: power in the 100 ohm over power from all supplies, 4 MHz, 50% duty
-* Whole circuit held in reset (trim 0; the logic's clock stopped), PWM 50% through 100 ohm with
-* 0.5 ns edges, loaded start. Means over the last 2 us (8 periods) of 6 us: the bias and
-* self-bias networks settle from the start in about 4 us (see the pretrim bench). Supply power is
-* each pin's voltage times its regulator's current, VDDH, VIO and VDD summed.
+BedsideStackDriver efficiency: load power over supply power, 4 MHz, 50%
 .include $ROOT/benches/board.inc
 .include $ROOT/cells/bsd_core.spice
-vpwm pwm_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
+vpwm pwm_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)    $ 4 MHz, 50%, 0.5 ns edges
 rpwm pwm_src pwm 100
-vrst rst_n 0 0
+vrst rst_n 0 0                        $ held in reset, trim 0
 * the logic in reset: its outputs tied at their reset levels (trim 0, TH 0, no strobe)
 xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
+* loaded start
 .ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
 .control
 save v(out) v(lmid) v(vddh) v(vio) v(vdd) i(vsup_vddh) i(vsup_vio) i(vsup_vdd)
 tran 1n 6u
+* load power in the 100 ohm
 let p_load = (v(out) - v(lmid))^2 / 100
+* supply power: each pin's voltage times its regulator's current
 let p_sup = -(v(vddh) * i(vsup_vddh) + v(vio) * i(vsup_vio) + v(vdd) * i(vsup_vdd))
+* last 2 us (8 periods): the bias and self-bias networks settle in about 4 us
 meas tran pl avg p_load from=4u to=6u
 meas tran ps avg p_sup from=4u to=6u
 let eff_pct = 100 * pl / ps

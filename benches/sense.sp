@@ -1,15 +1,5 @@
-* sense: decision point of bsd_duty and bsd_comp together, static, one mismatch sample a run
-* OUT is held at a DC level through 6 ohm (the filter then carries no ripple); RST_N is high,
-* so the tie switch is open. Each step of a 12-step binary search sets OUT, lets the operating
-* point settle the dividers and filters, strobes the comparator once on a CLK rising edge with
-* a real edge and reads DEC. The dividers' ratio comes from the operating point at OUT = VDDH/2.
-* Figures:
-*  dpoint_pct     decision point: OUT/VDDH at the flip, minus 50%, in % duty (signed)
-*  dpoint_abs_pct its magnitude
-*  div_pct        dividers alone: REF against SENSE at OUT = VDDH/2, in % duty
-*  comp_mv        SENSE-REF at the flip (comparator offset with its kickback)
-*  comp_pct       the same in % duty; div_pct + comp_pct restates dpoint_pct
-
+BedsideStackDriver sense: static decision point of bsd_duty and bsd_comp
+* supplies through 0.2 ohm, board decoupling
 VDDS vdd_s 0 {vdd}
 RDD  vdd_s VDD 0.2
 CDD  VDD 0 100n
@@ -20,13 +10,14 @@ VHS  vh_s 0 {vddh}
 RHS  vh_s VDDH 0.2
 CHS  VDDH 0 100n
 
+* OUT at DC: no ripple in the filter
 VOUT out_s 0 DC {vddh/2}
-ROUT out_s OUT 6
+ROUT out_s OUT 6                      $ like the switches
 
 * one strobe: CLK rises at 20 ns with a 0.5 ns edge through 100 ohm; DEC read at 55 ns
 VCK ck_s 0 PULSE(0 {vdd} 20n 0.5n 0.5n 60n 200n)
 RCK ck_s CLK 100
-VRST rst_s 0 DC {vdd}
+VRST rst_s 0 DC {vdd}                 $ tie switch open
 RRST rst_s RST_N 100
 
 XD OUT VDDH 0 RST_N SENSE REF VDD VIO bsd_duty
@@ -39,6 +30,7 @@ CWR REF 0 20f
 .ic v(xc.q)={vdd} v(xc.qb)=0
 
 .control
+* dividers' ratio from the operating point at OUT = VDDH/2
 op
 let t1 = v(VDDH)
 set vh = "$&t1"
@@ -48,6 +40,7 @@ let t1 = v(REF)
 set vr0 = "$&t1"
 let t1 = v(VDD)
 set vdh = "$&t1"
+* 12-step binary search: set OUT, one strobe with a real CLK edge, read DEC
 * search over OUT/VDDH - 0.5 in [-2%, +2%]; loop state in variables (vectors die with a plot)
 set lo = -0.02
 set hi = 0.02
@@ -74,9 +67,13 @@ let vo = $vh*(0.5 + mid)
 alter vout dc = $&vo
 op
 let vfl = v(SENSE) - v(REF)
+* decision point: OUT/VDDH at the flip less 50%, in % duty, signed
 let dpoint_pct = 100*(v(OUT)/v(VDDH) - 0.5)
 let dpoint_abs_pct = abs(dpoint_pct)
+* dividers alone: REF against SENSE at OUT = VDDH/2, in % duty
 let div_pct = 50*($vr0 - $vs0)/$vs0
+* comparator offset with its kickback: SENSE-REF at the flip
+* div_pct + comp_pct restates dpoint_pct
 let comp_mv = 1000*vfl
 let comp_pct = 50*vfl/$vs0
 echo "dpoint_pct = $&dpoint_pct"

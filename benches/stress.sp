@@ -1,33 +1,31 @@
-BedsideStackDriver stress: every sg13_hv device during a 10 MHz square wave from a long idle, trim 0, and the swing
-* Whole circuit held in reset (trim 0). Two runs of the same netlist: PWM held low, then held
-* high (the source altered between the runs), at the operating point (the longest idle there
-* is), each switching 10 MHz 50% from 100 ns on, through 100 ohm with 0.5 ns edges, until 3.0 us. The load starts from that idle
-* too (10 nF at 0 V or at VDDH), so the first edges switch the full load current.
-* tools/stress.py (the post script) judges every sg13_hv device of both runs from the first
-* edge to the end (steady: last 20% of every half period; peak: instantaneous) and prints how
-* far the worst of the last 8 periods moved from the 8 before (steady/peak_drift_mv).
-* The deck prints swing_pct (the smaller over both runs, last 2 periods), VMID's minimum and
-* mean over the switching, the largest VDDH - VMID, and the least dead time at the switch gates
-* in the last period (MN1 gate and MP1 gate through 0.7 V of their off rail).
+BedsideStackDriver stress: sg13_hv devices at 10 MHz from a long idle, trim 0, and the swing
 .include $ROOT/benches/board.inc
 .include $ROOT/cells/bsd_core.spice
-vpwm pwm_src 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 100n)
+* Idle before 100 ns, at the operating point: the longest idle there is. The load starts
+* from it too (10 nF at 0 V or at VDDH), so the first edges switch the full load current.
+vpwm pwm_src 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 100n)    $ 10 MHz, 50%, 0.5 ns edges
 rpwm pwm_src pwm 100
-vrst rst_n 0 0
+vrst rst_n 0 0                        $ held in reset, trim 0
 * the logic in reset: its outputs tied at their reset levels (trim 0, TH 0, no strobe)
 xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .control
+* two runs of the same netlist: idle low, then idle high
+* every node and the device list for tools/stress.py, both runs
 set filetype=binary
 listing e > devices.txt
+* run 1: idle low
 tran 0.5n 3.0u
 write stress_0.raw all
+* swing over the last 2 periods
 meas tran omax0 max v(out) from=2.8u to=3.0u
 meas tran omin0 min v(out) from=2.8u to=3.0u
 meas tran hmean0 avg v(vddh) from=2.8u to=3.0u
+* VMID, and VDDH - VMID over VIO, over the switching
 meas tran vmn0 min v(xdut.vmid) from=0.1u to=3.0u
 meas tran vmv0 avg v(xdut.vmid) from=0.1u to=3.0u
 let hd0 = v(vddh) - v(xdut.vmid) - v(vio)
 meas tran hdm0 max hd0 from=0.1u to=3.0u
+* dead time, last period: MN1 gate and MP1 gate through 0.7 V of their off rail
 let vgp0 = v(vddh) - v(xdut.xp.gp)
 meas tran tnoff0 when v(xdut.xn.gn)=0.7 fall=last
 meas tran tpon0 when vgp0=0.7 rise=last
@@ -42,6 +40,7 @@ set vmv0 = "$&vmv0"
 set hdm0 = "$&hdm0"
 set dnp0 = "$&dnp0"
 set dpn0 = "$&dpn0"
+* run 2: idle high, the source altered
 let vhi = v(vdd_reg)[0]
 alter @vpwm[pulse] = [ $&vhi 0 100n 0.5n 0.5n 49.5n 100n ]
 tran 0.5n 3.0u
@@ -68,6 +67,7 @@ set hdm1 = "$&hdm1"
 set dnp1 = "$&dnp1"
 set dpn1 = "$&dpn1"
 * the two runs' figures, carried across their plots as variables
+* swing_pct, VMID: the worse run; dead_min_ns: the least of four
 let swing_pct = min($sw0, $sw1)
 let vmid_min_v = min($vmn0, $vmn1)
 let vmid_avg_v = min($vmv0, $vmv1)

@@ -1,0 +1,219 @@
+# Benches
+
+What each deck in benches/ does and prints, and figures of earlier runs that used to sit in the
+decks' comments. The benches and their post scripts are listed in signoff/driver.toml; the
+locked rows and the corners are in signoff/driver.limits.toml. Every figure is printed as
+`name = number`.
+
+## board.inc
+
+The board around the driver, shared by the whole-circuit benches (cal, efficiency, idle,
+pretrim, stress). Each supply comes from its regulator through 0.2 ohm of PCB trace, with 1 uF
+of board decoupling (10 mohm ESR) at the pins. The load is the specification's: 100 ohm in
+series with 10 nF, and 20 pF from the pin to ground. Supply currents are read at the
+regulators: i(vsup_vddh), i(vsup_vio), i(vsup_vdd). The startup bench has its own copy, with
+ramped supplies.
+
+## bias
+
+bsd_bias alone, one 180 us transient:
+
+- start-up with VIO first (VIO up at 1-2 us, VDDH at 3-5 us);
+- load steps on VMID: 0.5 mA sunk at 21-34 us, 0.5 mA sourced at 36-49 us (positive current
+  flows into VMID, the direction of MP1's gate charge);
+- VIO falls at 51 us with VDDH up, and stays away to 101 us; from 81 us to 100 us 8 uA leaves
+  VNB (the n-switch's self-bias while on);
+- VIO falls again at 131 us and VDDH at 140-142 us; VDDH returns first at 150-152 us, VIO at
+  160 us.
+
+Prints:
+
+- vmid_v, vcas_v, vnb_v and iq_ua (sum of the magnitudes of the mean VDDH and VIO currents) over
+  15-20 us, and vmid_err_mv, VMID against VDDH - VIO;
+- vmid_shift_sink_mv, vmid_shift_source_mv: VMID's move over the last 4 us of each load step;
+- vmid_fb_v, vnb_fb_v, vcas_fb_v, iq_fb_ua over 90-100 us with VIO absent, and their targets
+  vmid_fb_target_v (2 VDDH/3) and vnb_fb_target_v (VDDH/3);
+- vmid_ret_err_mv: VMID at 125-130 us, after VIO's return, against its first level;
+- pside_ret_over_vio_mv: the largest VDDH - VMID over VIO while VIO returns;
+- vnb_vio_fall_min_v: the lowest VNB while VIO falls with VDDH up;
+- fall_min_v: the lowest of VMID, VNB, VCAS and the loop nodes a, b, d1 while VDDH falls with
+  VIO absent;
+- vmid_start2_err_mv: VMID at 175-180 us, after the start with VDDH first, against its first
+  level.
+
+## bias_loop
+
+Loop gain of bsd_bias's VMID regulator, broken at its sense input VMS by Middlebrook's double
+injection (1975): a series voltage vinj, then a shunt current iinj into VMID, one ac run each
+(100 Hz to 1 GHz); T = (Tv*Ti - 1)/(Tv + Ti + 2). VMID carries the real p-switch block held on,
+the most that hangs on VMID between edges. Three load cases: none, 0.5 mA sunk, 0.5 mA sourced.
+
+Prints pm_deg (the least phase margin of the three), and pm_*_deg, ugf_*_mhz and dcgain_*_db for
+each case (noload, sink, source).
+
+Earlier run: with the p-switch held off instead, the margin was 3 deg higher at fs_hot.
+
+## cal
+
+The whole circuit (bsd_top, the logic in d_cosim) at 4 MHz. Reset is released at 1 us; the duty
+sensor's dividers and filters start at their 50% averages, as the calibration interface asks
+(PWM running before RST_N rises). PWM is a 50% square wave in phase with CLK until t10 = 24 us,
+then, with the trim held, 10% for 5 us and 90% for 6 us: three pulse sources in series, each 0
+outside its burst. 35 us run.
+
+The load's 100 ohm and 10 nF settle in 1 us steps, so the 10% and 90% windows are each judged
+over their last 1 us (4 periods), 4 and 5 time constants after their duty step; the 50% figure
+over the 1.5 us before t10, after DONE. The duty error of a window is
+mean(OUT)/mean(VDDH pin) - duty.
+
+Prints done_us (DONE from the reset release), trim_code and err (read at 22.45 us), e50, e10,
+e90 (signed, %), duty_err_pct (the largest magnitude of the three), and vmid_min_v, vmid_avg_v
+over 2-35 us. A calibration not ended by t10 - 1.6 us leaves no duty figure: the run fails.
+
+## comp
+
+bsd_comp alone at 4 MHz (first CLK rise at 125 ns). The inputs sit at a common mode of VDDH/6
+with a slow differential ramp, -10 mV to +10 mV and back (0.25 mV a CLK period), each input
+through the sensor's filter impedance (166 kohm, 2.2 pF, the twin-T of 247 kohm and 178 fF,
+506 kohm, 0.25 pF). An equal network without the comparator gives the undisturbed input, the
+kickback reference.
+
+Prints offset_mv (mean of the up and down flip points, INP-INN at the strobing CLK edge),
+hyst_mv (up minus down flip point), t_decide_ns (CLK rising edge to DEC 50%, 10 mV input),
+kick_mv (largest disturbance of one input) and kick_diff_mv (largest differential disturbance).
+Figures: doc/bsd_comp.md.
+
+## duty
+
+bsd_duty loaded by bsd_comp (clock held low) and the wire loads of bsd_top. CLK rises at
+125 ns + k*250 ns, where the comparator strobes. OUT is a 0/VDDH square wave through 6 ohm
+(like the switches), duty 50.5% (x = 0.5%), its edges tdrv = 21 ns after CLK's: the driver's
+CLK-to-OUT delay (19-29 ns over the corners) less the comparator's own (about 2 ns). RST_N is
+released at 3 us; at 11 us every rising edge moves dtr = 4 ns later, the 8-step move of the
+search's second bit. 18 us run.
+
+Prints:
+
+- settle_us: time after the release until SENSE-REF at every later strobe is within 0.05% of
+  VDDH/3 (1/4 LSB of a 0.2% trim step) of its value before 11 us;
+- settle40_us: the same to within 1/40 of that value (10 steps settled to 1/4 step);
+- ripple_pct: peak-to-peak of SENSE over the 4 periods before 11 us, % of VDDH/3;
+- strobe_err_pct: SENSE-REF at the strobes (mean of the 8 before 11 us), in % duty, minus x;
+- strobe_slope_pct_ns: its change per ns of strobe delay, % duty per ns;
+- step4_us, step8_us, step16_us, step32_us: time after the trim step until SENSE-REF at every
+  later strobe is within 1/4 .. 1/32 of the step of its final value (mean of the last 8);
+- iq_ua: mean current drawn from VDDH and from OUT by the block, 7-11 us;
+- diff0_pct: SENSE-REF at the first strobe after the release, in % duty.
+
+Figures: doc/bsd_duty.md.
+
+## efficiency
+
+The whole circuit held in reset (bsd_core, trim 0, the logic's clock stopped), PWM 50% at 4 MHz
+through 100 ohm with 0.5 ns edges, loaded start. Means over the last 2 us (8 periods) of 6 us:
+the bias and self-bias networks settle from the start in about 4 us (see pretrim). Supply power
+is each pin's voltage times its regulator's current, VDDH, VIO and VDD summed.
+
+Prints eff_pct (power in the 100 ohm over supply power), p_load_mw and p_supply_mw.
+
+## idle
+
+The whole circuit held in reset, CLK static, PWM held high for 0-10 us, then low for 10-20 us
+(through 100 ohm). Each supply's mean current over the last 2 us of each state, at its
+regulator.
+
+Prints idle_high_ua and idle_low_ua (the sum of the magnitudes of the three supply currents in
+each state) and idle_ua, the larger: a signed sum would hide current (doc/design_review.rst,
+D13).
+
+## pretrim
+
+The whole circuit held in reset (trim 0), PWM 50% at 4 MHz through 100 ohm with 0.5 ns edges.
+Loaded start (load capacitor at half VDDH, bias rails at their levels). Duty error =
+mean(OUT)/mean(VDDH pin) - 0.5 over the last 1 us (4 periods) of 6 us.
+
+Prints duty_err_pct, in percent, signed (positive: the output is high too long).
+
+Earlier run: the self-bias networks and VMID settle from the start in about 4 us; a 16 us run at
+tt read -0.65% over 1-2 us, +0.13% over 4-5 us and +0.15 to +0.19% from 5 to 16 us.
+
+## ron_n
+
+bsd_nswitch on, VNB from bsd_bias: NIN held at VIO through 100 ohm, 20 mA forced into OUT.
+Prints ron_ohm = V(OUT)/20 mA after 1 us.
+
+## ron_p
+
+bsd_pswitch on, VMID from bsd_bias: PIN held at VMID through 100 ohm, 20 mA drawn from OUT.
+Prints ron_ohm = (V(VDDH) - V(OUT))/20 mA after 1 us, VDDH at the block's pin, after the supply
+resistance.
+
+## sense
+
+Decision point of bsd_duty and bsd_comp together, static, one mismatch sample a run. OUT is held
+at a DC level through 6 ohm (the filter then carries no ripple); RST_N is high, so the tie switch
+is open. Each step of a 12-step binary search over OUT/VDDH - 0.5 in [-2%, +2%] sets OUT, lets
+the operating point settle the dividers and filters, strobes the comparator once on a CLK rising
+edge with a real edge (at 20 ns) and reads DEC at 55 ns. The dividers' ratio comes from the
+operating point at OUT = VDDH/2.
+
+Prints:
+
+- dpoint_pct: OUT/VDDH at the flip, minus 50%, in % duty (signed), and dpoint_abs_pct, its
+  magnitude (the row sense_decision_point, 20 seeds);
+- div_pct: the dividers alone, REF against SENSE at OUT = VDDH/2, in % duty;
+- comp_mv: SENSE-REF at the flip (comparator offset with its kickback), and comp_pct, the same
+  in % duty; div_pct + comp_pct restates dpoint_pct.
+
+## sense_noise
+
+bsd_duty's output noise, SENSE-REF, from .noise at OUT = VDDH/2 held through 6 ohm, 1 kHz to
+1 GHz. The comparator loads the sensor with its clock low. An estimate: ngspice has no periodic
+noise analysis, so the switching of OUT and the comparator's clocked noise are not in it.
+
+Prints noise_uv (rms over 1 kHz to 1 GHz), noise_pct (the same in % duty) and spot_nv (at
+1 kHz, nV/sqrt(Hz)).
+
+## stage
+
+The output stage alone (bsd_nswitch, bsd_pswitch, bsd_bias) at 10 MHz into the specification's
+load. NIN 0/VIO and PIN (riding on VMID) from 0.5 ns pulse sources through 100 ohm, 2.5 ns dead
+time at the sources on both edges; supplies through 0.2 ohm with board decoupling. Starts from a
+loaded .ic (10 nF at VDDH/2); judged over the last two of five periods.
+
+Prints swing_pct, and the internal nodes' extremes over the last two periods as measures. Writes
+devices.txt and stress.raw for tools/stress.py (--period 100e-9 --t0 305e-9).
+
+## startup
+
+One 30.5 us transient of the whole circuit held in reset (trim 0), CLK static:
+
+- 0-0.5 us VDD up; 0.5-1.5 us VIO up; 2-4 us VDDH up (VIO first);
+- 4.5-6 us PWM at 10 MHz (15 periods): swing_pct over 5.5-6 us;
+- 7-7.5 us VIO falls to 0, held 10 us with VDDH up, back at 17.5-18 us; 18.5-19.5 us PWM at
+  10 MHz;
+- 20-20.5 us VIO falls, 21-23 us VDDH falls (all off but the core);
+- 24-26 us VDDH up first; 27-28 us VIO up; 29-30 us PWM at 10 MHz.
+
+PWM is held low between bursts (n-switch on). Every node and the flattened device list go to the
+run folder; tools/stress.py --peak-only (the post script) judges every sg13_hv device over the
+whole run: peak_max_v, junction_max_v. The deck prints swing_pct and peak_vddh_ma, the largest
+current into the IP's VDDH pin (the on-chip decoupling's charging included), and measures the
+swing of the second and third bursts.
+
+## stress
+
+The whole circuit held in reset (trim 0). Two runs of the same netlist: PWM held low, then held
+high (the source altered between the runs), at the operating point (the longest idle there is),
+each switching at 10 MHz, 50%, from 100 ns on, through 100 ohm with 0.5 ns edges, until 3.0 us.
+The load starts from that idle too (10 nF at 0 V or at VDDH), so the first edges switch the full
+load current.
+
+tools/stress.py (the post script) judges every sg13_hv device of both runs from the first edge
+to the end (steady: last 20% of every half period; peak: instantaneous) and prints how far the
+worst of the last 8 periods moved from the 8 before (steady/peak_drift_mv).
+
+The deck prints swing_pct (the smaller over both runs, last 2 periods), vmid_min_v and
+vmid_avg_v over the switching, vddh_vmid_over_vio_mv (the largest VDDH - VMID over VIO), and the
+least dead time at the switch gates in the last period, dead_min_ns, with its four parts
+dead_np/pn_idle_low/high_ns (MN1 gate and MP1 gate through 0.7 V of their off rail).
