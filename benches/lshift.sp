@@ -87,8 +87,6 @@ option method=gear reltol=1e-4
 * operating points with PWM held high, then low (the PWL's first value); each later run
 * starts from the PWM-low solution
 op
-let lv_core = v(vdds)
-set vcore = "$&lv_core"
 let opv = v(nin)
 echo op_high_nin_v = $&opv
 let opv = v(pin)
@@ -103,6 +101,10 @@ let opv = v(x1.q2)
 echo op_high_q2_v = $&opv
 alter @vpw[pwl] = [ 0 0 1u 0 ]
 op
+* the core supply for the sweep's PWM levels, taken here so that a failed PWM-high operating
+* point voids only its own op_high_* lines
+let lv_core = v(vdds)
+set vcore = "$&lv_core"
 let lv_nmid = v(vios)/2
 let lv_pmid = v(vddhs) - v(vios)/2
 let lv_cmid = v(vdds)/2
@@ -140,22 +142,26 @@ let vt = 0
 let dcode = vector(33)
 let k = 0
 
-* trim sweep in one run: window k (80 ns from 80k ns) holds code k - 16 (k = 0..31) and
-* window 32 code 0 with TH; PWM rises 5 ns into each window and stays high 40 ns, PIN falling
-* is the target; the sweep ends before the supply sources remove VIO at 2700 ns
-alter @vpw[pwl] = [ 0 0 5n 0 5.5n $vcore 45n $vcore 45.5n 0 85n 0 85.5n $vcore 125n $vcore 125.5n 0 165n 0 165.5n $vcore 205n $vcore 205.5n 0 245n 0 245.5n $vcore 285n $vcore 285.5n 0 325n 0 325.5n $vcore 365n $vcore 365.5n 0 405n 0 405.5n $vcore 445n $vcore 445.5n 0 485n 0 485.5n $vcore 525n $vcore 525.5n 0 565n 0 565.5n $vcore 605n $vcore 605.5n 0 645n 0 645.5n $vcore 685n $vcore 685.5n 0 725n 0 725.5n $vcore 765n $vcore 765.5n 0 805n 0 805.5n $vcore 845n $vcore 845.5n 0 885n 0 885.5n $vcore 925n $vcore 925.5n 0 965n 0 965.5n $vcore 1005n $vcore 1005.5n 0 1045n 0 1045.5n $vcore 1085n $vcore 1085.5n 0 1125n 0 1125.5n $vcore 1165n $vcore 1165.5n 0 1205n 0 1205.5n $vcore 1245n $vcore 1245.5n 0 1285n 0 1285.5n $vcore 1325n $vcore 1325.5n 0 1365n 0 1365.5n $vcore 1405n $vcore 1405.5n 0 1445n 0 1445.5n $vcore 1485n $vcore 1485.5n 0 1525n 0 1525.5n $vcore 1565n $vcore 1565.5n 0 1605n 0 1605.5n $vcore 1645n $vcore 1645.5n 0 1685n 0 1685.5n $vcore 1725n $vcore 1725.5n 0 1765n 0 1765.5n $vcore 1805n $vcore 1805.5n 0 1845n 0 1845.5n $vcore 1885n $vcore 1885.5n 0 1925n 0 1925.5n $vcore 1965n $vcore 1965.5n 0 2005n 0 2005.5n $vcore 2045n $vcore 2045.5n 0 2085n 0 2085.5n $vcore 2125n $vcore 2125.5n 0 2165n 0 2165.5n $vcore 2205n $vcore 2205.5n 0 2245n 0 2245.5n $vcore 2285n $vcore 2285.5n 0 2325n 0 2325.5n $vcore 2365n $vcore 2365.5n 0 2405n 0 2405.5n $vcore 2445n $vcore 2445.5n 0 2485n 0 2485.5n $vcore 2525n $vcore 2525.5n 0 2565n 0 2565.5n $vcore 2605n $vcore 2605.5n 0 ]
-alter @vt0[pulse] = [ 0 $vcore 80n 1n 1n 79n 160n ]
-alter @vt1[pulse] = [ 0 $vcore 160n 1n 1n 159n 320n ]
-alter @vt2[pulse] = [ 0 $vcore 320n 1n 1n 319n 640n ]
-alter @vt3[pulse] = [ 0 $vcore 640n 1n 1n 639n 1280n ]
-alter @vt4[pulse] = [ $vcore 0 1280n 1n 1n 10u 20u ]
-alter @vth[pulse] = [ 0 $vcore 2560n 1n 1n 10u 20u ]
+* trim sweep in one run: a 60 ns settling pulse at code -16 (the first PIN edge after the
+* operating point is late by about 0.16 ns at tt), then window k (80 ns from 60 + 80k ns)
+* holds code k - 16 (k = 0..31) and window 32 code 0 with TH; PWM rises 5 ns into each window
+* and stays high 40 ns, PIN falling is the target; the sweep ends as the supply sources start
+* to remove VIO at 2700 ns
+* Largest step 0.5 ns: at 1 ns the sweep stopped on 'timestep too small' as a trip inverter
+* began to switch after a slow ramp.
+alter @vpw[pwl] = [ 0 0 5n 0 5.5n $vcore 30n $vcore 30.5n 0 65n 0 65.5n $vcore 105n $vcore 105.5n 0 145n 0 145.5n $vcore 185n $vcore 185.5n 0 225n 0 225.5n $vcore 265n $vcore 265.5n 0 305n 0 305.5n $vcore 345n $vcore 345.5n 0 385n 0 385.5n $vcore 425n $vcore 425.5n 0 465n 0 465.5n $vcore 505n $vcore 505.5n 0 545n 0 545.5n $vcore 585n $vcore 585.5n 0 625n 0 625.5n $vcore 665n $vcore 665.5n 0 705n 0 705.5n $vcore 745n $vcore 745.5n 0 785n 0 785.5n $vcore 825n $vcore 825.5n 0 865n 0 865.5n $vcore 905n $vcore 905.5n 0 945n 0 945.5n $vcore 985n $vcore 985.5n 0 1025n 0 1025.5n $vcore 1065n $vcore 1065.5n 0 1105n 0 1105.5n $vcore 1145n $vcore 1145.5n 0 1185n 0 1185.5n $vcore 1225n $vcore 1225.5n 0 1265n 0 1265.5n $vcore 1305n $vcore 1305.5n 0 1345n 0 1345.5n $vcore 1385n $vcore 1385.5n 0 1425n 0 1425.5n $vcore 1465n $vcore 1465.5n 0 1505n 0 1505.5n $vcore 1545n $vcore 1545.5n 0 1585n 0 1585.5n $vcore 1625n $vcore 1625.5n 0 1665n 0 1665.5n $vcore 1705n $vcore 1705.5n 0 1745n 0 1745.5n $vcore 1785n $vcore 1785.5n 0 1825n 0 1825.5n $vcore 1865n $vcore 1865.5n 0 1905n 0 1905.5n $vcore 1945n $vcore 1945.5n 0 1985n 0 1985.5n $vcore 2025n $vcore 2025.5n 0 2065n 0 2065.5n $vcore 2105n $vcore 2105.5n 0 2145n 0 2145.5n $vcore 2185n $vcore 2185.5n 0 2225n 0 2225.5n $vcore 2265n $vcore 2265.5n 0 2305n 0 2305.5n $vcore 2345n $vcore 2345.5n 0 2385n 0 2385.5n $vcore 2425n $vcore 2425.5n 0 2465n 0 2465.5n $vcore 2505n $vcore 2505.5n 0 2545n 0 2545.5n $vcore 2585n $vcore 2585.5n 0 2625n 0 2625.5n $vcore 2665n $vcore 2665.5n 0 ]
+alter @vt0[pulse] = [ 0 $vcore 140n 1n 1n 79n 160n ]
+alter @vt1[pulse] = [ 0 $vcore 220n 1n 1n 159n 320n ]
+alter @vt2[pulse] = [ 0 $vcore 380n 1n 1n 319n 640n ]
+alter @vt3[pulse] = [ 0 $vcore 700n 1n 1n 639n 1280n ]
+alter @vt4[pulse] = [ $vcore 0 1340n 1n 1n 10u 20u ]
+alter @vth[pulse] = [ 0 $vcore 2620n 1n 1n 10u 20u ]
 save v(pwm) v(pin)
-tran 0.1n 2640n 0 1n
+tran 0.1n 2700n 0 0.5n
 set sweepplot = $curplot
 setplot const
 while k < 33
-  let kk = k + 1
+  let kk = k + 2
   setplot $sweepplot
   meas tran dk trig v(pwm) val=$cmid rise=$&kk targ v(pin) val=$pmid fall=$&kk
   let const.dcode[const.k] = dk
@@ -172,7 +178,9 @@ alter @vt3[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vt4[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vth[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vpw[pwl] = [ 0 0 20n 0 20.5n $vcore 145n $vcore 145.5n 0 270n 0 270.5n $vcore 395n $vcore 395.5n 0 520n 0 520.5n $vcore 645n $vcore 645.5n 0 770n 0 770.5n $vcore 895n $vcore 895.5n 0 1020n 0 1020.5n $vcore 1320n $vcore 1320.5n 0 ]
-tran 0.1n 3100n 0 2n
+* largest step 0.5 ns, as in the sweep: at 2 ns the run stopped on 'timestep too small' at
+* ss_hot as stage a's trip inverter began to switch
+tran 0.1n 3100n 0 0.5n
 write stress.raw all
 listing e > devices.txt
 meas tran delay_rise trig v(pwm) val=$cmid rise=3 targ v(pin) val=$pmid fall=3

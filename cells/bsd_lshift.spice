@@ -8,14 +8,9 @@ XI0 PWM pw_b VDD VSS bsd_lshift_invl wn=0.5u wp=1u  $ ~2 fF on the 100 ohm sourc
 XI1 pw_b pw VDD VSS bsd_lshift_invl wn=1u wp=2u     $ drives both stage a gates
 CWPWB pw_b VSS 1f                                  $ wire estimate, 0.2 fF/um
 CWPW pw VSS 2f                                     $ wire estimate
-* trim bits and complements
-XIT4 T4 t4n VDD VSS bsd_lshift_invl wn=0.5u wp=1u   $ not T4: 16-unit leg on
-XIT4B t4n t4b VDD VSS bsd_lshift_invl wn=0.5u wp=1u $ 16 transmission gates
-XIT3 T3 t3n VDD VSS bsd_lshift_invl wn=0.3u wp=0.6u $ static bit, small
-XIT2 T2 t2n VDD VSS bsd_lshift_invl wn=0.3u wp=0.6u $ as XIT3
-XIT1 T1 t1n VDD VSS bsd_lshift_invl wn=0.3u wp=0.6u $ as XIT3
-XIT0 T0 t0n VDD VSS bsd_lshift_invl wn=0.3u wp=0.6u $ as XIT3
-XITH TH thn VDD VSS bsd_lshift_invl wn=0.3u wp=0.6u $ as XIT3
+* T4's leg is on while T4 is low
+XIT4 T4 t4n VDD VSS bsd_lshift_invl wn=0.5u wp=1u   $ drives 10 um of leg gates
+CWT4 t4n VSS 1f                                    $ wire estimate
 
 * delay bias: rppd from VIO into a diode NMOS
 * Taken from VIO, not VDD, so the current holds at VDD 1.08 while the trip swing falls; this
@@ -30,86 +25,34 @@ XMAP xa pw VDD VDD sg13_lv_pmos w=1u l=0.13u       $ fast precharge on PWM falli
 XMAS xa pw ya VSS sg13_lv_nmos w=1u l=0.13u        $ switch above the mirror leg
 XMAC ya nb VSS VSS sg13_lv_nmos w=1u l=2u          $ 1:1 mirror (starve_n)
 CWYA ya VSS 1f                                     $ wire estimate
-* legs: TH half a unit, T0..T3 1, 2, 4, 8 units, not T4 16 units
-XAH xa TH thn VDD VSS bsd_lshift_legh              $ TH: half unit
-XA0 xa T0 t0n VDD VSS bsd_lshift_leg               $ T0: 1 unit
-XA1_0 xa T1 t1n VDD VSS bsd_lshift_leg             $ T1: 2 units
-XA1_1 xa T1 t1n VDD VSS bsd_lshift_leg
-XA2_0 xa T2 t2n VDD VSS bsd_lshift_leg             $ T2: 4 units
-XA2_1 xa T2 t2n VDD VSS bsd_lshift_leg
-XA2_2 xa T2 t2n VDD VSS bsd_lshift_leg
-XA2_3 xa T2 t2n VDD VSS bsd_lshift_leg
-XA3_0 xa T3 t3n VDD VSS bsd_lshift_leg             $ T3: 8 units
-XA3_1 xa T3 t3n VDD VSS bsd_lshift_leg
-XA3_2 xa T3 t3n VDD VSS bsd_lshift_leg
-XA3_3 xa T3 t3n VDD VSS bsd_lshift_leg
-XA3_4 xa T3 t3n VDD VSS bsd_lshift_leg
-XA3_5 xa T3 t3n VDD VSS bsd_lshift_leg
-XA3_6 xa T3 t3n VDD VSS bsd_lshift_leg
-XA3_7 xa T3 t3n VDD VSS bsd_lshift_leg
-XA4_0 xa t4n t4b VDD VSS bsd_lshift_leg            $ not T4: 16 units
-XA4_1 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_2 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_3 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_4 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_5 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_6 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_7 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_8 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_9 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_10 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_11 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_12 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_13 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_14 xa t4n t4b VDD VSS bsd_lshift_leg
-XA4_15 xa t4n t4b VDD VSS bsd_lshift_leg
-CWXA xa VSS 5f                                     $ spans 31.5 unit cells
+* binary legs: TH half a unit, T0..T3 1, 2, 4, 8 units, not T4 16 units
+* MIM strip length = weight x 1.81 um + 0.125 um: the 0.125 um offsets each leg's fixed
+* plate parasitic (holder, wire), so a leg adds weight x 3.47 fF at tt (tools/size_lshift.py).
+* The offset is set on the lshift bench's carry steps at tt (0.015 um under the charge table's).
+XAH xa TH d VDD VSS bsd_lshift_leg lc=1.08u  ws=0.25u wg=0.15u  $ TH: half unit; pass at minimum
+XA0 xa T0 d VDD VSS bsd_lshift_leg lc=1.936u ws=0.5u wg=0.15u   $ T0: 1 unit
+XA1 xa T1 d VDD VSS bsd_lshift_leg lc=3.744u ws=1u wg=0.3u      $ T1: 2 units
+XA2 xa T2 d VDD VSS bsd_lshift_leg lc=7.366u ws=2u wg=0.6u      $ T2: 4 units
+XA3 xa T3 d VDD VSS bsd_lshift_leg lc=14.609u ws=4u wg=1.2u     $ T3: 8 units
+XA4 xa t4n d VDD VSS bsd_lshift_leg lc=29.093u ws=8u wg=2.4u    $ not T4: 16 units
+CWXA xa VSS 5f                                     $ spans six legs, 85 um2 of MIM
 XIA1 xa a1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ strong NMOS: trips near Vth
 XIA2 a1 a2 VDD VSS bsd_lshift_invl wn=0.5u wp=1u   $ a2: not PWM, trimmed rise
 CWA1 a1 VSS 1f                                     $ wire estimate
 CWA2 a2 VSS 2f                                     $ wire estimate
 
 * stage b: matched falling edge
-* Stage a at code 0 (16 units on, 15.5 off) plus one extra unit on: the PIN path is longer
-* than the NIN path, so this equalises the two delays at code 0.
+* Stage a at code 0 (16 units on, 15.5 off) plus one unit: the PIN path is longer than the
+* NIN path, so this equalises the two delays at code 0. A MIM for the on legs and two
+* devices that carry stage a's off-leg junctions at code 0, in place of a replica.
 XMBP xb a2 VDD VDD sg13_lv_pmos w=1u l=0.13u       $ as XMAP
 XMBS xb a2 yb VSS sg13_lv_nmos w=1u l=0.13u        $ as XMAS
 XMBC yb nb VSS VSS sg13_lv_nmos w=1u l=2u          $ as XMAC
 CWYB yb VSS 1f                                     $ wire estimate
-XBH xb VSS VDD VDD VSS bsd_lshift_legh             $ half unit, off
-XBF0 xb VSS VDD VDD VSS bsd_lshift_leg             $ 15 units, off
-XBF1 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF2 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF3 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF4 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF5 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF6 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF7 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF8 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF9 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF10 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF11 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF12 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF13 xb VSS VDD VDD VSS bsd_lshift_leg
-XBF14 xb VSS VDD VDD VSS bsd_lshift_leg
-XBN0 xb VDD VSS VDD VSS bsd_lshift_leg             $ 16 units, on
-XBN1 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN2 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN3 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN4 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN5 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN6 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN7 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN8 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN9 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN10 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN11 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN12 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN13 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN14 xb VDD VSS VDD VSS bsd_lshift_leg
-XBN15 xb VDD VSS VDD VSS bsd_lshift_leg
-XBX0 xb VDD VSS VDD VSS bsd_lshift_leg             $ extra unit: PIN path
-CWXB xb VSS 5f                                     $ as CWXA
+XBC xb VSS cap_cmim w=1.5u l=34.24u                $ 17 units on, stage a's wires; tuned at tt
+XBN xb VSS VSS VSS sg13_lv_nmos w=9.4u l=0.13u     $ off switches and holders, as stage a
+XBP xb VSS xb VDD sg13_lv_pmos w=2.4u l=0.13u      $ off passes, channel on, as stage a
+CWXB xb VSS 3f                                     $ one strip and two devices
 XIB1 xb b1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ as XIA1
 XIB2 b1 d VDD VSS bsd_lshift_invl wn=0.5u wp=1u    $ d: PWM, both edges delayed
 CWB1 b1 VSS 1f                                     $ wire estimate
@@ -131,7 +74,7 @@ XMEP xe c2 VDD VDD sg13_lv_pmos w=1u l=0.13u       $ as XMAP
 XMES xe c2 ye VSS sg13_lv_nmos w=1u l=0.13u        $ as XMAS
 XMEC ye nb VSS VSS sg13_lv_nmos w=1u l=2u          $ as XMCC
 CWYE ye VSS 1f                                     $ wire estimate
-XE0 xe VDD VSS VDD VSS bsd_lshift_leg              $ one unit: n dead time
+XCE xe VSS cap_cmim w=1.75u l=1.83u                $ one unit, on: n dead time
 CWXE xe VSS 2f                                     $ wire estimate
 XIE1 xe e1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ as XIA1
 XIE2 e1 dd VDD VSS bsd_lshift_invl wn=0.5u wp=1u   $ as XIA2
@@ -247,22 +190,15 @@ XP out in vhi vhi sg13_hv_pmos w={wp} l=0.5u        $ L 0.5: gate swing to VIO
 XN out in vlo vsub sg13_hv_nmos w={wn} l=0.6u       $ L 0.6: gate swing to VIO
 .ends bsd_lshift_invh
 
-* trim unit cell: plate p grounded while on, tied to x while off
-* An off plate must not float: the transmission gate gives it a DC path (doc/failures.md,
-* **Operating point failed on floating trim-leg plates**).
-.subckt bsd_lshift_leg x on off vdd vss
-XC x p cap_cmim w=1.75u l=1.75u                    $ ~4.7 fF unit
-XS p on vss vss sg13_lv_nmos w=0.5u l=0.13u        $ Ron x 4.7 fF < 10 ps
-XGN p off x vss sg13_lv_nmos w=0.15u l=0.13u       $ minimum: only junction charge
-XGP p on x vdd sg13_lv_pmos w=0.15u l=0.13u        $ as XGN
-CWP p vss 0.5f                                     $ wire estimate
+* trim leg: MIM strip from x to plate p, p grounded while on and following x while off
+* Every device and the strip scale with the leg's weight except the holder, so its plate
+* parasitics scale too (doc/failures.md, **Trim steps not linear**).
+* An off plate must not float: the pass ties it to x while x is high, the holder while x is
+* low (doc/failures.md, **Operating point failed on floating trim-leg plates**).
+.subckt bsd_lshift_leg x on hold vdd vss lc=2u ws=0.5u wg=0.15u
+XC x p cap_cmim w=1.5u l={lc}                      $ 1.5 um strip: perimeter scales
+XS p on vss vss sg13_lv_nmos w={ws} l=0.13u        $ 0.5 um a unit: Ron x C < 10 ps
+XG p on x vdd sg13_lv_pmos w={wg} l=0.13u          $ pass while off, 0.15 um a unit
+XH p hold x vss sg13_lv_nmos w=0.15u l=0.5u        $ holder: gate d, high once x is low
+CWP p vss {2e-16 + 6e-17*(1.5 + lc*1e6)}          $ wire estimate: 0.2 fF + 0.03 fF/um edge
 .ends bsd_lshift_leg
-
-* half unit cell for TH
-.subckt bsd_lshift_legh x on off vdd vss
-XC x p cap_cmim w=1.24u l=1.24u                    $ half the unit area
-XS p on vss vss sg13_lv_nmos w=0.25u l=0.13u       $ half the unit switch
-XGN p off x vss sg13_lv_nmos w=0.15u l=0.13u       $ as in the unit cell
-XGP p on x vdd sg13_lv_pmos w=0.15u l=0.13u        $ as in the unit cell
-CWP p vss 0.25f                                    $ half the unit wire
-.ends bsd_lshift_legh

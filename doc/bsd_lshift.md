@@ -20,13 +20,93 @@ u = 16*(NOT T4) + 8*T3 + 4*T2 + 2*T1 + T0 = code + 16 (T4..T0 two's complement).
 
 Rising delay = base + step*(u + TH/2).
 
-Each leg is n unit cells (bsd_lshift_leg). A cell is a 1.75 um MIM to the starved node xa.
-While its bit is on, the MIM's bottom plate is grounded. While the bit is off, a transmission
-gate ties the plate to xa, so an off leg holds no charge and every node has a DC path. The
-starving current comes from VIO through rppd.
+One leg a bit (bsd_lshift_leg): a MIM strip from the starved node xa to a plate p, a switch
+from p to ground, a PMOS pass and an NMOS holder from p to xa. While its bit is on, the switch
+grounds p and the strip loads xa. While the bit is off, p follows xa, so the strip holds no
+charge: the pass ties p to xa while xa is high, the holder (gate d, high once xa has fallen)
+while xa is low, so every plate has a DC path in both PWM states. The starving current comes
+from VIO through rppd.
 
-Stage b copies stage a at code 0 (16 units on, 15.5 off) and adds one more unit that is on.
-This makes up for the PIN path being longer than the NIN path.
+The legs are binary: TH 0.5, T0 1, T1 2, T2 4, T3 8 and the not-T4 leg 16 units of about
+3.47 fF each at tt. What scales with the weight:
+
+- the strip: 1.5 um wide, its length the weight times 1.81 um, so area and edge scale;
+- the switch, 0.5 um a unit, one finger, so its drain area scales (its 0.68 um of end
+  perimeter does not);
+- the pass, 0.15 um a unit (0.15 um also for TH), so its junctions and channel scale, and
+  with them the time the plate takes to follow xa;
+- the plate's wire estimate, 0.2 fF plus 0.03 fF a um of strip edge.
+
+The holder (0.15/0.5, the same in every leg), the switch's end perimeter and the wire's fixed
+0.2 fF do not scale. Each strip is 0.125 um longer to carry them, which leaves a residue that
+follows the MIM's corner (plus or minus 10%) against the junctions'. The charge table below
+asked for 0.14 um; with it the lshift bench read the carry steps about 1% of a step short of
+the T0 steps at tt (a leg's fixed part as the 15 ns ramp of the table sees it is not quite the
+one of the real discharge), so the offset is set on the bench. The 66
+unit cells before had no residue and about 200 transistors; the binary legs have 18.
+
+The holder is weak on purpose: while d is still high after PWM falls, each on leg's holder
+draws about 35 uA (tt) from xa through its grounded plate while XMAP precharges xa, so xa sits
+0.07 V low at code 0 and 0.15 V low at code 4 (tt) until d falls, about 15 ns later; at L 0.5 um it adds about 1 fF of
+gate to d. PWM must stay low longer than that for xa to start its next fall from VDD.
+
+Stage b is stage a at code 0 (16 units on, 15.5 off) plus one unit on, which makes up for the
+PIN path being longer than the NIN path. It is not a replica: one MIM strip (1.5 x 34.24 um,
+the on legs, one unit and the off legs' wires) and two devices that carry the off legs'
+junctions (XBN: switch drains and holders, 9.4 um; XBP: passes, 2.4 um, its channel on). The
+strip was set at tt for the rising and falling delays of the untrimmed driver as before the
+change. Stage e's one-unit leg became a 1.75 x 1.83 um MIM to ground.
+
+Leg charges from tools/size_lshift.py (charge drawn from the starved node over its 15 ns fall
+from VDD to 0.45 V, leg on less leg off, in units of the T0 leg; carry: the T4 leg less
+T3..T0, ideally 1):
+
+| corner | T0 leg (fF) | TH | T4 leg | carry 15 to 16 |
+|---|---|---|---|---|
+| tt, 27 C, 1.2 V, MIM typ | 3.435 | 0.495 | 16.153 | 1.040 |
+| ss, 85 C, 1.08 V, MIM wcs | 3.870 | 0.503 | 16.009 | 1.006 |
+| sf, -20 C, 1.08 V, MIM wcs | 3.851 | 0.501 | 16.066 | 1.013 |
+| ff, -20 C, 1.32 V, MIM bcs | 2.997 | 0.484 | 16.344 | 1.085 |
+| fs, 85 C, 1.32 V, MIM bcs | 2.991 | 0.482 | 16.447 | 1.132 |
+
+## Measured
+
+benches/lshift.sp, schematic of bsd_lshift, bsd_nswitch and bsd_pswitch, one run a corner.
+
+| figure | tt | ss_hot | sf_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| trim step, least (ns) | 0.474 | 0.584 | 0.527 | 0.379 | 0.463 |
+| trim step, greatest (ns) | 0.497 | 0.617 | 0.554 | 0.410 | 0.498 |
+| TH step at code 0 (ns) | 0.241 | 0.305 | 0.268 | 0.186 | 0.227 |
+| code 15 less code -16 (ns) | 14.99 | 18.43 | 16.63 | 12.01 | 14.69 |
+| steps not positive | 0 | 0 | 0 | 0 | 0 |
+| rising delay, code 0 (ns) | 17.72 | 22.06 | 19.12 | 14.54 | 18.38 |
+| falling delay, code 0 (ns) | 17.50 | 21.75 | 19.39 | 14.32 | 17.50 |
+| OUT rising less falling delay (ns) | -0.533 | -0.488 | -0.808 | -0.431 | +0.031 |
+| dead time before MP1 turns on (ns) | 1.81 | 2.32 | 1.98 | 1.51 | 2.12 |
+| dead time before MN1 turns on (ns) | 1.01 | 1.20 | 1.14 | 0.91 | 0.57 |
+| static current, larger state (uA) | 12.6 | 9.75 | 11.8 | 16.4 | 11.7 |
+| largest steady sg13_hv voltage (V) | 3.514 | 3.203 | 3.783 | 3.822 | 3.797 |
+| largest peak sg13_hv voltage (V) | 3.514 | 3.312 | 3.783 | 3.822 | 3.797 |
+| largest junction reverse voltage (V) | 7.996 | 7.376 | 8.590 | 8.620 | 8.592 |
+
+At ff_cold the operating point with PWM held high fails (ngspice's transient fallback stops
+on 'timestep too small' at node xp.b3 of bsd_pswitch), so signoff voids the run and skips the
+stress script; the ff_cold stress figures above come from running tools/stress.py by hand on
+that run's waveforms. The largest steady and peak voltages at sf_cold, ff_cold and fs_hot are
+XSB2's drain-source with VIO absent (doc/failures.md, **Open: with VIO absent, XSB2 holds
+VCAS - VNB = VDDH/2 drain-source**); the dead time before MN1 turns on is under 1 ns at
+ff_cold and fs_hot, as it was with the unit cells at fs_hot (0.575 ns).
+
+The rising and falling delays at code 0 were set at tt to those of the unit-cell level
+shifter (OUT rising less falling -0.526 ns then, -0.533 ns now). Stage b's compact load does
+not follow stage a's over the corners exactly: against the unit cells the OUT difference moved
+by -0.16 ns at ss_hot (-0.326 then) and +0.12 ns at fs_hot (-0.093 then), about a quarter of a
+trim step.
+
+Bias and swing, not the legs, set the spread of the step over the corners (ff_cold least,
+ss_hot greatest, ratio 1.63 against the window's 1.67); within a corner the steps fall by
+about 5% from code -16 to 15 at every corner, as with the unit cells.
 
 ## Sizing table
 
