@@ -44,6 +44,9 @@ xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 + v(xdut.xcore.xd.s_c3)={vddh/6} v(xdut.xcore.xd.r_c3)={vddh/6} v(xdut.xcore.sense)={vddh/6}
 + v(xdut.xcore.ref)={vddh/6}
 .control
+* Workaround: ngspice lowers trtol from 7 to 1 for the whole circuit when any A device is
+* present (the logic's bridges and d_cosim); this keeps the analog benches' value (doc/simulation.md).
+set xtrtol=7
 save v(out) v(vddh) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 + v(xdut.th) v(xdut.xcore.vmid) v(xdut.xcore.sense) v(xdut.xcore.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid) v(pwm)
 tran 1n 35u

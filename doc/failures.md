@@ -94,3 +94,9 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 61. **The duty bench judged the tie settling against an unsettled value** (scratch, ss_hot): with the reference taken 4-6 us after reset release the settling read 3.63 us, with it taken 6-8 us after, 3.88 us. Fix: the later reference.
 62. **Comparator kickback four times larger with 0.4 pF at its input** (comp bench at tt, common mode 155 to 602 mV, differential 5.0 to 21.0 mV): the notch's smaller second section. Accepted: common mode, estimated at about 0.01% at the next strobe.
 
+### Level shifter (bsd_lshift)
+63. **Binary trim legs with square MIMs and minimum-size passes: carry steps 0.75-1.24 units over the corners** (leg-charge runs of tools/size_lshift.py). The fixed per-leg parasitics rode on MIM area, which follows the +-10% MIM corner, and the pass's RC grew with the weight. Fix: MIM strips of a fixed 1.5 um width whose length scales with the weight, the switch and the pass scaled to the weight; carry steps 1.00-1.13 over the corners.
+64. **The first code step read small** (lshift bench, old design at tt: step_min 0.364 ns): the first PIN edge after the operating point came 0.157 ns late (10.009 against 9.853 ns, a2 and NIN equal), not a trim effect. Fix: a settling pulse before the first code; old design at tt 0.364 to 0.460 ns.
+65. **'timestep too small' in the lshift bench** at tt at 1659 ns (node vdd) with a 1 ns largest step, and at ss_hot and sf_cold at 784 ns (node vio) with 2 ns: each time a trip inverter began to switch after a slow ramp. Removing either stage-b device also let the 1 ns run pass, so it is numerical. Fix: 0.5 ns largest step in the bench (old design at tt: 296 to 472 s CPU).
+66. **Step 0.627 ns at ss_hot with a 3.5 fF unit, 0.362 ns at ff_cold with 3.38 fF.** Fix: 3.47 fF, the per-leg offset set on the bench (0.015 um under the charge table's value). The spread over the corners (ratio 1.63 against the window's 1.67) comes from the delay bias and the swing, not the legs, so the margins are about 1% at each end (0.379 ns ff_cold, 0.617 ns ss_hot).
+

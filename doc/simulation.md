@@ -22,8 +22,9 @@ Scratch copy of the pretrim deck (whole circuit in reset, 4 MHz, 50%), every nod
   50 ps each period against 1760 for the whole circuit: the level shifter's own events add the
   rest.
 - Per-step cost by block (whole circuit with a block removed, 0.75 us): without bsd_duty and
-  bsd_comp the run took 32 s against 52 s (same time points); without bsd_duty alone 40 s. The
-  47 rppd segments of the sensor cost about as much as 47 PSP transistors.
+  bsd_comp the run took 32 s against 52 s (same time points); without bsd_duty alone 40 s. A later
+  run (below, second look) with every poly resistor ideal cost the same per iteration, so the
+  difference here was not the rppd segments; it was not traced further.
 
 ## Tried
 
@@ -39,7 +40,7 @@ reltol 1e-3).
 ## Device count
 
 Transistor, resistor and MIM instances of each block after expanding its own subcircuits
-(counted from cells/ at commit 3a5474b): bsd_lshift 301 / 1 / 70, bsd_comp 43 / 0 / 0,
+(counted from cells/ at commit 3a5474b): bsd_lshift 301 / 1 / 70 (111 / 1 / 12 with the binary legs), bsd_comp 43 / 0 / 0,
 bsd_bias 28 / 17 / 12, bsd_nswitch 13 / 2 / 2, bsd_pswitch 13 / 2 / 3, bsd_duty 11 / 47 / 4.
 The level shifter's trim legs as repeated unit cells (a MIM, a switch and a transmission gate
 each, 66 cells in stages A, B and E) took it from about 90 to 301 transistors; the cal bench
@@ -49,11 +50,83 @@ nothing, and 99 of those transistors could go if the replica's delay is matched 
 
 ## Bench lengths
 
-The cal bench simulates 45 us: 1 us of reset, a search of 111 carrier periods (27.75 us, the
-slowest sensor's settling per bit, which a two-section RC sensor cannot shorten:
-doc/failures.md, a faster two-section sensor is out of reach), and 12.5 us of windows after DONE
-whose length the load's 1 us time constant sets. At about 2000 points a period that is about
-32 CPU-min a corner, against the plan's 8.
+The cal bench simulated 45 us: 1 us of reset, a search of 111 carrier periods (27.75 us) and
+12.5 us of windows after DONE whose length the load's 1 us time constant sets. With the notch
+sensor (doc/bsd_duty.md) the waits are 16, 17, 15, 12, 9 periods and DONE comes 81 periods
+(20.25 us) after the reset release, so the bench simulates 35 us; the windows after DONE keep
+their lengths.
+
+## Second look at the cost (scratch runs, tt)
+
+Deck: the pretrim deck with every node saved, `tran 1n 1.5u`, `rusage all` (ngspice-45, one
+thread). Each figure below is one such run.
+
+- 6360 accepted and 2424 rejected time points, 28741 Newton iterations; device evaluation 52.3 s
+  of 60.9 s. About 1060 accepted points a 250 ns period: 230 at the 1 ns largest step, the rest
+  in two bursts 17-25 ns after PWM rises and 143-151 ns (PWM falls at 125 ns): the level
+  shifter's latches, the n-side buffer, the p-side buffer, OUT, g3, n2 and p2 in sequence. OUT's
+  1.9 ns rising edge alone takes 131 points; no node rings (8-10 slope reversals over a burst).
+- Any XSPICE instance doubles the points in the bursts: one adc_bridge on a static node,
+  nothing else added, gave 10830 accepted points instead of 6360 (an adc_bridge, a d_inverter
+  and a dac_bridge on PWM: 11240; an analog-only gain code model: 11204). The cause is in
+  ngspice's job set-up (cktdojob.c, read in the imr/ngspice sources): when an A card is present
+  and trtol > 1, trtol is lowered to 1 for the whole circuit unless the front-end variable
+  xtrtol is set; the log says "Reducing trtol to 1 for xspice 'A' devices". The base deck with
+  `.option trtol=1` and no A card gave the same 11204 points as the code model. The cal bench,
+  which needs d_cosim, ran about 1850 points a period against the pretrim bench's 1060.
+- Workaround kept: `set xtrtol=7` in the cal deck's .control, so the cal bench runs the analog
+  step control of every other bench (ngspice's default trtol). Figures before and after: the
+  pretrim deck over 6 us read +0.40019% at trtol 7 and +0.40294% at trtol 1 (0.0028 points,
+  1.76 times the time points); a 2.5 us cut of the cal deck took 10405 accepted points against
+  18337 and its duty over 1.5-2.5 us moved from 0.0860% to 0.0838%; the full cal bench at tt
+  (old sensor and level shifter, scratch) with xtrtol 7 ended at trim code +3, 0.479%.
+- Every rppd and rhigh replaced by an ideal resistor: 1.88 ms of device evaluation an iteration
+  against 1.82 ms; the poly resistors cost nothing that shows. Stage B's 33 trim cells of the
+  level shifter removed (99 MOS, 33 MIM): 1.52 ms, about 3 us a MOS device an iteration.
+- The logic's nine output buffers were two core inverters each (36 MOS in the cal bench); one
+  inverter each behind a digital inverter in the XSPICE domain keeps the drive and polarity
+  (scratch cal deck to 2.5 us: the trim bits, TH and DONE at their levels).
+
+## ff_cold 'timestep too small'
+
+The pretrim deck at ff_cold stops at 1.139 us (139 ns into a period): stage B's starved node xb
+ramps at the 1 ns largest step and its trip inverter's output b1 starts to rise; the step is
+then cut again and again to 1.25e-21 s, where the 1 uF board capacitor on vddh leaves the matrix
+too ill-conditioned to converge ("trouble with node vddh"). The same deck stopped at 1.139 us
+with a 1.139 us and a 1.2 us stop time.
+
+## Operating points
+
+Whole circuit, PWM held high, `op` at tt: gmin stepping, true gmin stepping and source stepping
+fail and ngspice falls back to a transient. The same deck with the level shifter replaced by
+ideal NIN and PIN sources converges by Newton. gminsteps=100, srcsteps=100 and itl1=500 did not
+change this. With the binary trim legs: the op converges with every trim leg removed, and with
+only the two largest legs of stage A removed, but not with stage A's legs or stage B's load
+removed alone: Newton is marginal here, not held by one node. A copy of the kit's hv model card
+with its gate resistance, body network and internal resistance set to zero (diagnostic only)
+converged by dynamic gmin stepping.
+
+Hazard: ngspice's transient fallback drops the `.ic` values. The pretrim deck's loaded start
+(the load capacitor at VDDH/2) is not applied: at t = 0 lmid sat at 0.11 mV (PWM low at t = 0)
+and VMID at 4.55 V instead of 4.5 V. Decks with an XSPICE instance (cal) keep their `.ic`
+values, since their operating point takes another path (EVTop).
+
+## Other attempts (scratch, pretrim deck at tt)
+
+| change | accepted points (1.5 us) | effect | kept |
+|---|---|---|---|
+| the kit model's gate resistance off (diagnostic copy of the model card) | 6311 against 6360 | | no: kit model |
+| its body network off | 6188 | | no: kit model |
+| both, and its internal resistance | 5976 | operating point converges | no: kit model |
+| four times the level shifter's internal wire loads | 6812 | window duty moved 0.27 points | no: slower edges keep their point count |
+| 10 ns largest step | stopped at 1.391 us ('timestep too small', node vddh) | | no |
+| `.option noopiter gminsteps=0 srcsteps=0` (skips the operating-point methods that fail) | 25517 against 25464 (6 us) | operating point 7.9 s against 23.0 s; duty -0.0013 points | not yet |
+| binary trim legs and a compact stage-B load (bsd_lshift 301 to 111 MOS) | | lshift bench at tt 472 to 190 s; pretrim at tt 308.5 to 168.5 s, duty +0.4002% to +0.4051% | yes |
+
+About 25 transitions follow one another in each burst (the level shifter's delay stages and
+latches, both buffers, both stacks, OUT), each taking 10-25 points at 3-15 ps steps; the small
+steps last 1-1.5 ns after a wide device switches while the kit model's internal nodes recover
+(MN1's internal source node goes to -0.37 V as it turns off). No one node holds the step.
 
 ## Traps met
 
