@@ -126,6 +126,47 @@ Prints idle_high_ua and idle_low_ua (the sum of the magnitudes of the three supp
 each state) and idle_ua, the larger: a signed sum would hide current (doc/design_review.rst,
 D13).
 
+## lshift
+
+One bsd_lshift driving the real switch blocks: NIN into bsd_nswitch, PIN into bsd_pswitch, OUT
+into 100 ohm + 10 nF with 20 pF at the pin; 30 fF of wire on NIN and PIN as in bsd_top. The
+switch blocks have supply sources of their own (same values), so the supply currents of the
+level shifter stay apart. VMID = VDDH - VIO, VCAS = (VDDH + VMID)/2 and VNB = max(VIO, VDDH/3)
+are bench sources (bsd_bias stands in their place in the driver). The trim bits come from bench
+sources through 100 ohm.
+
+Two operating points, PWM held high, then low; both transients start from the PWM-low one.
+Then two runs, both with a 0.5 ns largest step:
+
+- the trim sweep, 2700 ns: a settling pulse at code -16 (PWM high 5-30 ns), then 33 windows of
+  80 ns from 60 ns; window k holds code k - 16 (k = 0..31), window 32 code 0 with TH; PWM rises
+  5 ns into each window and stays high 40 ns, and PWM rising to PIN falling is measured in
+  each; the sweep ends as the supply sources start to remove VIO;
+- at code 0, 3100 ns: 4 MHz 50% for four periods from 20 ns, PWM held high 300 ns and low
+  300 ns (static current in both states), PWM low to 2.7 us, then VIO removed with VDDH up
+  (VNB = VDDH/3, VMID = 2 VDDH/3, VCAS = 5 VDDH/6) and held 300 ns. Every node and the device
+  list go to the run folder; tools/stress.py (the post script, --period 250e-9 --t0 520e-9)
+  judges every sg13_hv device from the third period to the end.
+
+Prints (ns, uA, V):
+
+- delay_rise_ns (PWM 50% to PIN 50% falling), delay_fall_ns (PWM 50% to NIN 50% rising),
+  out_skew_ns (PWM to OUT rising minus PWM to OUT falling), all at code 0, third period;
+- dead_p_ns: least time from MN1's gate falling through 0.6 V to MP1's gate falling through
+  VDDH - 0.6 V; dead_n_ns: least time from MP1's gate rising through VDDH - 0.6 V to MN1's gate
+  rising through 0.6 V (2nd to 4th edges of each kind);
+- step_min_ns, step_max_ns over the 31 code steps, th_step_ns (TH at code 0), range_ns (code 15
+  less code -16), nonmonotonic_steps (1 if a step is not positive);
+- iq_ua: the larger static state, iq_high_ua and iq_low_ua, each the sum of the magnitudes of
+  the level shifter's five supply currents over the last 50 ns of its hold;
+- op_high_* and op_low_*: NIN, PIN and the latch nodes ua, ub, q1, q2 at the two operating
+  points; points_per_period: time points of the third carrier period.
+
+Figures: doc/bsd_lshift.md.
+
+Earlier run: the first PIN edge after the operating point came late by about 0.16 ns at tt,
+hence the settling pulse before the first code.
+
 ## pretrim
 
 The whole circuit held in reset (trim 0), PWM 50% at 4 MHz through 100 ohm with 0.5 ns edges.
