@@ -1,17 +1,15 @@
 BedsideStackDriver cal: calibration from reset, then duty error at 50, 10 and 90%
-.param t10=23u                        $ trim held, duty steps from here
+.param t10=24u                        $ 10% window from here
+.param t90={t10+5u}                   $ 90% window from here
 .include $ROOT/benches/board.inc
 .include $ROOT/rtl/bsd_cal.spice
 .include $ROOT/cells/bsd_core.spice
 .include $ROOT/cells/bsd_top.spice
 .model bsd_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bsd_cal.vvp"]
-* pwm: four pulse sources in series, each 0 outside its burst, 100 ohm
-* Before each judged duty the load is brought near its level at full or no duty for 2.2 load
-* time constants (0% for 1.75 us, 100% for 2.25 us), so each window needs 1 us of settling.
+* pwm: three pulse sources in series, each 0 outside its burst, 100 ohm
 vpwm50 pwm_a 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n {t10/250n})    $ 50%, in phase with CLK
-vpwm10 pwm_b pwm_a pulse(0 {vdd} {t10+1.75u} 0.5n 0.5n 24.5n 250n 8)    $ 0% 1.75 us, then 10% 2 us
-vpwmhi pwm_c pwm_b pulse(0 {vdd} {t10+3.75u} 0.5n 0.5n {2.25u-0.5n} 2.25u 1)    $ 100%, 2.25 us
-vpwm90 pwm_src pwm_c pulse(0 {vdd} {t10+6u} 0.5n 0.5n 224.5n 250n 8)    $ 90%, 2 us
+vpwm10 pwm_b pwm_a pulse(0 {vdd} {t10} 0.5n 0.5n 24.5n 250n 20)    $ 10%, 5 us, trim held
+vpwm90 pwm_src pwm_b pulse(0 {vdd} {t90} 0.5n 0.5n 224.5n 250n 24)    $ 90%, 6 us
 rpwm pwm_src pwm 100
 * clk: 4 MHz, 0.5 ns edges, 100 ohm
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
@@ -51,24 +49,24 @@ xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 set xtrtol=7
 save v(out) v(vddh) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 + v(xdut.th) v(xdut.xcore.vmid) v(xdut.xcore.sense) v(xdut.xcore.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid) v(pwm)
-tran 1n 31u
+tran 1n 35u
 meas tran hvdd avg v(vdd) from=1u to=2u
 * done_us from the reset release
 meas tran t_done when v(done)=0.6 rise=1
 let done_us = (t_done - 1u) * 1e6
 print done_us
 * a calibration not ended by t10 - 1.6 us leaves no duty figure: the run fails
-if t_done gt 21.4u
+if t_done gt 22.4u
   echo cal: calibration still running 1.6 us before the 10% window, no duty figure
   quit 1
 end
 * trim code and ERR after DONE
-meas tran b4 find v(xdut.t4) at=21.45u
-meas tran b3 find v(xdut.t3) at=21.45u
-meas tran b2 find v(xdut.t2) at=21.45u
-meas tran b1 find v(xdut.t1) at=21.45u
-meas tran b0 find v(xdut.t0) at=21.45u
-meas tran v_err find v(err) at=21.45u
+meas tran b4 find v(xdut.t4) at=22.45u
+meas tran b3 find v(xdut.t3) at=22.45u
+meas tran b2 find v(xdut.t2) at=22.45u
+meas tran b1 find v(xdut.t1) at=22.45u
+meas tran b0 find v(xdut.t0) at=22.45u
+meas tran v_err find v(err) at=22.45u
 let h = hvdd / 2
 let trim_code = -16 * (b4 gt h) + 8 * (b3 gt h) + 4 * (b2 gt h) + 2 * (b1 gt h) + (b0 gt h)
 let err = v_err gt h
@@ -76,13 +74,14 @@ print trim_code
 print err
 * duty error of a window: mean(OUT)/mean(VDDH pin) - duty, signed
 * 50%: the 1.5 us before t10, after DONE
-* 10%, 90%: the last 1 us (4 periods) of each
-meas tran o50 avg v(out) from=21.5u to=23u
-meas tran h50 avg v(vddh) from=21.5u to=23u
-meas tran o10 avg v(out) from=25.75u to=26.75u
-meas tran h10 avg v(vddh) from=25.75u to=26.75u
-meas tran o90 avg v(out) from=30u to=31u
-meas tran h90 avg v(vddh) from=30u to=31u
+* 10%, 90%: the last 1 us (4 periods) of each, 4 and 5 load time constants (1 us each) after
+* its duty step
+meas tran o50 avg v(out) from=22.5u to=24u
+meas tran h50 avg v(vddh) from=22.5u to=24u
+meas tran o10 avg v(out) from=28u to=29u
+meas tran h10 avg v(vddh) from=28u to=29u
+meas tran o90 avg v(out) from=34u to=35u
+meas tran h90 avg v(vddh) from=34u to=35u
 let e50 = 100 * (o50 / h50 - 0.5)
 let e10 = 100 * (o10 / h10 - 0.1)
 let e90 = 100 * (o90 / h90 - 0.9)
@@ -93,7 +92,7 @@ print e90
 let duty_err_pct = max(abs(e50), max(abs(e10), abs(e90)))
 print duty_err_pct
 * VMID over the run after start
-meas tran vmid_min_v min v(xdut.xcore.vmid) from=2u to=31u
-meas tran vmid_avg_v avg v(xdut.xcore.vmid) from=2u to=31u
+meas tran vmid_min_v min v(xdut.xcore.vmid) from=2u to=35u
+meas tran vmid_avg_v avg v(xdut.xcore.vmid) from=2u to=35u
 .endc
 .end
