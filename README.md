@@ -70,8 +70,8 @@ plan's 155 CPU-min (doc/simulation.md).
 
 ## Commands
 
-    make sim     # the whole circuit at typical (cal bench): done time, trim code, duty error
-                 # (today it runs past the cal bench's 50 min limit: signoff/pending, ci-time)
+    make sim     # the whole circuit at typical (cal bench, about 15 CPU-min): done time,
+                 # trim code, duty error
     make test    # measurement-code tests, the logic's Icarus bench, `signoff run` on each
                  # configuration in signoff/, then the pending list (.ci/run calls this)
 
@@ -98,5 +98,5 @@ row not yet met or not yet built, with its figure or reason.
 | tools/ | stress.py (device stress over every sg13_hv device of a run, and its settling), runtimes.py (bench runtimes for the CI log), size_switch.py and size_lshift.py (sizing tables quoted in the cells) |
 | signoff/ | driver.toml (the configuration), driver.limits.toml and nswitch.limits.toml (locked copies), pending |
 | tests/ | pytest of the measurement code |
-| doc/ | failures.md (each design failure: cause, fix), design_review.rst (the review table), ports.md (ports and the calibration interface), simulation.md (simulation cost), one note a block (bsd_*.md) |
+| doc/ | failures.md (each design failure: cause, fix), design_review.rst (the review table), ports.md (ports and the calibration interface), simulation.md (simulation cost), benches.md (what each bench does and prints), one note a block (bsd_*.md) |
 | .ci/run | CI: installs what it uses, runs `make test` |

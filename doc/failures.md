@@ -100,3 +100,6 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 65. **'timestep too small' in the lshift bench** at tt at 1659 ns (node vdd) with a 1 ns largest step, and at ss_hot and sf_cold at 784 ns (node vio) with 2 ns: each time a trip inverter began to switch after a slow ramp. Removing either stage-b device also let the 1 ns run pass, so it is numerical. Fix: 0.5 ns largest step in the bench (old design at tt: 296 to 472 s CPU).
 66. **Step 0.627 ns at ss_hot with a 3.5 fF unit, 0.362 ns at ff_cold with 3.38 fF.** Fix: 3.47 fF, the per-leg offset set on the bench (0.015 um under the charge table's value). The spread over the corners (ratio 1.63 against the window's 1.67) comes from the delay bias and the swing, not the legs, so the margins are about 1% at each end (0.379 ns ff_cold, 0.617 ns ss_hot).
 
+### Benches
+67. **Tried and dropped: the cal bench's 10% and 90% windows after a short spell at no and full duty** (0% for 1.75 us before 10%, 100% for 2.25 us before 90%, each window then after 1 us; t10 23 us, 31 us in all). At tt against the 35 us bench (same design, scratch signoff sim runs): e50 +0.097 against +0.072%, e10 -0.366 against -0.311%, e90 +0.471 against +0.476%; e10 moved 0.055 points, over the 0.03 accepted for a setting. Kept: the 35 us bench.
+

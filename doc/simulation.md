@@ -153,3 +153,7 @@ The design changed between these runs too, so the pairs below do not isolate the
 | cal | PWM from three series pulse sources instead of a generated PWL; same times | | |
 | cal | time limit 75 min became 50 min after run CI1 | ran past 75 min at tt, sf_cold, ff_cold | times out at every corner (rows pending) |
 | pretrim, efficiency, idle, startup | the logic's reset levels tied at the bench (bsd_core) instead of the logic in d_cosim held in reset | pretrim tt +0.127% (commit 7da387d) | pretrim tt +0.400% (design changed too: level shifter, switch buffers, bias) |
+| cal | the notch sensor's waits: t10 34 to 24 us, run 45 to 35 us, windows moved with it (same lengths) | | tt: done 19.75 us, trim +2, 0.480% (trtol 1, scratch signoff sim) |
+| cal | `set xtrtol=7` (analog trtol kept with the logic's A devices) | tt: e50 +0.0767, e10 -0.3057, e90 +0.4805%, trim +2, 24.2 CPU-min | tt: e50 +0.0721, e10 -0.3110, e90 +0.4759%, trim +2, 14.8 CPU-min |
+| cal | tried: windows after a spell at no or full duty, 31 us (doc/failures.md) | tt 0.476% (e10 -0.311) | tt 0.471% (e10 -0.366): dropped |
+
