@@ -58,7 +58,7 @@ target; *low* costs cost or clarity only.
      - high
      - SENSE tied to REF in reset; strobe on CLK's rising edge; per-bit waits from the slowest sensor; PWM running before RST_N rises (doc/ports.md, calibration interface)
      - duty bench, sense bench (20 seeds), cal bench
-     - sense bench, 20 seeds: worst decision point 0.260% (tt), 0.231% (sf_cold), row sense_decision_point; duty bench: strobe error +0.036 to +0.060%; cal bench: ss_hot 0.621%, fs_hot 0.591% after trim (run CI1); tt, sf_cold, ff_cold ran past the time limit
+     - sense bench, 20 seeds: worst decision point 0.260% (tt), 0.231% (sf_cold), row sense_decision_point; notch sensor (doc/bsd_duty.md): strobe error within 0.065% at every corner on the duty bench; sense bench 0.227% (tt), 0.202% (sf_cold) on the notch sensor (scratch runs), 0.227% tt in run CI2; cal bench run CI2: tt 0.476%, ss_hot 0.752%, sf_cold 0.406% after trim; ff_cold and fs_hot stopped on 'timestep too small' (pending)
    * - D7
      - trim step spread, truncation, rail codes
      - medium
@@ -82,7 +82,7 @@ target; *low* costs cost or clarity only.
      - medium
      - per-bench runtimes printed by .ci/run; bsd_core lets reset benches run without d_cosim; the stress post vectorised (doc/simulation.md)
      - CI log
-     - run CI1: 326 CPU-min, 88 min on 8 cores (cal 149 until its limit, stress 67, startup 45); pending: ci-time
+     - run CI2: 132 CPU-min, 22 min on 8 cores (cal 53.9 with two corners stopped early, stress 31.0, startup 19.9); the level shifter's binary legs (301 to 111 MOS), the notch sensor (35 us cal run) and the analog trtol kept in the cal bench (doc/simulation.md); pending: ci-time (plan 120 and 8 a cal corner)
    * - D11
      - stress judged only on soft-switched 50% edges
      - high
@@ -112,7 +112,7 @@ target; *low* costs cost or clarity only.
      - medium
      - cal bench holds the trim after DONE and judges 50, 10 and 90%
      - cal bench
-     - cal bench run CI1: ss_hot e50/e10/e90 -0.018/-0.563/+0.621%, fs_hot -0.187/-0.591/+0.361% (run CI1): the 10% or 90% window is the largest; tt, sf_cold and ff_cold ran past the time limit (pending)
+     - cal bench run CI2: e50/e10/e90 tt +0.072/-0.311/+0.476%, ss_hot +0.087/-0.422/+0.752%, sf_cold +0.047/-0.373/+0.406%: the 10% or 90% window is the largest; ff_cold and fs_hot stopped on 'timestep too small' (pending)
    * - R2
      - no net for the n-stack's fallback bias
      - high
@@ -160,7 +160,7 @@ target; *low* costs cost or clarity only.
      - high
      - cause found: the sensor started empty at the first decision (doc/failures.md, "Duty after trim 1.009% at sf_cold was the sensor starting empty"); the calibration interface asks for PWM before RST_N rises, and the cal bench starts with the sensor filled; dead time shortened; comparator offset reduced
      - cal bench, sense bench, duty bench
-     - cal bench run CI1: run CI1: ss_hot 0.621%, fs_hot 0.591%; sf_cold not measured (time limit; pending); pretrim +0.37 to +0.53%
+     - cal bench run CI2: tt 0.476%, ss_hot 0.752%, sf_cold 0.406%; ff_cold and fs_hot not measured ('timestep too small'; pending); pretrim +0.30 to +0.58% (run CI2)
    * - E6
      - calibration interface written nowhere
      - medium
@@ -170,6 +170,6 @@ target; *low* costs cost or clarity only.
    * - E7
      - CI 283 CPU-min, past a 2-core machine's limit
      - medium
-     - see D10 and doc/simulation.md; the cal bench's 45 us at about 2000 points a period stays (pending: ci-time)
+     - see D10 and doc/simulation.md: binary trim legs, notch sensor (cal 45 to 35 us), analog trtol kept with the logic's A devices (1850 to about 1050 points a period)
      - CI log
-     - run CI1: 326 CPU-min, 88 min on 8 cores (cal 149 until its limit, stress 67, startup 45); pending: ci-time
+     - run CI2: 132 CPU-min, 22 min on 8 cores; pending: ci-time (120 and 8 a cal corner)
