@@ -27,8 +27,8 @@ xbe aerr ERR VDD VSS bsd_cal_buf
 * one threshold at half the nominal 1.2 V core: a band between two thresholds hands the logic an
 * unknown level on every edge, and 0-x-1 is two rising edges to Verilog
 .model bsd_cal_in adc_bridge in_low=0.6 in_high=0.6
-* the bridge swings the core supply with a 0.3 ns edge, like a standard cell's inner stage
 .model bsd_cal_inv d_inverter rise_delay=50p fall_delay=50p
+* the bridge swings the core supply with a 0.3 ns edge, like a standard cell's inner stage
 .model bsd_cal_out dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 .ends bsd_cal_x
 
