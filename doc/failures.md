@@ -103,4 +103,6 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 ### Benches
 67. **Tried and dropped: the cal bench's 10% and 90% windows after a short spell at no and full duty** (0% for 1.75 us before 10%, 100% for 2.25 us before 90%, each window then after 1 us; t10 23 us, 31 us in all). At tt against the 35 us bench (same design, scratch signoff sim runs): e50 +0.097 against +0.072%, e10 -0.366 against -0.311%, e90 +0.471 against +0.476%; e10 moved 0.055 points, over the 0.03 accepted for a setting. Kept: the 35 us bench.
 68. **Open: the cal bench stops on 'timestep too small' at ff_cold (9.14 us) and fs_hot (10.64 us, node vddh)** with the analog trtol kept (set xtrtol=7), scratch signoff sim runs after the binary trim legs and the notch sensor; fs_hot ran to the end in run CI1 at trtol 1 with the old level shifter. As in **ff_cold 'timestep too small'** (doc/simulation.md), the step is cut down to 1.25e-21 s; not traced yet.
+69. **The cal bench ran past its time limit** (run CI1; scratch runs at tt). Cause: ngspice lowers trtol from 7 to 1 for the whole circuit whenever an A device is present (the logic's bridges and d_cosim), which doubled the time points in every switching burst. Fix: `set xtrtol=7` in the cal deck, the step control of every other bench; at tt trim +2 both ways, e50/e10/e90 within 0.005 points, 24.2 to 14.8 CPU-min (doc/simulation.md).
+70. **Open: a failed operating point drops the benches' `.ic` values.** Where Newton fails, ngspice's transient fallback starts from its own solution, so a loaded start (the load capacitor at VDDH/2) is not applied (scratch pretrim deck with the unit-cell level shifter: lmid 0.11 mV at t = 0). With the binary legs the pretrim operating point at tt converges and keeps its `.ic`; the stress bench's and the ff_cold decks' do not.
 
