@@ -2,10 +2,11 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CORNER  ?= tt
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# crossings.toml is run outside CI (make crossing B=... X=...; doc/corners.md)
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 VVP     := build/rtl/bsd_cal.vvp
 
-.PHONY: all rtl tb sim test pytest bench corners clean
+.PHONY: all rtl tb sim test pytest bench corners powerup crossing clean
 
 all: rtl
 
@@ -40,6 +41,14 @@ bench: rtl
 
 corners: rtl
 	$(SIGNOFF) sim signoff/driver.toml $(B)
+
+# power-up to DONE in one run, outside CI (about as long as the cal bench)
+powerup: rtl
+	$(SIGNOFF) sim signoff/driver.toml powerup --corner $(CORNER) --out build/powerup.$(CORNER)
+
+# one bench at one crossing, outside CI
+crossing: rtl
+	$(SIGNOFF) sim signoff/crossings.toml $(B) --corner $(X) --out build/crossing/$(B).$(X)
 
 clean:
 	rm -rf build
