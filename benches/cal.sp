@@ -49,7 +49,10 @@ xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 set xtrtol=7
 save v(out) v(vddh) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 + v(xdut.th) v(xdut.xcore.vmid) v(xdut.xcore.sense) v(xdut.xcore.ref) v(xdut.dec) v(xdut.cmpclk) v(lmid) v(pwm)
-tran 1n 35u
+* Workaround: a 1 ns largest step stopped the run on 'timestep too small' at ff_cold and fs_hot
+* as stage b's trip inverter of the level shifter began to switch; 0.5 ns, as the stress and
+* lshift benches (doc/simulation.md).
+tran 0.5n 35u
 meas tran hvdd avg v(vdd) from=1u to=2u
 * done_us from the reset release
 meas tran t_done when v(done)=0.6 rise=1

@@ -70,6 +70,16 @@ Prints done_us (DONE from the reset release), trim_code and err (read at 22.45 u
 e90 (signed, %), duty_err_pct (the largest magnitude of the three), and vmid_min_v, vmid_avg_v
 over 2-35 us. A calibration not ended by t10 - 1.6 us leaves no duty figure: the run fails.
 
+Largest step 0.5 ns (`tran 0.5n 35u`): with 1 ns the run stopped on 'timestep too small' at
+ff_cold (9.137 us) and fs_hot (10.639 us), 11-14 ns after a PWM falling edge, as the level
+shifter's stage-b trip inverter began to switch (doc/simulation.md, cal bench stops).
+
+## cal_late
+
+The cal bench with PWM 10 ns (tskew) behind CLK during the search, the 10% and 90% bursts as in
+cal: the calibration interface's tolerance to skew (design review E6). Prints the same figures
+as cal; a project figure, no row.
+
 ## comp
 
 bsd_comp alone at 4 MHz (first CLK rise at 125 ns). The inputs sit at a common mode of VDDH/6

@@ -157,3 +157,39 @@ The design changed between these runs too, so the pairs below do not isolate the
 | cal | `set xtrtol=7` (analog trtol kept with the logic's A devices) | tt: e50 +0.0767, e10 -0.3057, e90 +0.4805%, trim +2, 24.2 CPU-min | tt: e50 +0.0721, e10 -0.3110, e90 +0.4759%, trim +2, 14.8 CPU-min |
 | cal | tried: windows after a spell at no or full duty, 31 us (doc/failures.md) | tt 0.476% (e10 -0.311) | tt 0.471% (e10 -0.366): dropped |
 
+
+## Cal bench stops at ff_cold and fs_hot
+
+Scratch copies of the cal run folders (commit dc9b048, every node saved over the last 0.3 us):
+
+- Both stops sit in the same place: 11.6 ns (ff_cold, 9.137 us) and 14.1 ns (fs_hot, 10.639 us)
+  after a PWM falling edge, at the 1 ns largest step, while the level shifter's stage-b starved
+  node xb ramps down (61 and 43 mV/ns, at 0.58 and 0.53 V) and its trip inverter's output b1
+  starts to rise (0.21 V). No other node moves; OUT, the stacks and the sensor are quiet.
+- The last accepted point is sound: against a 0.5 ns largest-step run of the same deck, b1 is
+  6.7 mV high and every other node within 0.2 mV. From it no step converges: the step falls
+  from 1 ns to the smallest (1e-20 s) and stops ('cause unrecorded' at ff_cold; at fs_hot the
+  last attempt fails at vddh, where the 1 uF board capacitor at 1e-20 s leaves the matrix
+  ill-conditioned: a symptom, not the cause).
+- `.option itl4=100` stops at the same time. Any small change passes the point: a 0.5 ns
+  largest step, 5 fF instead of 1 fF on yb and b1, or stage b's XBP removed (ff_cold, scratch,
+  to 9.2 us). The stop is fragile, not a device that runs away.
+- Kept: a 0.5 ns largest step in the cal deck, as the stress and lshift benches.
+
+## Cost by block (cal deck, tt, 3 us, scratch)
+
+`rusage` on a 3 us cut of the cal deck; a block emptied (its outputs held by 1 Mohm):
+
+| deck | accepted points | iterations | CPU |
+|---|---|---|---|
+| whole circuit | 12638 | 57263 | 89.7 s |
+| bsd_comp emptied | 12647 | 57478 | 65.4 s |
+| bsd_duty emptied | 12623 | 57212 | 68.5 s |
+| both emptied | 12613 | 57131 | 57.3 s |
+
+The sensor and comparator do not hold the step (same points and iterations); they cost per
+iteration: 36% of the run together. The comparator has 35 of the circuit's sg13_hv devices,
+about a quarter, whose PSP instances carry seven internal nodes each; it switches only on the
+five strobes. The sensor's 49 rppd segments are r3_cmc instances with internal and thermal nodes.
+The bursts after each edge are the level shifter's, the buffers' and the stacks' transitions in
+sequence (1 ns bins: the p-side buffer 118 points, the n-side buffer 88, OUT and p2 85).
