@@ -176,6 +176,20 @@ Scratch copies of the cal run folders (commit dc9b048, every node saved over the
   to 9.2 us). The stop is fragile, not a device that runs away.
 - Kept: a 0.5 ns largest step in the cal deck, as the stress and lshift benches.
 
+| corner | largest step | trim | done (us) | e50 / e10 / e90 (%) | time (min, one thread) |
+|---|---|---|---|---|---|
+| tt | 1 ns (run CI2) | +2 | 19.8 | +0.072 / -0.311 / +0.476 | about 15 |
+| tt | 0.5 ns | +2 | 19.753 | +0.0723 / -0.3106 / +0.4743 | 17.8 |
+| sf_cold | 1 ns (run CI2) | +3 | 19.8 | +0.047 / -0.373 / +0.406 | about 15 |
+| sf_cold | 0.5 ns | +3 | 19.753 | +0.0443 / -0.3752 / +0.4075 | 19.4 |
+| ff_cold | 1 ns | | | stopped at 9.137 us | 4.6 |
+| ff_cold | 0.5 ns | +3 | 19.752 | -0.1134 / -0.3852 / +0.1761 | 17.5 |
+| fs_hot | 1 ns | | | stopped at 10.639 us | 4.6 |
+| fs_hot | 0.5 ns | +2 | 19.753 | -0.0382 / -0.5254 / +0.5670 | 15.8 |
+
+Times for the 0.5 ns runs are wall minutes of one-thread runs on a shared machine (two at once).
+The figures move by at most 0.003 points; the run costs about a fifth more.
+
 ## Cost by block (cal deck, tt, 3 us, scratch)
 
 `rusage` on a 3 us cut of the cal deck; a block emptied (its outputs held by 1 Mohm):
@@ -188,8 +202,8 @@ Scratch copies of the cal run folders (commit dc9b048, every node saved over the
 | both emptied | 12613 | 57131 | 57.3 s |
 
 The sensor and comparator do not hold the step (same points and iterations); they cost per
-iteration: 36% of the run together. The comparator has 35 of the circuit's sg13_hv devices,
-about a quarter, whose PSP instances carry seven internal nodes each; it switches only on the
+iteration: 36% of the run together. The comparator has 27 of the circuit's about 120 sg13_hv devices,
+whose PSP instances carry seven internal nodes each; it switches only on the
 five strobes. The sensor's 49 rppd segments are r3_cmc instances with internal and thermal nodes.
 The bursts after each edge are the level shifter's, the buffers' and the stacks' transitions in
 sequence (1 ns bins: the p-side buffer 118 points, the n-side buffer 88, OUT and p2 85).
