@@ -1,8 +1,11 @@
 BedsideStackDriver stress: sg13_hv devices at 10 MHz from a long idle, trim 0, and the swing
 .include $ROOT/benches/board.inc
 .include $ROOT/cells/bsd_core.spice
-* Idle before 100 ns, at the operating point: the longest idle there is. The load starts
-* from it too (10 nF at 0 V or at VDDH), so the first edges switch the full load current.
+* Each run starts from PWM held for 100 us (the transient operating point, steps up to
+* 100 ns), then 100 ns more; the load starts from that idle too (10 nF at 0 V or at VDDH),
+* so the first edges switch the full load current.
+* Hazard: Newton fails on the whole circuit, and ngspice's default 10 us fallback left g3
+* and g3p short of their idle levels (doc/failures.md).
 vpwm pwm_src 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 100n)    $ 10 MHz, 50%, 0.5 ns edges
 rpwm pwm_src pwm 100
 vrst rst_n 0 0                        $ held in reset, trim 0
@@ -10,21 +13,22 @@ vrst rst_n 0 0                        $ held in reset, trim 0
 xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .control
 * two runs of the same netlist: idle low, then idle high
+optran 1 1 1 100n 100u 0
 * every node and the device list for tools/stress.py, both runs
 set filetype=binary
 listing e > devices.txt
 * run 1: idle low
-tran 0.5n 3.0u
+tran 0.5n 6.5u
 write stress_0.raw all
 * swing over the last 2 periods
-meas tran omax0 max v(out) from=2.8u to=3.0u
-meas tran omin0 min v(out) from=2.8u to=3.0u
-meas tran hmean0 avg v(vddh) from=2.8u to=3.0u
+meas tran omax0 max v(out) from=6.3u to=6.5u
+meas tran omin0 min v(out) from=6.3u to=6.5u
+meas tran hmean0 avg v(vddh) from=6.3u to=6.5u
 * VMID, and VDDH - VMID over VIO, over the switching
-meas tran vmn0 min v(xdut.vmid) from=0.1u to=3.0u
-meas tran vmv0 avg v(xdut.vmid) from=0.1u to=3.0u
+meas tran vmn0 min v(xdut.vmid) from=0.1u to=6.5u
+meas tran vmv0 avg v(xdut.vmid) from=0.1u to=6.5u
 let hd0 = v(vddh) - v(xdut.vmid) - v(vio)
-meas tran hdm0 max hd0 from=0.1u to=3.0u
+meas tran hdm0 max hd0 from=0.1u to=6.5u
 * dead time, last period: MN1 gate and MP1 gate through 0.7 V of their off rail
 let vgp0 = v(vddh) - v(xdut.xp.gp)
 meas tran tnoff0 when v(xdut.xn.gn)=0.7 fall=last
@@ -43,15 +47,15 @@ set dpn0 = "$&dpn0"
 * run 2: idle high, the source altered
 let vhi = v(vdd_reg)[0]
 alter @vpwm[pulse] = [ $&vhi 0 100n 0.5n 0.5n 49.5n 100n ]
-tran 0.5n 3.0u
+tran 0.5n 6.5u
 write stress_1.raw all
-meas tran omax1 max v(out) from=2.8u to=3.0u
-meas tran omin1 min v(out) from=2.8u to=3.0u
-meas tran hmean1 avg v(vddh) from=2.8u to=3.0u
-meas tran vmn1 min v(xdut.vmid) from=0.1u to=3.0u
-meas tran vmv1 avg v(xdut.vmid) from=0.1u to=3.0u
+meas tran omax1 max v(out) from=6.3u to=6.5u
+meas tran omin1 min v(out) from=6.3u to=6.5u
+meas tran hmean1 avg v(vddh) from=6.3u to=6.5u
+meas tran vmn1 min v(xdut.vmid) from=0.1u to=6.5u
+meas tran vmv1 avg v(xdut.vmid) from=0.1u to=6.5u
 let hd1 = v(vddh) - v(xdut.vmid) - v(vio)
-meas tran hdm1 max hd1 from=0.1u to=3.0u
+meas tran hdm1 max hd1 from=0.1u to=6.5u
 let vgp1 = v(vddh) - v(xdut.xp.gp)
 meas tran tnoff1 when v(xdut.xn.gn)=0.7 fall=last
 meas tran tpon1 when vgp1=0.7 rise=last

@@ -23,14 +23,20 @@ XMN2 n2 VNB n1 VSS sg13_hv_nmos w=1120u l=0.6u ng=56  $ gate VNB: same drive as 
 XMN3 OUT g3 n2 VSS sg13_hv_nmos w=1120u l=0.6u ng=56  $ self-biased cascode, gate 3.4 pF
 
 * self-bias of g3: static off level VNB + k*(OUT - VNB), k = R2/(R1+R2) = 0.66
-XR1 OUT g3 VSS rhigh w=0.5e-6 l=126e-6   $ 408 k: on-state VNB/R1 8 uA
+XR1A OUT t VSS rhigh w=0.5e-6 l=63e-6   $ 204 k: R1 408 k in two, tap t
+XR1B t g3 VSS rhigh w=0.5e-6 l=63e-6    $ 204 k: on-state VNB/R1 8 uA
 XR2 g3 r2 VSS rhigh w=0.5e-6 l=244e-6    $ 790 k: k 0.66 with MN3's body effect
 * C1, C2 by charge balance (D1): c = C1/(C1+C2) = 0.40; R1*C1 3.2 us <= R2*C2 9.2 us
 * C2 returns to VSS, not through M5 (floating C2 lets g3 follow OUT) nor to VNB (40 pC an edge)
 XC1 OUT g3 cap_cmim w=72e-6 l=72e-6      $ 7.8 pF: c 0.40
 XC2 g3 VSS cap_cmim w=88e-6 l=88e-6      $ 11.6 pF: C1+C2 5.7x MN3 gate
 XM5 r2 n2 VNB VSS sg13_hv_nmos w=2u l=1u ng=1     $ R2 return while off; Vgs to -VNB
-XM4 VNB n2 g3 g3 sg13_hv_pmos w=2u l=2u ng=1      $ g3 to VNB while on; well on g3
+* g3 to VNB while on: M4A gated from the tap t, M4B from n2, each in its own well.
+* Hazard: one PMOS gated from n2 leaked R1's current while off (n2 sits one body-affected
+* MN3 threshold under g3), which held g3 0.46 V under its divider level at sf_cold; t sits
+* half of OUT - g3 above g3 while off and half of VNB under it while on.
+XM4A m t g3 g3 sg13_hv_pmos w=4u l=1u ng=1       $ off by +0.9 V while off
+XM4B VNB n2 m m sg13_hv_pmos w=4u l=1u ng=1      $ splits g3 - VNB with M4A
 
 * estimated wire loads until drawn, about 0.2 fF per um; junction areas from w, l, ng
 cw_a1 a1 VSS 5f      $ 25 um
@@ -41,4 +47,6 @@ cw_n1 n1 VSS 30f     $ strap MN1-MN2, 150 um
 cw_n2 n2 VSS 30f     $ strap MN2-MN3, 150 um
 cw_g3 g3 VSS 20f     $ MN3 gate to C1/C2, 100 um
 cw_r2 r2 VSS 4f      $ 20 um
+cw_t t VSS 4f        $ 20 um
+cw_m m VSS 2f        $ 10 um
 .ends bsd_nswitch
