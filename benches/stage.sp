@@ -1,4 +1,4 @@
-BedsideStackDriver stage: output stage at 10 MHz into the specification load
+BedsideStackDriver stage: output stage at 10 MHz into the specification load, from an idle
 .param vcore={vdd}                    $ core rail unused here
 * supplies through 0.2 ohm, board decoupling
 vsh vddh_s 0 {vddh}
@@ -10,44 +10,61 @@ csi VIO 0 100n
 xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
 xn OUT NIN VIO 0 VNB bsd_nswitch
 xp OUT PIN VDDH VMID bsd_pswitch
-* NIN: 0/VIO, low (n off) 5.5..55 ns of each period, 0.5 ns edges
+* run 1, idle low: NIN 0/VIO, low (n off) 5.5..55 ns of each period, 0.5 ns edges
 vnin nin_s 0 PULSE({vio} 0 5n 0.5n 0.5n 49.5n 100n)
 rnin nin_s NIN 100
-* PIN: rides on VMID, low (p on) 8..52.5 ns of each period; 2.5 ns dead time each edge
+* PIN rides on VMID, low (p on) 8..52.5 ns of each period; 2 ns dead time each edge
 vpin pin_s VMID PULSE({vio} 0 7.5n 0.5n 0.5n 44.5n 100n)
 rpin pin_s PIN 100
-* load: 100 ohm + 10 nF in series, 20 pF pin to ground
+* load: 100 ohm + 10 nF in series, 20 pF pin to ground; no .ic: it starts from the idle
 rl OUT nc 100
 cl nc 0 10n
 cp OUT 0 20p
-.ic v(nc)={vddh/2}                    $ loaded start
-.tran 0.1n 500n
 .control
 set num_threads=1
 set filetype=binary
-run
-* last two of five periods
-meas tran vddh_v avg v(VDDH) from=300n to=500n
-meas tran out_max max v(OUT) from=300n to=500n
-meas tran out_min min v(OUT) from=300n to=500n
-meas tran g3_max max v(xn.g3) from=300n to=500n
-meas tran g3_min min v(xn.g3) from=300n to=500n
-meas tran n2_max max v(xn.n2) from=300n to=500n
-meas tran n2_min min v(xn.n2) from=300n to=500n
-meas tran n1_max max v(xn.n1) from=300n to=500n
-meas tran g3p_max max v(xp.g3p) from=300n to=500n
-meas tran g3p_min min v(xp.g3p) from=300n to=500n
-meas tran p2_max max v(xp.p2) from=300n to=500n
-meas tran p2_min min v(xp.p2) from=300n to=500n
-meas tran p1_min min v(xp.p1) from=300n to=500n
-meas tran vmid_min_v min v(VMID) from=300n to=500n
-meas tran vmid_avg_v avg v(VMID) from=300n to=500n
-meas tran vnb_min_v min v(VNB) from=300n to=500n
-meas tran vnb_max_v max v(VNB) from=300n to=500n
-let swing = (out_max - out_min)/vddh_v*100
-echo "swing_pct = $&swing"
-* for tools/stress.py: --period 100e-9 --t0 305e-9
 listing e > devices.txt
-write stress.raw all
+* each run starts from the operating point, the output held, then switches to 6 us
+* run 1: idle low (n on), first edge 5 ns
+tran 0.5n 6u
+write stage_0.raw all
+let vio0 = v(vio_s)[0]
+meas tran vddh0 avg v(VDDH) from=5.8u to=6u
+meas tran omax0 max v(OUT) from=5.8u to=6u
+meas tran omin0 min v(OUT) from=5.8u to=6u
+meas tran g3max0 max v(xn.g3) from=5n to=6u
+meas tran n2max0 max v(xn.n2) from=5n to=6u
+meas tran g3pmin0 min v(xp.g3p) from=5n to=6u
+meas tran p2min0 min v(xp.p2) from=5n to=6u
+let sw0 = 100 * (omax0 - omin0) / vddh0
+set sw0 = "$&sw0"
+set g3max0 = "$&g3max0"
+set n2max0 = "$&n2max0"
+set g3pmin0 = "$&g3pmin0"
+set p2min0 = "$&p2min0"
+* run 2: idle high (n off, p on), the same edges half a period later, first edge 52.5 ns
+alter @vnin[pulse] = [ 0 $&vio0 55n 0.5n 0.5n 49.5n 100n ]
+alter @vpin[pulse] = [ 0 $&vio0 52.5n 0.5n 0.5n 54.5n 100n ]
+tran 0.5n 6u
+write stage_1.raw all
+meas tran vddh1 avg v(VDDH) from=5.8u to=6u
+meas tran omax1 max v(OUT) from=5.8u to=6u
+meas tran omin1 min v(OUT) from=5.8u to=6u
+meas tran g3max1 max v(xn.g3) from=5n to=6u
+meas tran n2max1 max v(xn.n2) from=5n to=6u
+meas tran g3pmin1 min v(xp.g3p) from=5n to=6u
+meas tran p2min1 min v(xp.p2) from=5n to=6u
+let sw1 = 100 * (omax1 - omin1) / vddh1
+* the two runs' figures: swing over the last 2 periods, node extremes over the switching
+let swing_pct = min($sw0, sw1)
+let g3_max_v = max($g3max0, g3max1)
+let n2_max_v = max($n2max0, n2max1)
+let g3p_min_v = min($g3pmin0, g3pmin1)
+let p2_min_v = min($p2min0, p2min1)
+print swing_pct
+print g3_max_v
+print n2_max_v
+print g3p_min_v
+print p2_min_v
 .endc
 .end

@@ -218,12 +218,25 @@ Prints noise_uv (rms over 1 kHz to 1 GHz), noise_pct (the same in % duty) and sp
 ## stage
 
 The output stage alone (bsd_nswitch, bsd_pswitch, bsd_bias) at 10 MHz into the specification's
-load. NIN 0/VIO and PIN (riding on VMID) from 0.5 ns pulse sources through 100 ohm, 2.5 ns dead
-time at the sources on both edges; supplies through 0.2 ohm with board decoupling. Starts from a
-loaded .ic (10 nF at VDDH/2); judged over the last two of five periods.
+load. NIN 0/VIO and PIN (riding on VMID) from 0.5 ns pulse sources through 100 ohm, 2 ns dead
+time at the sources on both edges; supplies through 0.2 ohm with board decoupling. Two runs of
+6 us, each from the operating point with the sources held (the stage's Newton converges), the
+load included (no .ic):
 
-Prints swing_pct, and the internal nodes' extremes over the last two periods as measures. Writes
-devices.txt and stress.raw for tools/stress.py (--period 100e-9 --t0 305e-9).
+- run 1, idle low (n on): n off at 5 ns, p on at 7.5 ns, p off at 52.5 ns, n on at 55 ns, every
+  100 ns;
+- run 2, idle high (n off, p on): the same edges from 52.5 ns (p off) on.
+
+Prints swing_pct (the smaller of the two runs, last 2 periods), g3_max_v, n2_max_v, g3p_min_v,
+p2_min_v (extremes over both runs from 5 ns). Writes devices.txt, stage_0.raw and stage_1.raw
+for tools/stress.py, which judges both runs from t0 = 2.5 ns (half periods end 2.5 ns before
+the p-side turns off and the n-side turns off) with --settle 8.
+
+Before (one run from a loaded .ic, 10 nF at VDDH/2, 500 ns, judged over the last two of five
+periods) the bench never saw the hard-switched first edges after an idle. At sf_cold with
+bsd_nswitch's M4A/M4B: steady 3.173 V (bsd_bias XMPOC), peak 3.691 V (MP2 drain-source, first
+rising edge after an idle low), MN3 3.674 V on the first falling edge after an idle high,
+drift 0.01/0.02 mV, 137 s CPU.
 
 ## startup
 
@@ -245,10 +258,11 @@ swing of the second and third bursts.
 ## stress
 
 The whole circuit held in reset (trim 0). Two runs of the same netlist: PWM held low, then held
-high (the source altered between the runs), at the operating point (the longest idle there is),
-each switching at 10 MHz, 50%, from 100 ns on, through 100 ohm with 0.5 ns edges, until 3.0 us.
-The load starts from that idle too (10 nF at 0 V or at VDDH), so the first edges switch the full
-load current.
+high (the source altered between the runs). Each starts from 100 us with PWM held: ngspice's
+transient operating point (`optran 1 1 1 100n 100u 0`), since Newton, gmin and source stepping
+all fail on the whole circuit; the load starts from that idle too (10 nF at 0 V or at VDDH), so
+the first edges switch the full load current. Then 100 ns more of the idle, and 10 MHz, 50%,
+from 100 ns on, through 100 ohm with 0.5 ns edges, until 6.5 us.
 
 tools/stress.py (the post script) judges every sg13_hv device of both runs from the first edge
 to the end (steady: last 20% of every half period; peak: instantaneous) and prints how far the
@@ -258,3 +272,19 @@ The deck prints swing_pct (the smaller over both runs, last 2 periods), vmid_min
 vmid_avg_v over the switching, vddh_vmid_over_vio_mv (the largest VDDH - VMID over VIO), and the
 least dead time at the switch gates in the last period, dead_min_ns, with its four parts
 dead_np/pn_idle_low/high_ns (MN1 gate and MP1 gate through 0.7 V of their off rail).
+
+Start and length, figures before and after (sf_cold, schematic, the design before bsd_nswitch's
+M4A/M4B): ngspice's default 10 us fallback and 3 us gave steady 3.950 V and peak 4.628 V (MN3
+drain-source after an idle high, g3 at 5.43 V against 6.14 V settled); the 100 us idle and 3 us
+gave 3.716 V and 4.374 V (MN3), the 10 us fallback costing 2 s less a run. The same design ran
+with a 1 ms idle at 100 ns steps (29 s) and a 10 ms idle (280 s): g3 5.77, 5.93 and 6.06 V after
+0.1, 1 and 10 ms, n2 creeping with the off devices' leakage; with M4A/M4B g3 sits at its divider
+level after 0.1 ms (6.614 V against 6.614 V from the block's own operating point). A 10 us
+largest step in the idle stopped on 'timestep too small'.
+
+Length: the worst figure over all devices follows VMID (5.27 V held, 5.49 V after 0.5 us of
+switching, back to 5.27 V after 8 us, bsd_bias's loop following the load's mean) through the
+upper latch's XSA2/XSB2. In an 8 us scratch run at sf_cold (idle low, with M4A/M4B) the drift
+of the worst of the last 8 periods against the 8 before fell under 5 mV after 64 periods
+(3.94/4.13 mV steady/peak; 23 mV at 29 periods, 3 us), hence 6.5 us; the worst values come
+early (steady 3.552 V at period 6, peak 3.698 V at the first edge) and fall afterwards.
