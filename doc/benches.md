@@ -288,3 +288,17 @@ upper latch's XSA2/XSB2. In an 8 us scratch run at sf_cold (idle low, with M4A/M
 of the worst of the last 8 periods against the 8 before fell under 5 mV after 64 periods
 (3.94/4.13 mV steady/peak; 23 mV at 29 periods, 3 us), hence 6.5 us; the worst values come
 early (steady 3.552 V at period 6, peak 3.698 V at the first edge) and fall afterwards.
+
+Figures of the 6.5 us bench (schematic, with M4A/M4B; worst device, CPU time of the bench):
+
+| corner | steady (V) | peak (V) | drift steady/peak (mV) | CPU (s) |
+|---|---|---|---|---|
+| tt | 3.314 bsd_bias XMPS | 3.467 n-side buffer XB4P | 0.01 / 0.06 | 852 |
+| ss_hot | 3.598 bsd_comp XMT | 3.598 bsd_comp XMT | 7.94 / 7.89 | 681 |
+| sf_cold | 3.552 upper latch XSA2 | 3.698 XSA2 | 4.08 / 4.30 | 880 |
+| ff_cold | 3.460 p-side buffer XB2P | 3.788 MP3, first edge after idle low | 0.00 / 0.92 | 861 |
+| fs_hot | 3.635 bsd_comp XMT | 3.904 upper latch XSB2, first edge after idle high | 9.80 / 0.65 | 800 |
+
+At ss_hot and fs_hot the drift left is bsd_comp's common-source node TL, which floats while
+the comparator's clock is stopped and is pulled to -0.44 V through the input pair as SENSE falls
+from 1.80 V (idle high) to VDDH/6; its figure peaks and then falls slowly.
