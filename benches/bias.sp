@@ -53,6 +53,12 @@ let vmid_start2_err_mv = (vmid_up2 - vmid_v)*1e3
 let pside = v(VDDH) - v(VMID)
 meas tran pside_ret_max max pside from=100u to=130u
 let pside_ret_over_vio_mv = (pside_ret_max - vio_v)*1e3
+* p-side span on the VIO-first VDDH ramp, and on the VDDH-first ramp with VIO absent
+meas tran pside_ramp_max_v max pside from=2u to=15u
+meas tran pside_ramp2_max_v max pside from=150u to=165u
+* VMID's largest share of VDDH after the VIO-first ramp (overshoot of a ramp boost)
+let vmid_share = v(VMID)/(v(VDDH) + 1e-3)
+meas tran vmid_share_ramp_max max vmid_share from=4u to=15u
 * lowest VNB while VIO falls with VDDH up (VNB must stop at its fallback level)
 meas tran vnb_vio_fall_min_v min v(VNB) from=51u to=60u
 * lowest rail or loop node while VDDH falls with VIO absent (the others stay above these)
@@ -96,5 +102,8 @@ echo "pside_ret_over_vio_mv = $&pside_ret_over_vio_mv"
 echo "vnb_vio_fall_min_v = $&vnb_vio_fall_min_v"
 echo "fall_min_v = $&fall_min_v"
 echo "vmid_start2_err_mv = $&vmid_start2_err_mv"
+echo "pside_ramp_max_v = $&pside_ramp_max_v"
+echo "pside_ramp2_max_v = $&pside_ramp2_max_v"
+echo "vmid_share_ramp_max = $&vmid_share_ramp_max"
 .endc
 .end

@@ -16,9 +16,6 @@ CSM vmid vddh 300p
 VSC vcass 0 PWL(0 {vddh-vio/2} 2700n {vddh-vio/2} 2800n {5*vddh/6})  $ (VDDH + VMID)/2
 RSC vcass vcas 0.5
 CSC vcas 0 10p
-VSN vnbs 0 PWL(0 {max(vio, vddh/3)} 2700n {max(vio, vddh/3)} 2800n {vddh/3})  $ max(VIO, VDDH/3), then VDDH/3
-RSN vnbs vnb 0.5
-CSN vnb 0 60p
 
 * supplies of the switch blocks: same values, own sources,
 * so that iq counts the level shifter alone
@@ -53,7 +50,7 @@ VTH ths 0 PULSE(0 0 0 1n 1n 1u 2u)
 RTH ths th 100
 
 * device under test and its loads
-X1 pwm t4 t3 t2 t1 t0 th nin pin vdd vio vddh vmid vcas vnb 0 bsd_lshift
+X1 pwm t4 t3 t2 t1 t0 th nin pin vdd vio vddh vmid vcas 0 bsd_lshift
 CWN nin 0 30f                        $ wire, as in bsd_top
 CWP pin vddh_sw 30f                  $ wire, as in bsd_top
 XN out nin vio_sw 0 vnb_sw bsd_nswitch  $ real n-switch block

@@ -56,6 +56,16 @@ XMDB yb yb VSS VSS sg13_hv_nmos w=2u l=6u ng=1          $ MB's load, as MDA
 XMK k ya VSS VSS sg13_hv_nmos w=2u l=6u ng=1            $ pulls chain down; L 6: offset
 XMKC b vcp k VSS sg13_hv_nmos w=2u l=1u ng=1            $ cascode at vcp
 XMT2 a d1 VDDH VDDH sg13_hv_pmos w=6u l=2u ng=3         $ 3 uA, half: balance at MA = MB
+* ramp boost: C_R's charging current C_R*dVDDH/dt flows through the diode MDR while VDDH
+* rises, and MTB mirrors it onto a; while VDDH is steady or falls both are off (xr at or
+* above VDDH; a fall discharges C_R through MDR's drain junction into its well).
+* Without it a slews at about 1.5 V/us against a 4.2 V/us ramp and VDDH - VMID reached
+* 3.77-4.03 V at the end of a 2 us VIO-first ramp (bias bench). A lag detector (R*C on
+* MTB's gate) worked at sf_cold but not at ff_cold: its drive followed rhigh's corner and
+* temperature and the PMOS threshold.
+XCR xr VSS cap_cmim w=18.3e-6 l=18.3e-6                 $ 0.5 pF: 2.1 uA at 4.2 V/us
+XMDR xr xr VDDH VDDH sg13_hv_pmos w=1u l=2u ng=1        $ ramp diode
+XMTB a xr VDDH VDDH sg13_hv_pmos w=1u l=2u ng=1         $ 1:1 onto a; none while steady
 * chain a - m - b: follower replicas at 1/5, same body bias (m sits at VMID)
 XDN a a m VSS sg13_hv_nmos w=20u l=1u ng=8              $ MNO/5, 2.5 um fingers
 XDP b b m m sg13_hv_pmos w=40u l=1u ng=8                $ MPO/5, 5 um fingers
@@ -121,4 +131,5 @@ cw_ga ga VSS 3f
 cw_np np VSS 5f
 cw_u u VSS 3f
 cw_u2 u2 VSS 3f
+cw_xr xr VSS 2f
 .ends bsd_bias

@@ -2,7 +2,7 @@
 * the logic's outputs T4..T0, TH, CMPCLK and its input DEC are ports, so benches that hold the
 * logic in reset can tie its reset levels instead of running it
 .subckt bsd_core OUT PWM RST_N T4 T3 T2 T1 T0 TH CMPCLK DEC VDDH VIO VDD VSS
-xls  PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VNB VSS bsd_lshift
+xls  PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VSS bsd_lshift
 xn   OUT NIN VIO VSS VNB bsd_nswitch
 xp   OUT PIN VDDH VMID bsd_pswitch
 xb   VDDH VIO VSS VMID VCAS VNB VMID bsd_bias   $ VMS joined to VMID: the loop senses the rail

@@ -1,6 +1,6 @@
 * bsd_lshift: level shifter with a trimmed rising-edge delay and dead time
 * currents quoted by row name: tools/size_lshift.py (tt, 27 C); trim code in doc/bsd_lshift.md
-.subckt bsd_lshift PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VNB VSS
+.subckt bsd_lshift PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VSS
 * junction areas of every device: computed by the kit's model from w, l and ng
 
 * core input buffer
@@ -119,6 +119,10 @@ XL2N q2b pc VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 $ as XL1N
 XL2M q2 pcb VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 $ as XL1N
 XSA q2b sa VIO VSS VSS bsd_lshift_invh wn=0.5u wp=1u  $ sa = q2: 30 fF coupling mim
 XSB q2 sab VIO VSS VSS bsd_lshift_invh wn=0.5u wp=1u  $ sab = not q2, as XSA
+* Hazard: with VIO absent the inverters leave sa and sab floating, and VDDH falling takes
+* ua and ub down through the coupling MIMs: sa went to -0.47 V (startup bench, tt).
+XRSA sa VSS VSS rhigh w=0.5e-6 l=463e-6            $ 1.5 M: 0.13 uA at a 2 us fall
+XRSB sab VSS VSS rhigh w=0.5e-6 l=463e-6           $ as XRSA
 
 * vio to [VMID, VDDH] latch: ua/ub held low at VCAS - Vth
 * strong pulsed path: each sa edge kicks ua/ub by VIO*Cc/(Cc+Cnode)
@@ -130,17 +134,29 @@ XPUB ub ua VDDH VDDH sg13_hv_pmos w=0.15u l=8u     $ as XPUA
 * clamp followers: pulled-down node stops at VCAS - Vth(body), ~VMID + 0.3 V
 XFUA VDDH VCAS ua VSS sg13_hv_nmos w=0.5u l=0.45u  $ Vgs <= 1.7 V; static current (follower_n)
 XFUB VDDH VCAS ub VSS sg13_hv_nmos w=0.5u l=0.45u  $ as XFUA
-* weak static path, three deep: gates VCAS (D2), VNB, static level
+* weak static path, three deep: gates VCAS (D2), vmg, static level
 XSA3 ua VCAS sa2 VSS sg13_hv_nmos w=0.3u l=0.45u   $ top: off Vds ~ VIO/2 + Vth
-XSA2 sa2 VNB sa1 VSS sg13_hv_nmos w=0.3u l=0.6u    $ middle: VNB holds with VIO absent
+XSA2 sa2 vmg sa1 VSS sg13_hv_nmos w=0.3u l=0.6u    $ middle: gate 0.45 VDDH
 XSA1 sa1 sab VSS VSS sg13_hv_nmos w=0.15u l=10u    $ bottom: static current (static_m1_n)
 * XSA1's channel charge on turn-on makes the small node sa1 jump (doc/failures.md, **A floating
 * long-channel drain jumped to 9.6 V (tt).**); the MIM absorbs it.
 XCSA sa1 VSS cap_cmim w=2.5u l=2.5u               $ ~10 fF charge sink
 XSB3 ub VCAS sb2 VSS sg13_hv_nmos w=0.3u l=0.45u   $ as XSA3
-XSB2 sb2 VNB sb1 VSS sg13_hv_nmos w=0.3u l=0.6u    $ as XSA2
+XSB2 sb2 vmg sb1 VSS sg13_hv_nmos w=0.3u l=0.6u    $ as XSA2
 XSB1 sb1 sa VSS VSS sg13_hv_nmos w=0.15u l=10u     $ as XSA1
 XCSB sb1 VSS cap_cmim w=2.5u l=2.5u               $ as XCSA
+* middle gate vmg = 0.45 VDDH, with VIO present or absent: the stack splits about evenly,
+* sa1 near VDDH/3 and sa2 near VCAS - Vth. With the gate on VNB the middle device held
+* VCAS - VNB, up to VDDH/2, with VIO absent (doc/failures.md).
+XRMG1 VDDH vmg VSS rhigh w=0.5e-6 l=1049e-6        $ 3.4 M: 0.55 of the divider
+XRMG2 vmg VSS VSS rhigh w=0.5e-6 l=858e-6          $ 2.78 M: 1.4 uA at 8.4 V
+XCMG1 VDDH vmg cap_cmim w=8.2u l=8.2u              $ 101 fF: 0.45 of a ramp, as the divider
+XCMG2 vmg VSS cap_cmim w=9u l=9u                   $ 122 fF: holds vmg on an edge
+* Hazard: sa2 and sb2 are left charged when the supplies fall (no path while XSA3 and XSA2
+* are off), which put 4.5-5.1 V across XSA3 with every supply at 0. The PMOS, off while
+* sa2 sits under VCAS, lets the node fall with VCAS: sa2 <= VCAS + |Vtp|.
+XDA2 sa2 VCAS VCAS VCAS sg13_hv_pmos w=0.3u l=1u   $ sa2 discharge, well at VCAS
+XDB2 sb2 VCAS VCAS VCAS sg13_hv_pmos w=0.3u l=1u   $ as XDA2
 * PIN buffer in [VMID, VDDH]: PIN follows ua
 XPB1 ua pm VDDH VMID VSS bsd_lshift_invh wn=0.6u wp=0.5u  $ nmos Vth ~1.3 V at Vsb ~4.5 V
 XPB2 pm PIN VDDH VMID VSS bsd_lshift_invh wn=3u wp=2u     $ 60 fF load
@@ -170,6 +186,7 @@ CWUB ub VSS 2f
 CWSA2 sa2 VSS 0.5f
 CWSB2 sb2 VSS 0.5f
 CWPM pm VSS 1f
+CWVMG vmg VSS 2f
 .ends bsd_lshift
 
 * lv inverter on the core rail
