@@ -196,20 +196,18 @@ meas tran ihi avg i(vsi) from=1270n to=1320n
 meas tran ihh avg i(vsh) from=1270n to=1320n
 meas tran ihm avg i(vsm) from=1270n to=1320n
 meas tran ihc avg i(vsc) from=1270n to=1320n
-meas tran ihn avg i(vsn) from=1270n to=1320n
 * PWM low 1320-1620 ns
 meas tran ild avg i(vsd) from=1570n to=1620n
 meas tran ili avg i(vsi) from=1570n to=1620n
 meas tran ilh avg i(vsh) from=1570n to=1620n
 meas tran ilm avg i(vsm) from=1570n to=1620n
 meas tran ilc avg i(vsc) from=1570n to=1620n
-meas tran iln avg i(vsn) from=1570n to=1620n
 * time points, third period
 let inper = (time ge 520e-9) and (time lt 770e-9)
 let const.points_per_period = mean(inper)*length(inper)
-* sum of the five supply magnitudes
-let iq_high = abs(ihd) + abs(ihi) + abs(ihh) + abs(ihm) + abs(ihc) + abs(ihn)
-let iq_low = abs(ild) + abs(ili) + abs(ilh) + abs(ilm) + abs(ilc) + abs(iln)
+* sum of the five supply magnitudes (VDD, VIO, VDDH, VMID, VCAS)
+let iq_high = abs(ihd) + abs(ihi) + abs(ihh) + abs(ihm) + abs(ihc)
+let iq_low = abs(ild) + abs(ili) + abs(ilh) + abs(ilm) + abs(ilc)
 let const.delay_rise_ns = delay_rise*1e9
 let const.delay_fall_ns = delay_fall*1e9
 let const.out_skew_ns = (out_rise - out_fall)*1e9

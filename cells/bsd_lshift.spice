@@ -119,10 +119,6 @@ XL2N q2b pc VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 $ as XL1N
 XL2M q2 pcb VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 $ as XL1N
 XSA q2b sa VIO VSS VSS bsd_lshift_invh wn=0.5u wp=1u  $ sa = q2: 30 fF coupling mim
 XSB q2 sab VIO VSS VSS bsd_lshift_invh wn=0.5u wp=1u  $ sab = not q2, as XSA
-* Hazard: with VIO absent the inverters leave sa and sab floating, and VDDH falling takes
-* ua and ub down through the coupling MIMs: sa went to -0.47 V (startup bench, tt).
-XRSA sa VSS VSS rhigh w=0.5e-6 l=463e-6            $ 1.5 M: 0.13 uA at a 2 us fall
-XRSB sab VSS VSS rhigh w=0.5e-6 l=463e-6           $ as XRSA
 
 * vio to [VMID, VDDH] latch: ua/ub held low at VCAS - Vth
 * strong pulsed path: each sa edge kicks ua/ub by VIO*Cc/(Cc+Cnode)

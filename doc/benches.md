@@ -40,6 +40,10 @@ Prints:
   VIO absent;
 - vmid_start2_err_mv: VMID at 175-180 us, after the start with VDDH first, against its first
   level.
+- pside_ramp_max_v, pside_ramp2_max_v: the largest VDDH - VMID over 2-15 us (VIO-first ramp
+  and settling) and over 150-165 us (VDDH-first ramp, VIO absent);
+- vmid_share_ramp_max: VMID's largest share of VDDH over 4-15 us (an overshoot of the ramp
+  boost shows here; the settled share is about 0.58-0.63).
 
 ## bias_loop
 
@@ -131,8 +135,8 @@ D13).
 One bsd_lshift driving the real switch blocks: NIN into bsd_nswitch, PIN into bsd_pswitch, OUT
 into 100 ohm + 10 nF with 20 pF at the pin; 30 fF of wire on NIN and PIN as in bsd_top. The
 switch blocks have supply sources of their own (same values), so the supply currents of the
-level shifter stay apart. VMID = VDDH - VIO, VCAS = (VDDH + VMID)/2 and VNB = max(VIO, VDDH/3)
-are bench sources (bsd_bias stands in their place in the driver). The trim bits come from bench
+level shifter stay apart. VMID = VDDH - VIO and VCAS = (VDDH + VMID)/2 are bench sources
+(bsd_bias stands in their place in the driver), and so is the n-switch's VNB = max(VIO, VDDH/3). The trim bits come from bench
 sources through 100 ohm.
 
 Two operating points, PWM held high, then low; both transients start from the PWM-low one.
@@ -144,7 +148,7 @@ Then two runs, both with a 0.5 ns largest step:
   each; the sweep ends as the supply sources start to remove VIO;
 - at code 0, 3100 ns: 4 MHz 50% for four periods from 20 ns, PWM held high 300 ns and low
   300 ns (static current in both states), PWM low to 2.7 us, then VIO removed with VDDH up
-  (VNB = VDDH/3, VMID = 2 VDDH/3, VCAS = 5 VDDH/6) and held 300 ns. Every node and the device
+  (VMID = 2 VDDH/3, VCAS = 5 VDDH/6, the n-switch's VNB = VDDH/3) and held 300 ns. Every node and the device
   list go to the run folder; tools/stress.py (the post script, --period 250e-9 --t0 520e-9)
   judges every sg13_hv device from the third period to the end.
 
@@ -241,6 +245,10 @@ run folder; tools/stress.py --peak-only (the post script) judges every sg13_hv d
 whole run: peak_max_v, junction_max_v. The deck prints swing_pct and peak_vddh_ma, the largest
 current into the IP's VDDH pin (the on-chip decoupling's charging included), and measures the
 swing of the second and third bursts.
+
+Hazard: the largest step is 1 ns. Where a current-starved node of the level shifter ramps for
+tens of ns at that step and its trip inverter begins to switch, ngspice can cut the step to
+1.25e-21 s and stop ('trouble with node vddh'); see doc/bsd_lshift.md, numerical stops.
 
 ## stress
 

@@ -52,7 +52,31 @@ corner or the condition is given as recorded.
 - Decoupling split: with all of it to VDDH, VMID fell to -0.8 V when VDDH fell with VIO absent;
   at 2/3 exactly it still reached -0.30 V at fs_hot. Now 0.63 to VDDH.
 
+## Ramp boost
+
+On a 2 us VIO-first VDDH ramp VMID lagged: early in the ramp VMID sits above VDDH - VIO and the
+loop sinks, and the integrating node a then slews at about 1.5 V/us (MT2's 3 uA into about
+2 pF) against 4.2 V/us of VDDH. VDDH - VMID reached 3.77 V (tt) and 4.03 V (sf_cold) at the end
+of the ramp (bias bench, pside_ramp_max_v).
+
+- Tried: a lag detector, MTB's gate on an RC from VDDH (400 k, 1 pF). With a 1/2 um device
+  VMID overshot to 0.765 of VDDH (sf_cold), with 0.3/8 um the peak fell to 3.28 V there but
+  stayed at 3.90 V at ff_cold and 3.83 V at fs_hot: the gate drive followed rhigh's corner and
+  temperature and the PMOS threshold.
+- Kept: C_R (0.5 pF) from VSS charged through a PMOS diode MDR from VDDH, mirrored 1:1 by MTB
+  onto a: a pull-up of C_R dVDDH/dt (2.1 uA at 4.2 V/us) only while VDDH rises, off while it
+  is steady or falls.
+
+| figure (bias bench) | tt | ss_hot | sf_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| pside_ramp_max_v, before | 3.774 | | 4.034 | | |
+| pside_ramp_max_v, with the boost | 3.250 | 3.091 | 3.135 | 3.408 | 3.286 |
+| vmid_share_ramp_max, with the boost | 0.622 | 0.624 | 0.638 | 0.618 | 0.632 |
+| iq_ua, with the boost | 43.1 | 36.0 | 31.7 | 56.5 | 64.7 |
+
+With the boost the ramp's peak is the settled VDDH - VMID (within 0.15 V at fs_hot), and VMID
+does not overshoot its settled share of VDDH.
+
 ## Open
 
-- doc/failures.md, **Open: VDDH - VMID peaks at 3.57-4.03 V for about 0.5 us on a 2 us VIO-first
-  VDDH ramp**.
+- Quiescent 64.7 uA at fs_hot against the 60 uA budget (bias bench iq_ua).

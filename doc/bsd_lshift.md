@@ -149,3 +149,50 @@ the step (wcs with VDD 1.08, bcs with 1.32).
 
 bsd_lshift_invh uses L 0.5 (PMOS) and L 0.6 (NMOS) because its gate swing reaches VIO,
 3.3-3.45 V.
+
+## Upper latch with supplies missing or moving
+
+Startup bench (schematic, whole circuit): the largest terminal voltage of any sg13_hv device
+in the level shifter before and after the changes below.
+
+- Middle gate of the static pull-downs (XSA2, XSB2): vmg = 0.45 VDDH from a compensated rhigh
+  divider (6.2 Mohm, 1.4 uA at 8.4 V), in place of VNB. Off, the stack then splits about evenly
+  (bottom near VDDH/3, top VDDH - VCAS + Vth) with VIO present or absent; on VNB the middle
+  device held VCAS - VNB, up to VDDH/2 with VIO absent, and 4.01 V drain-source on the first
+  edge after VIO's return (fs_hot), as XSA1 pulled sa1 down while XSA3 held sa2 at VCAS - Vth.
+  VNB is no longer a port.
+- sa2 and sb2 discharge through XDA2/XDB2 (PMOS, gate and well at VCAS) when VCAS falls.
+  Without them both nodes kept 4.6-5.1 V after every supply had fallen, and XSA3 saw 4.47 V
+  (tt) and 5.07 V (fs_hot) gate-source at 24 us.
+- Tried and removed: 1 Mohm of rhigh from sa and from sab to VSS. With VIO absent their
+  inverters float, and VDDH falling pulls them down through the coupling MIMs (about 0.13 uA
+  on a 2 us fall): -0.47 V (tt) with no path, -0.30 V (sf_cold) with 1.5 Mohm, under -0.3 V
+  nowhere with 1 Mohm. The resistors' own capacitance slowed the sa edges: at tt the rising
+  delay grew 0.25 ns and the dead time before MN1 turns on fell from 1.01 to 0.69 ns (lshift
+  bench, scratch runs with and without them). Open: sa and sab reach -0.45 V there.
+
+The level shifter's own devices now stay under 3.5 V in the startup bench at every corner
+run; the largest figures there are on the switch blocks and on bsd_bias (doc/bsd_bias.md).
+
+## Numerical stops in long benches
+
+ngspice stopped the startup bench at ff_cold at 4.96 us ('timestep too small', node vddh;
+commit dc9b048). In the last accepted points nothing switches but stage b: its starved node xb
+ramps at the 1 ns largest step and the trip inverter's output b1 starts to rise (0.06 to
+0.18 V in the last 0.59 ns step); the step is then cut to 1.25e-21 s, where the 1 uF board
+capacitor on vddh leaves the matrix too ill-conditioned to converge. A scratch copy of the same
+deck ran past that point with any of: output saved from 4 us only (a different first step),
+5 fF instead of 1 fF on b1, or 100 nF instead of 1 uF of board decoupling; a 0.5 ns largest
+step ran before (doc/simulation.md). With the changes above the ff_cold run went to the end,
+and one intermediate version stopped the same way at sf_cold at 29.066 us (xb ramping, b1
+rising from 0.21 to 0.55 V in the last step). No circuit node moves fast or runs away at
+either stop: the cause is numerical.
+
+
+Lshift bench after these changes (schematic): tt trim step 0.474-0.500 ns, TH 0.239 ns, range
+15.00 ns, monotonic, dead time 1.81 / 1.01 ns (p / n), static current 13.9 uA (the vmg divider
+adds 1.4 uA), steady 3.30 V, peak 3.49 V (scratch copy of the bench's tt run); ss_hot trim step
+0.581-0.616 ns, TH 0.303 ns, monotonic, dead time 2.32 / 1.20 ns, 10.9 uA, steady 3.15 V, peak
+3.31 V. Open: at sf_cold the operating point with PWM held high now fails (ngspice's transient
+fallback stops on 'timestep too small' at node vddh), so the bench gives no figure there; not
+traced.
