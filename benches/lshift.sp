@@ -16,9 +16,6 @@ CSM vmid vddh 300p
 VSC vcass 0 PWL(0 {vddh-vio/2} 2700n {vddh-vio/2} 2800n {5*vddh/6})  $ (VDDH + VMID)/2
 RSC vcass vcas 0.5
 CSC vcas 0 10p
-VSN vnbs 0 PWL(0 {max(vio, vddh/3)} 2700n {max(vio, vddh/3)} 2800n {vddh/3})  $ max(VIO, VDDH/3), then VDDH/3
-RSN vnbs vnb 0.5
-CSN vnb 0 60p
 
 * supplies of the switch blocks: same values, own sources,
 * so that iq counts the level shifter alone
@@ -53,7 +50,7 @@ VTH ths 0 PULSE(0 0 0 1n 1n 1u 2u)
 RTH ths th 100
 
 * device under test and its loads
-X1 pwm t4 t3 t2 t1 t0 th nin pin vdd vio vddh vmid vcas vnb 0 bsd_lshift
+X1 pwm t4 t3 t2 t1 t0 th nin pin vdd vio vddh vmid vcas 0 bsd_lshift
 CWN nin 0 30f                        $ wire, as in bsd_top
 CWP pin vddh_sw 30f                  $ wire, as in bsd_top
 XN out nin vio_sw 0 vnb_sw bsd_nswitch  $ real n-switch block
@@ -199,20 +196,18 @@ meas tran ihi avg i(vsi) from=1270n to=1320n
 meas tran ihh avg i(vsh) from=1270n to=1320n
 meas tran ihm avg i(vsm) from=1270n to=1320n
 meas tran ihc avg i(vsc) from=1270n to=1320n
-meas tran ihn avg i(vsn) from=1270n to=1320n
 * PWM low 1320-1620 ns
 meas tran ild avg i(vsd) from=1570n to=1620n
 meas tran ili avg i(vsi) from=1570n to=1620n
 meas tran ilh avg i(vsh) from=1570n to=1620n
 meas tran ilm avg i(vsm) from=1570n to=1620n
 meas tran ilc avg i(vsc) from=1570n to=1620n
-meas tran iln avg i(vsn) from=1570n to=1620n
 * time points, third period
 let inper = (time ge 520e-9) and (time lt 770e-9)
 let const.points_per_period = mean(inper)*length(inper)
-* sum of the five supply magnitudes
-let iq_high = abs(ihd) + abs(ihi) + abs(ihh) + abs(ihm) + abs(ihc) + abs(ihn)
-let iq_low = abs(ild) + abs(ili) + abs(ilh) + abs(ilm) + abs(ilc) + abs(iln)
+* sum of the five supply magnitudes (VDD, VIO, VDDH, VMID, VCAS)
+let iq_high = abs(ihd) + abs(ihi) + abs(ihh) + abs(ihm) + abs(ihc)
+let iq_low = abs(ild) + abs(ili) + abs(ilh) + abs(ilm) + abs(ilc)
 let const.delay_rise_ns = delay_rise*1e9
 let const.delay_fall_ns = delay_fall*1e9
 let const.out_skew_ns = (out_rise - out_fall)*1e9
