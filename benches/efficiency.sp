@@ -10,7 +10,9 @@ xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
 .control
 save v(out) v(lmid) v(vddh) v(vio) v(vdd) i(vsup_vddh) i(vsup_vio) i(vsup_vdd)
-tran 1n 6u
+* Workaround: 0.5 ns largest step, as every whole-circuit bench; with 1 ns the cal, startup and
+* pretrim benches stopped on 'timestep too small' at stage b of the level shifter (doc/simulation.md).
+tran 0.5n 6u
 * load power in the 100 ohm
 let p_load = (v(out) - v(lmid))^2 / 100
 * supply power: each pin's voltage times its regulator's current

@@ -33,7 +33,9 @@ xdut out pwm clk rst_n done err vddh vio vdd 0 bsd_top
 set xtrtol=7
 save v(out) v(vddh) v(vio) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1)
 + v(xdut.t0) v(xdut.xcore.vmid) v(xdut.xcore.vnb) v(xdut.xcore.sense) v(xdut.xcore.ref) v(lmid)
-tran 1n 34u
+* Workaround: with a 1 ns largest step the solver stopped ('timestep too small') as stage b's
+* trip inverter of the level shifter began to switch; 0.5 ns, as the cal bench (doc/simulation.md).
+tran 0.5n 34u
 let wait_us = (12u - 4u) * 1e6
 print wait_us
 meas tran hvdd avg v(vdd) from=2u to=3u

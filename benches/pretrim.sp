@@ -10,7 +10,9 @@ xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .ic v(lmid)={vddh/2} v(xdut.vmid)={vddh-vio} v(xdut.vcas)={vddh-vio/2} v(xdut.vnb)={max(vio,vddh/3)}
 .control
 save v(out) v(vddh) v(xdut.vmid) v(lmid)
-tran 1n 6u
+* Workaround: with a 1 ns largest step the solver stopped ('timestep too small') as stage b's
+* trip inverter of the level shifter began to switch; 0.5 ns, as the cal bench (doc/simulation.md).
+tran 0.5n 6u
 * last 1 us (4 periods): the self-bias networks and VMID settle in about 4 us
 meas tran o avg v(out) from=5u to=6u
 meas tran h avg v(vddh) from=5u to=6u

@@ -33,7 +33,9 @@ xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh_ip vio vdd 0 bsd_core
 * every node and the device list for tools/stress.py --peak-only, whole run
 set filetype=binary
 listing e > devices.txt
-tran 1n 30.5u
+* Workaround: with a 1 ns largest step the solver stopped ('timestep too small') as stage b's
+* trip inverter of the level shifter began to switch; 0.5 ns, as the cal bench (doc/simulation.md).
+tran 0.5n 30.5u
 write stress.raw all
 * swing_pct: first burst, 5.5-6 us
 meas tran omax max v(out) from=5.5u to=6u

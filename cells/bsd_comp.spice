@@ -22,6 +22,9 @@ XMB2N CKR CKV VSS VSS sg13_hv_nmos w=3u l=0.6u ng=1     $ half the PMOS; L 0.6
 * Hazard: with a strong tail the pair gives no gain before the latch and the latch pairs
 * set the offset (doc/failures.md, Comparator offset about 8 mV sigma).
 XMT  TL  CKR VIO VIO sg13_hv_pmos w=1u l=2u ng=1        $ weak tail: gain before the latch
+* Hazard: with the tail off (CLK stopped, reset) TL floated and followed the inputs down to
+* -0.44 V, XMT then held 3.6 V drain-source; the keeper holds TL a pair Vgs above the inputs.
+XMTK TL  VSS VIO VIO sg13_hv_pmos w=0.3u l=20u ng=1      $ tl keeper, about 1 uA
 XM1  D1  INP TL  TL  sg13_hv_pmos w=32u l=1u ng=8       $ W*L 32 um2: offset 1.1 mV sigma
 XM2  D2  INN TL  TL  sg13_hv_pmos w=32u l=1u ng=8       $ as XM1; well on the common source
 XM3  ON1 ON2 D1  D1  sg13_hv_pmos w=2u l=0.5u ng=1      $ cross-coupled PMOS, well on source
