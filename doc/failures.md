@@ -106,3 +106,24 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 69. **The cal bench ran past its time limit** (run CI1; scratch runs at tt). Cause: ngspice lowers trtol from 7 to 1 for the whole circuit whenever an A device is present (the logic's bridges and d_cosim), which doubled the time points in every switching burst. Fix: `set xtrtol=7` in the cal deck, the step control of every other bench; at tt trim +2 both ways, e50/e10/e90 within 0.005 points, 24.2 to 14.8 CPU-min (doc/simulation.md).
 70. **Open: a failed operating point drops the benches' `.ic` values.** Where Newton fails, ngspice's transient fallback starts from its own solution, so a loaded start (the load capacitor at VDDH/2) is not applied (scratch pretrim deck with the unit-cell level shifter: lmid 0.11 mV at t = 0). With the binary legs the pretrim operating point at tt converges and keeps its `.ic`; the stress bench's and the ff_cold decks' do not.
 
+
+## Fourth round: a settled start, start-up, solver stops
+
+### Output stage (bsd_nswitch)
+71. **M4 leaked while the switch was off** (scratch operating points of bsd_nswitch alone at the five corners, switch off, OUT at VDDH, VNB at VIO). Cause: with its gate on n2, M4 sat one body-affected MN3 threshold under g3, above its own threshold, so it carried part of R1's current and held g3 at 6.14 V against the divider's 6.6 V at sf_cold (k 0.569-0.624 against 0.66). Fix: R1 split at a tap t; M4A (gate on t, 0.9 V above g3 while off) in series with M4B (gate n2); k 0.660-0.662 at every corner, and at sf_cold MN3 holds 2.79 V, MN2 3.04 V. Closes **The R2 return M5 is not under threshold in a settled idle; M4 leaks instead** and **M5 under threshold at sf_cold**.
+72. **Tried and dropped: a self-bias four times faster** (R1 and R2 scaled by 1/4, scratch stage run at sf_cold): the first-edge peak on MN3 was the same (3.672 V) but decayed more slowly (3.556 V at period 8 against 3.326 V by period 5), M5 rose to 3.65 V and g3's on level sagged 0.1 V more; about 23 uA more idle by hand. The plan's 0.5 us would add about 70 uA on each side, past the 200 uA idle limit.
+
+### Level shifter and bias (bsd_lshift, bsd_bias)
+73. **sa2 and sb2 stayed charged after power-down** (startup bench, old design: XSA3 gate-source 4.47 V at tt, 5.07 V at fs_hot, at 23.9-24 us, after VDDH fell with VIO absent): nothing discharged them while XSA3 and XSA2 were off. Fix: XDA2, XDB2, small PMOS with gate and well at VCAS, so the nodes fall with VCAS.
+74. **The middle static pull-downs on VNB held up to VDDH/2** with VIO absent, and XSA2 took 4.01 V drain-source on the first edge after VIO returned (startup bench at fs_hot, old design). Fix: their gate from an internal compensated rhigh divider at 0.45 VDDH (6.2 Mohm, 1.4 uA); bsd_lshift loses its VNB port. Closes **Open: with VIO absent, XSB2 holds VCAS - VNB = VDDH/2 drain-source**.
+75. **VMID lagged a 2 us VDDH ramp** (bias bench: VDDH - VMID 3.77 V at tt, 4.03 V at sf_cold): the loop's node a slews about 1.5 V/us against the ramp's 4.2 V/us. Fix: a ramp boost, 0.5 pF charged through a PMOS diode from VDDH and mirrored 1:1 onto node a, which pulls only while VDDH rises; ramp peak 3.09-3.41 V over the corners. Tried and dropped: an RC gate detector (3.90 V at ff_cold, 3.83 V at fs_hot: it followed the resistor's corner and temperature). Closes **Open: VDDH - VMID peaks at 3.57-4.03 V for about 0.5 us**.
+76. **Tried and dropped: 1 Mohm rhigh pull-downs on sa and sab** against their undershoot while VDDH falls with VIO absent: the resistors' own capacitance slowed the sa edges (scratch lshift runs at tt: rising delay +0.25 ns, n-side dead time 1.01 to 0.69 ns). Open: sa and sab reach -0.39 to -0.47 V in the startup bench while VDDH falls with VIO absent.
+
+### Duty comparator (bsd_comp)
+77. **The comparator's tail node floated while its clock was stopped** (stress bench from a 100 us held idle: XMT drain-source 3.598 V at ss_hot, 3.635 V at fs_hot, over the 3.6 V limit, and 8-10 mV of settling drift): with the tail off and the outputs reset, TL followed the inputs down as SENSE fell after an idle high, to -0.44 V, where its n-wells clamp. Fix: a weak keeper PMOS (0.3/20 um, gate on VSS) from VIO to TL, which holds TL a pair Vgs above the inputs; comp bench at tt: offset -0.0005 mV, decision 7.5 ns (10.9 before), kick 21.3 mV differential (21.0 before); sense bench at tt, 20 seeds: worst 0.222% (0.227% before).
+
+### Benches and the solver
+78. **The stress bench's start was ngspice's 10 us transient fallback** (stress bench at sf_cold, old design: steady 3.950 V, peak 4.628 V, both MN3, with g3 at 5.43 V). Fix: each run starts from a 100 us held idle (`optran` with a 100 us ramp-free transient), about 2 s more a run; on the old circuit g3 still crept with M4's leak (5.77, 5.93, 6.06 V after 0.1, 1, 10 ms), with the mend it sits at 6.614 V after 0.1 ms, its own operating point. Same design, 3 us run: 10 us fallback 3.950/4.628 V, 100 us idle 3.716/4.374 V. A 10 us largest step in the idle stopped on 'timestep too small'.
+79. **The 3 us stress run was not settled** (8 us scratch stress run at sf_cold, mended n-switch): the worst of the last 8 periods moved 23 mV at 3 us while VMID returned from 5.49 V (after 0.5 us of switching) to its held 5.27 V over about 8 us. Fix: 6.5 us (drift 4.1/4.3 mV at sf_cold); the stress bench now costs 11-15 CPU-min a corner (open: ci-time; a VMID that settles within about 2 us would allow 3 us runs).
+80. **'timestep too small' at stage b of the level shifter** (cal bench at ff_cold 9.137 us and fs_hot 10.639 us; startup bench at ff_cold 4.96 us and sf_cold 29.066 us; pretrim at the sf_cold_vio_high crossing 3.139 us; scratch copies of each). Each stop came 10-15 ns after a PWM falling edge, at the 1 ns largest step, as stage b's starved node xb ramped down through the trip of XIB1 and b1 began to rise; nothing else moved and no device was over 3.45 V. The last accepted point is sound (against a 0.5 ns run of the same deck: b1 within 6.7 mV, every other node within 0.2 mV), yet no step from it converges, down to 1e-20 s; 'node vddh' is only where the 1 uF board capacitor leaves the matrix at such steps. `itl4=100` stops at the same instant; a 0.5 ns step, 5 fF in place of 1 fF on yb and b1, XBP or XBN removed, 100 nF of board decoupling, or saving fewer vectors each gets past it. Workaround: a 0.5 ns largest step in every whole-circuit bench (cal at tt and sf_cold: e50/e10/e90 within 0.003 points of the 1 ns run, trim unchanged; cal 15 to about 18 CPU-min at tt). Open: the mechanism. Closes **Open: the cal bench stops on 'timestep too small' at ff_cold (9.14 us) and fs_hot (10.64 us, node vddh)**.
+81. **Open: the cal bench costs 16-19 CPU-min a corner** against the plan's 8 (scratch signoff sim runs, 0.5 ns step). In a 3 us cut of the cal deck at tt, emptying bsd_comp and bsd_duty cut the CPU time by 36% at the same points and iterations: the comparator's 27 sg13_hv devices and the sensor's 49 rppd segments cost per iteration, while the bursts after each edge come from the level shifter, the two buffers and the stacks in sequence.
