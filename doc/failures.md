@@ -123,7 +123,7 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 77. **The comparator's tail node floated while its clock was stopped** (stress bench from a 100 us held idle: XMT drain-source 3.598 V at ss_hot, 3.635 V at fs_hot, over the 3.6 V limit, and 8-10 mV of settling drift): with the tail off and the outputs reset, TL followed the inputs down as SENSE fell after an idle high, to -0.44 V, where its n-wells clamp. Fix: a weak keeper PMOS (0.3/20 um, gate on VSS) from VIO to TL, which holds TL a pair Vgs above the inputs; comp bench at tt: offset -0.0005 mV, decision 7.5 ns (10.9 before), kick 21.3 mV differential (21.0 before); sense bench at tt, 20 seeds: worst 0.222% (0.227% before).
 
 ### Benches and the solver
-78. **The stress bench's start was ngspice's 10 us transient fallback** (stress bench at sf_cold, old design: steady 3.950 V, peak 4.628 V, both MN3, with g3 at 5.43 V). Fix: each run starts from a 100 us held idle (`optran` with a 100 us ramp-free transient), about 2 s more a run; on the old circuit g3 still crept with M4's leak (5.77, 5.93, 6.06 V after 0.1, 1, 10 ms), with the mend it sits at 6.614 V after 0.1 ms, its own operating point. Same design, 3 us run: 10 us fallback 3.950/4.628 V, 100 us idle 3.716/4.374 V. A 10 us largest step in the idle stopped on 'timestep too small'.
+78. **The stress bench's start was ngspice's 10 us transient fallback** (stress bench at sf_cold, old design: steady 3.950 V, peak 4.628 V, both MN3, with g3 at 5.43 V). Fix: each run starts from a 100 us held idle (`optran 1 1 1 100n 100u 0`: the operating point taken from a 100 us transient with the sources at their values, no ramp), about 2 s more a run; on the old circuit g3 still crept with M4's leak (5.77, 5.93, 6.06 V after 0.1, 1, 10 ms), with the mend it sits at 6.614 V after 0.1 ms, its own operating point. Same design, 3 us run: 10 us fallback 3.950/4.628 V, 100 us idle 3.716/4.374 V. A 10 us largest step in the idle stopped on 'timestep too small'.
 79. **The 3 us stress run was not settled** (8 us scratch stress run at sf_cold, mended n-switch): the worst of the last 8 periods moved 23 mV at 3 us while VMID returned from 5.49 V (after 0.5 us of switching) to its held 5.27 V over about 8 us. Fix: 6.5 us (drift 4.1/4.3 mV at sf_cold); the stress bench now costs 11-15 CPU-min a corner (open: ci-time; a VMID that settles within about 2 us would allow 3 us runs).
 80. **'timestep too small' at stage b of the level shifter** (cal bench at ff_cold 9.137 us and fs_hot 10.639 us; startup bench at ff_cold 4.96 us and sf_cold 29.066 us; pretrim at the sf_cold_vio_high crossing 3.139 us; scratch copies of each). Each stop came 10-15 ns after a PWM falling edge, at the 1 ns largest step, as stage b's starved node xb ramped down through the trip of XIB1 and b1 began to rise; nothing else moved and no device was over 3.45 V. The last accepted point is sound (against a 0.5 ns run of the same deck: b1 within 6.7 mV, every other node within 0.2 mV), yet no step from it converges, down to 1e-20 s; 'node vddh' is only where the 1 uF board capacitor leaves the matrix at such steps. `itl4=100` stops at the same instant; a 0.5 ns step, 5 fF in place of 1 fF on yb and b1, XBP or XBN removed, 100 nF of board decoupling, or saving fewer vectors each gets past it. Workaround: a 0.5 ns largest step in every whole-circuit bench (cal at tt and sf_cold: e50/e10/e90 within 0.003 points of the 1 ns run, trim unchanged; cal 15 to about 18 CPU-min at tt). Open: the mechanism. Closes **Open: the cal bench stops on 'timestep too small' at ff_cold (9.14 us) and fs_hot (10.64 us, node vddh)**.
 81. **Open: the cal bench costs 16-19 CPU-min a corner** against the plan's 8 (scratch signoff sim runs, 0.5 ns step). In a 3 us cut of the cal deck at tt, emptying bsd_comp and bsd_duty cut the CPU time by 36% at the same points and iterations: the comparator's 27 sg13_hv devices and the sensor's 49 rppd segments cost per iteration, while the bursts after each edge come from the level shifter, the two buffers and the stacks in sequence.
