@@ -5,7 +5,7 @@ reason follows.
 
 | cell | ports | change from the plan |
 |---|---|---|
-| bsd_lshift | PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VNB VSS | VNB added: the gates of the upper latch's middle static pull-downs (XSA2, XSB2), so that with VIO absent and VDDH up they sit at VDDH/3, not at 0 |
+| bsd_lshift | PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VSS | none; the upper latch's middle static pull-downs (XSA2, XSB2) take 0.45 VDDH from an internal divider, so that with VIO absent and VDDH up they hold (VNB at VDDH/3 left XSB2 VDDH/2 drain-source; doc/failures.md) |
 | bsd_nswitch | OUT NIN VIO VSS VNB | VNB added: MN2's gate and g3's on-bias and return take the n-side fixed bias from bsd_bias, max(VIO, VDDH/3), so that the stack stays biased with VIO absent (D4); VIO still feeds the buffer |
 | bsd_pswitch | OUT PIN VDDH VMID | none; the substrate ties inside (buffer NMOS bodies, M4P's body, resistor bodies) go to the global ground node 0, the grounded substrate |
 | bsd_bias | VDDH VIO VSS VMID VCAS VNB VMS | VNB added (above); VMS, the VMID loop's sense input (a gate), joined to VMID in bsd_core, so that the bias_loop bench can break the loop there |
