@@ -31,6 +31,10 @@ XR2 g3 r2 VSS rhigh w=0.5e-6 l=244e-6    $ 790 k: k 0.66 with MN3's body effect
 XC1 OUT g3 cap_cmim w=72e-6 l=72e-6      $ 7.8 pF: c 0.40
 XC2 g3 VSS cap_cmim w=88e-6 l=88e-6      $ 11.6 pF: C1+C2 5.7x MN3 gate
 XM5 r2 n2 VNB VSS sg13_hv_nmos w=2u l=1u ng=1     $ R2 return while off; Vgs to -VNB
+* Hazard: near threshold (n2 - VNB about 1.3 V with the body 3 V down) M5 let r2 follow g3 to
+* 4.8 V in the first off half-periods after VIO returned; its gate-drain then took 4.4 V at the
+* next turn-on (startup bench, ss_hot). The MIM holds r2 at VNB over a half-period.
+XCR2 r2 VNB cap_cmim w=26e-6 l=26e-6     $ 1.0 pF: r2 rises 0.2 V in 50 ns
 * g3 to VNB while on: M4A gated from the tap t, M4B from n2, each in its own well.
 * Hazard: one PMOS gated from n2 leaked R1's current while off (n2 sits one body-affected
 * MN3 threshold under g3), which held g3 0.46 V under its divider level at sf_cold; t sits
