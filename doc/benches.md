@@ -124,7 +124,8 @@ Figures: doc/bsd_duty.md.
 ## efficiency
 
 The whole circuit held in reset (bsd_core, trim 0, the logic's clock stopped), PWM 50% at 4 MHz
-through 100 ohm with 0.5 ns edges, loaded start. Means over the last 2 us (8 periods) of 6 us:
+through 100 ohm with 0.5 ns edges, loaded start, 0.5 ns largest step (was 1 ns; not run both
+ways on one design). Means over the last 2 us (8 periods) of 6 us:
 the bias and self-bias networks settle from the start in about 4 us (see pretrim). Supply power
 is each pin's voltage times its regulator's current, VDDH, VIO and VDD summed.
 
@@ -181,11 +182,23 @@ Figures: doc/bsd_lshift.md.
 Earlier run: the first PIN edge after the operating point came late by about 0.16 ns at tt,
 hence the settling pulse before the first code.
 
+## powerup
+
+The whole circuit with the logic in d_cosim, from zero supplies: VDD 0-0.5 us, VIO 0.5-1.5 us,
+VDDH 2-4 us, each through the board's trace and decoupling; PWM and CLK at 4 MHz, in phase, 50%,
+from 0.5 us; RST_N released at 12 us (8 us after VDDH is up); 34 us with a 0.5 ns largest step.
+The load starts empty. Prints wait_us (reset release after VDDH up), done_us (DONE after the
+release), trim_code, err and e50 (duty error at 50% over the last 1.5 us, signed). A calibration
+not ended by 32 us fails the run. No row: `make powerup` runs it outside CI (about 15-17 CPU-min
+at tt). Results: doc/ports.md, calibration interface.
+
 ## pretrim
 
 The whole circuit held in reset (trim 0), PWM 50% at 4 MHz through 100 ohm with 0.5 ns edges.
 Loaded start (load capacitor at half VDDH, bias rails at their levels). Duty error =
-mean(OUT)/mean(VDDH pin) - 0.5 over the last 1 us (4 periods) of 6 us.
+mean(OUT)/mean(VDDH pin) - 0.5 over the last 1 us (4 periods) of 6 us. Largest step 0.5 ns, as
+every whole-circuit bench (doc/failures.md, "'timestep too small' at stage b of the level
+shifter"; with 1 ns it stopped at the sf_cold_vio_high crossing, doc/corners.md).
 
 Prints duty_err_pct, in percent, signed (positive: the output is high too long).
 
@@ -254,7 +267,8 @@ drift 0.01/0.02 mV, 137 s CPU.
 
 ## startup
 
-One 30.5 us transient of the whole circuit held in reset (trim 0), CLK static:
+One 30.5 us transient of the whole circuit held in reset (trim 0), CLK static, 0.5 ns largest
+step (with 1 ns it stopped at ff_cold and sf_cold on the stage-b solver stop, doc/failures.md):
 
 - 0-0.5 us VDD up; 0.5-1.5 us VIO up; 2-4 us VDDH up (VIO first);
 - 4.5-6 us PWM at 10 MHz (15 periods): swing_pct over 5.5-6 us;

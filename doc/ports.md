@@ -25,6 +25,13 @@ Levels: PWM, CLK, RST_N, T4..T0, TH, CMPCLK, DEC, DONE, ERR swing 0 to VDD. NIN 
   runs of bsd_duty at ss_hot, its slowest corner, with 4, 6 and 8 us of PWM before RST_N: the
   first decision settled as from a filled start; doc/bsd_duty.md), and the supplies have been up
   for at least the settling time of the bias rails.
+- Least wait from supplies-up to RST_N rising: 8 us after VDDH reaches its level, with PWM
+  running from VDD's ramp (the sensor's fill, which is longer than the bias rails' settling).
+  Shown at tt by one run from zero supplies (powerup bench, `make powerup`, run P2 on the design
+  of commit 15e3728, schematic): reset released 8 us after VDDH was up, DONE 19.75 us after it,
+  trim +2 and e50 +0.067%, against +2 and +0.072% in the cal bench's filled start (run CI2).
+  Run P1 on the design of commit dc9b048 gave +2 and +0.074%. Not run at the other corners; the
+  8 us fill comes from the sensor's slowest corner (ss_hot).
 - During the search (RST_N high until DONE) PWM stays a 50% square wave in phase with CLK: the
   comparator strobes on CLK's rising edge; the sensor's notch at the carrier makes the strobe's
   phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). The
