@@ -48,3 +48,8 @@ Findings (each stays open in signoff/pending, row `crossings`, until mended):
 - **ff_hot_low:** the trim step's least is 0.348 ns; the bias quiescent 60.3 uA.
 - **lshift steady 3.77-3.82 V** at the cold crossings is XSB2 with VIO absent (doc/failures.md,
   "Open: with VIO absent, XSB2 holds VCAS - VNB = VDDH/2 drain-source").
+
+Since run X1 the n-switch (M4A/M4B, the r2 capacitor), the level shifter's upper latch (middle
+gate from a VDDH divider, sa2/sb2 discharge), the bias (VMID ramp boost) and the comparator (tail
+keeper) have changed, and the whole-circuit benches take a 0.5 ns largest step (doc/failures.md,
+fourth round). The crossings have not been run again on them (signoff/pending, crossings).
