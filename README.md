@@ -67,13 +67,15 @@ the cal runs at ff_cold and fs_hot stopped early (4.6 min each), and had they ru
 
 ## Commands
 
-    make sim     # the whole circuit at typical (cal bench, about 15 CPU-min): done time,
+    make sim     # the whole circuit at typical (cal bench, about 18 CPU-min): done time,
                  # trim code, duty error
     make test    # measurement-code tests, the logic's Icarus bench, `signoff run` on each
                  # configuration in signoff/, then the pending list (.ci/run calls this)
 
 Other targets: `make bench B=NAME [CORNER=tt]` (one bench at one corner), `make corners B=NAME`,
-`make tb` (Icarus bench of bsd_cal).
+`make tb` (Icarus bench of bsd_cal), `make powerup [CORNER=tt]` (supplies from zero to DONE in
+one run, outside CI), `make crossing B=NAME X=CROSSING` (one bench at a crossing of
+signoff/crossings.toml, outside CI; doc/corners.md).
 
 ## Sign-off
 
