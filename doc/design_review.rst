@@ -3,8 +3,8 @@ Design review table
 
 Every finding of the plan's review (D1-D14), of the second reading of the plan (R1-R4) and of
 the review of the first cut (E1-E7), with its severity, the fix (or the reason for none), the
-test or run that covers it, and its current result. "Run CI1" is ``.ci/run`` on a clean clone of
-commit 3a5474b (``signoff run signoff/driver.toml``, all five corners, schematic netlists;
+test or run that covers it, and its current result. "Run CI3" is ``.ci/run`` on a clean clone of
+commit 4f8d752 (``signoff run signoff/driver.toml``, all five corners, schematic netlists;
 README.md has its table); block benches (bias, duty, comp, sense, lshift) were run with
 ``signoff sim`` and are named by bench; "scratch" runs are copies of a bench deck run by hand and
 named in doc/failures.md.
@@ -27,44 +27,44 @@ target; *low* costs cost or clarity only.
      - self-biased cascode: g3 jumps past its static level at turn-off (C1 charged, MN3's channel charge)
      - high
      - C1/C2 by charge balance (c 0.40 n-side, 0.31 p-side), C1+C2 >= 5x the cascode gate, R1C1 <= R2C2 (3.2/9.2 us, 5.8/16.8 us)
-     - stress bench from two idle operating points (tools/stress.py, every sg13_hv device); stage bench (g3, n2 extremes)
-     - stress bench, run CI1: steady 3.32-3.95 V, peak 3.82-4.63 V (tt 3.32/3.82); stress_steady missed at sf_cold and stress_peak at sf_cold, ff_cold, ss_hot (pending, with causes: the first hard-switched edges after an idle and M5 under threshold at sf_cold)
+     - stress bench from a 100 us held idle in each state (tools/stress.py, every sg13_hv device, first edge to end, settling over 8 periods); stage bench
+     - run CI3: stress_steady 3.17-3.46 V, stress_peak 3.31-3.79 V, met at the five corners (n-switch mends: M4A/M4B, no leak while off, k 0.660-0.662; 1 pF on r2); settling drift under 1 mV
    * - D2
      - upper-latch pull-down stack with its top gate at VMID holds 4.4-4.75 V
      - high
      - top gate at VCAS (compensated divider in bsd_bias), edges written through coupling MIMs, low level held by followers at VCAS (doc/failures.md, "A fixed VCAS top gate cannot serve ...")
      - stress bench (latch devices included)
-     - stress bench, run CI1: the latch devices are not the worst at any corner; lshift bench tt: steady 3.51 V, peak 3.65 V
+     - run CI3: the latch devices are not the worst stress at any corner; middle gate now from 0.45 VDDH (doc/failures.md, "The middle static pull-downs on VNB held up to VDDH/2")
    * - D3
      - upper latch wakes in a random state, p and n on together
      - high
      - weak static path holds and restores the state
      - startup bench (peak VDDH current); the case with the latch forced by .ic is not built (pending: latch-forced-state)
-     - startup bench, run CI1: peak VDDH current printed (peak_vddh_ma); forced-state case pending
+     - startup bench, run CI3: peak VDDH current printed (peak_vddh_ma); forced-state case not built (pending: latch-forced-state)
    * - D4
      - VIO absent with VDDH up: cascodes near BVDSS
      - high
-     - VNB = max(VIO, VDDH/3) with a fallback that sources (class-AB follower of the VDDH/3 tap, self-opening pass); VMID falls back to about 2VDDH/3; the upper latch's middle pull-downs on VNB
+     - VNB = max(VIO, VDDH/3) with a fallback that sources; VMID falls back to about 2VDDH/3; the upper latch's middle pull-downs from a 0.45 VDDH divider with sa2/sb2 discharge; VMID ramp boost in bsd_bias
      - bias bench (VIO absent, VIO returning, VDDH falling); startup bench
-     - bias bench (block runs, five corners): VIO absent VNB 2.49-2.96 V, VMID 4.72-5.61 V, lowest node -0.22 to -0.29 V while VDDH falls; startup_stress 4.47-5.07 V, run CI1 (pending)
+     - run CI3: startup_stress 3.48-3.80 V, met at the five corners; lowest node: bias bench -0.215 to -0.287 V, but sa/sab -0.39 to -0.47 V in the startup bench (pending: node-undershoot)
    * - D5
      - corner list missed the worst stress and the sf skew
      - high
      - the locked corners (tt, ss_hot, sf_cold, ff_cold, fs_hot); crossings outside CI
-     - the lock; crossings not run yet (pending: crossings)
-     - corners locked; crossings pending
+     - the lock; crossings outside CI (signoff/crossings.toml, doc/corners.md)
+     - corners locked; crossings run X1 on the design of dc9b048: misses listed in doc/corners.md and pending (crossings); not re-run on the mended blocks
    * - D6
      - duty sensor settling and strobe point
      - high
      - SENSE tied to REF in reset; strobe on CLK's rising edge; per-bit waits from the slowest sensor; PWM running before RST_N rises (doc/ports.md, calibration interface)
      - duty bench, sense bench (20 seeds), cal bench
-     - sense bench, 20 seeds: worst decision point 0.260% (tt), 0.231% (sf_cold), row sense_decision_point; notch sensor (doc/bsd_duty.md): strobe error within 0.065% at every corner on the duty bench; sense bench 0.227% (tt), 0.202% (sf_cold) on the notch sensor (scratch runs), 0.227% tt in run CI2; cal bench run CI2: tt 0.476%, ss_hot 0.752%, sf_cold 0.406% after trim; ff_cold and fs_hot stopped on 'timestep too small' (pending)
+     - sense bench, run CI3 (20 seeds, tt and sf_cold; row sense_decision_point); cal bench at the five corners (run CI3); powerup run P2 at tt: trim and e50 as the cal bench's filled start (doc/ports.md)
    * - D7
      - trim step spread, truncation, rail codes
      - medium
      - repeated unit cells (MIM, switch, transmission gate), delay bias from VIO with skewed trip inverters; TH half step; rounding and err in bsd_cal
      - lshift bench (step min/max); tb/bsd_cal_tb.sv
-     - lshift bench: step 0.358-0.501 ns at tt (one code under 0.375), 0.531-0.595 ns at sf_cold (earlier bench version), monotonic; tb/bsd_cal_tb.sv 12 cases, 0 failures
+     - lshift bench (scratch signoff sim runs, mended level shifter): 0.474-0.500 ns tt, 0.581-0.616 ns ss_hot, 0.378-0.408 ns fs_hot, 0.462-0.498 ns ff_cold, monotonic; sf_cold not measured (pending: lshift-op-sf_cold); crossings 0.348 and 0.641 ns (run X1, pending); tb/bsd_cal_tb.sv 0 failures
    * - D8
      - VMID moves under the p-switch buffer's charge
      - high
@@ -82,13 +82,13 @@ target; *low* costs cost or clarity only.
      - medium
      - per-bench runtimes printed by .ci/run; bsd_core lets reset benches run without d_cosim; the stress post vectorised (doc/simulation.md)
      - CI log
-     - run CI2: 132 CPU-min, 22 min on 8 cores (cal 53.9 with two corners stopped early, stress 31.0, startup 19.9); the level shifter's binary legs (301 to 111 MOS), the notch sensor (35 us cal run) and the analog trtol kept in the cal bench (doc/simulation.md); pending: ci-time (plan 120 and 8 a cal corner)
+     - run CI3: see ci-time in signoff/pending and the runtimes .ci/run prints; the cal bench 16-19 CPU-min a corner with the 0.5 ns step, the stress bench 9-10 with its 6.5 us run
    * - D11
      - stress judged only on soft-switched 50% edges
      - high
-     - weak turn-on stages in both buffers (doc/failures.md, "Hard-switched first edges over the peak limit"); the stress bench judges from the first edge after an idle in either state; 10% and 90% duty rows not built (pending: stress-duty-extremes)
+     - weak turn-on stages in both buffers; the stress bench judges from the first edge after a 100 us held idle in either state; 10% and 90% duty rows not built (pending: stress-duty-extremes)
      - stress bench
-     - stress bench run CI1: first-edge peaks 4.10 V (ff_cold, MN3) and 4.63 V (sf_cold, M5); 10% and 90% rows pending
+     - run CI3: first-edge peaks 3.68 V (sf_cold, MN3 after idle high) and 3.79 V (ff_cold, MP3 after idle low), under 3.9 V; 10% and 90% rows pending
    * - D12
      - swing formula ignored the series 10 nF
      - low
@@ -106,13 +106,13 @@ target; *low* costs cost or clarity only.
      - medium
      - dead time measured at the switch gates (MN1 gate, MP1 gate through 0.7 V of their off rail), shortened in bsd_lshift
      - stress bench dead_min_ns; lshift bench dead_n_ns, dead_p_ns
-     - stress bench run CI1: least non-overlap at the gates 0.74-1.21 ns over the corners
+     - stress bench, run CI3: least non-overlap at the gates 0.748 ns (fs_hot) to 1.31 ns (ss_hot); cross-conduction charge not measured (pending: dead-time-corners)
    * - R1
      - duty error judged only at 50%
      - medium
      - cal bench holds the trim after DONE and judges 50, 10 and 90%
      - cal bench
-     - cal bench run CI2: e50/e10/e90 tt +0.072/-0.311/+0.476%, ss_hot +0.087/-0.422/+0.752%, sf_cold +0.047/-0.373/+0.406%: the 10% or 90% window is the largest; ff_cold and fs_hot stopped on 'timestep too small' (pending)
+     - cal bench run CI3 at the five corners: the 10% or 90% window is the largest error (doc/README results)
    * - R2
      - no net for the n-stack's fallback bias
      - high
@@ -136,40 +136,40 @@ target; *low* costs cost or clarity only.
      - high
      - class-AB regulator with a sense port VMS, joined to VMID in bsd_core
      - bias_loop bench (locked row vmid_loop_stability); stress bench
-     - bias_loop run CI1: phase margin 63.8-78.5 deg (fs_hot least), row vmid_loop_stability met; no limit cycle in 10 MHz stage runs (consecutive periods within 0.1 mV)
+     - bias_loop run CI3: phase margin 63.8-78.5 deg, row vmid_loop_stability met; VMID ramp peak 3.09-3.41 V with the ramp boost (bias bench)
    * - E2
      - stress judged before the bias and self-bias settle, from a guessed .ic
      - high
-     - stress bench from two idle operating points (PWM held low, held high), judged from the first edge to the end, settling printed as steady/peak_drift_mv
+     - stress bench from a 100 us held idle in each state (the operating point through a 100 us transient, g3 at its own operating point), judged from the first edge to 6.5 us, settling printed as steady/peak_drift_mv; comparator tail keeper
      - stress bench
-     - stress bench run CI1: see D1; settling drift 0.1-87 mV (pending: stress-settling)
+     - run CI3: stress rows met at the five corners, drift 0.00-0.93 mV; signoff still notes the transient operating point (pending: operating-point)
    * - E3
      - slow and cold crossing stops with 'timestep too small'; operating points only by the transient fallback
      - high
-     - trim-leg plates given a DC path; the whole circuit's operating point still needs the fallback (doc/failures.md, "Operating point failed on floating trim-leg plates"); crossing not run
-     - crossings (pending); signoff's notes
-     - run CI1 at the five corners: stress at ff_cold ran with a 0.5 ns largest step; the slow and cold crossing not run
+     - trim-leg plates given a DC path; crossing run: the stop at the first p-switch turn-on is gone; a separate stop at stage b of the level shifter worked round with a 0.5 ns largest step (pending: solver-stage-b)
+     - crossing run X1 (doc/corners.md); signoff's notes
+     - run X1: ss_cold stage and pretrim benches run to the end; the mechanism of the stage-b stop is open
    * - E4
      - start-up: 5.5-6.6 V with VIO absent, VMID below -0.3 V, first edges after idle, calibration after power-up never run
      - high
-     - latch middle gates on VNB, VNB fallback that sources, VMID following VIO's return, VMID split to VSS (lowest node -0.22 to -0.29 V in the bias bench); least wait from supplies-up not shown by a run (pending: powerup-calibration)
-     - startup bench, bias bench, stress bench
-     - startup_stress 4.47-5.07 V (attempt 2, pending); VMID lowest -0.26 V in the bias bench; powerup-calibration pending
+     - latch middle gates from 0.45 VDDH with sa2/sb2 discharge, VNB fallback that sources, VMID ramp boost, 1 pF on the n-switch's r2; least wait from supplies-up 8 us (doc/ports.md)
+     - startup bench, bias bench, powerup bench (make powerup)
+     - run CI3: startup_stress 3.48-3.80 V at the five corners; powerup run P2 at tt: DONE 19.75 us after release, trim +2, e50 +0.067%; sa/sab undershoot open (pending: node-undershoot)
    * - E5
      - duty after trim 1.009% at sf_cold
      - high
      - cause found: the sensor started empty at the first decision (doc/failures.md, "Duty after trim 1.009% at sf_cold was the sensor starting empty"); the calibration interface asks for PWM before RST_N rises, and the cal bench starts with the sensor filled; dead time shortened; comparator offset reduced
      - cal bench, sense bench, duty bench
-     - cal bench run CI2: tt 0.476%, ss_hot 0.752%, sf_cold 0.406%; ff_cold and fs_hot not measured ('timestep too small'; pending); pretrim +0.30 to +0.58% (run CI2)
+     - cal bench run CI3: duty_after_trim met at the five corners (README); design goal 0.5% (see README for the corners above it)
    * - E6
      - calibration interface written nowhere
      - medium
-     - doc/ports.md states it; the run with PWM 10 ns late is not built (pending: cal-pwm-skew)
-     - doc/ports.md
-     - stated; skew run pending
+     - doc/ports.md states it; cal_late bench (PWM 10 ns behind CLK during the search)
+     - cal_late bench (make bench B=cal_late), outside CI
+     - cal_late at tt (scratch signoff sim run, commit 4f8d752): trim +2 as in phase, duty error 0.456% (e90); other corners not run
    * - E7
      - CI 283 CPU-min, past a 2-core machine's limit
      - medium
      - see D10 and doc/simulation.md: binary trim legs, notch sensor (cal 45 to 35 us), analog trtol kept with the logic's A devices (1850 to about 1050 points a period)
      - CI log
-     - run CI2: 132 CPU-min, 22 min on 8 cores; pending: ci-time (120 and 8 a cal corner)
+     - run CI3: see D10; pending: ci-time

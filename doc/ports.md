@@ -34,7 +34,10 @@ Levels: PWM, CLK, RST_N, T4..T0, TH, CMPCLK, DEC, DONE, ERR swing 0 to VDD. NIN 
   8 us fill comes from the sensor's slowest corner (ss_hot).
 - During the search (RST_N high until DONE) PWM stays a 50% square wave in phase with CLK: the
   comparator strobes on CLK's rising edge; the sensor's notch at the carrier makes the strobe's
-  phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). The
-  tolerance on PWM's skew to CLK during the search is not yet shown by a run (pending:
-  cal-pwm-skew); by hand calculation a quarter period of skew costs up to 0.125% duty.
+  phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). Tolerance: PWM within
+  10 ns of CLK. With PWM 10 ns behind CLK during the search (cal_late bench, scratch signoff sim
+  run at tt on the design of commit 4f8d752, schematic) the trim is the same (+2), DONE at
+  19.75 us, e50/e10/e90 +0.062/-0.311/+0.456% against +0.072/-0.311/+0.476% in phase (run CI2);
+  not run at the other corners. By hand calculation a quarter period of skew costs up to 0.125%
+  duty.
 - After DONE the trim is held until the next reset; PWM may take any duty.
