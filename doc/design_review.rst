@@ -70,13 +70,13 @@ target; *low* costs cost or clarity only.
      - high
      - class-AB VMID regulator (error pair, one integrating node, source and sink followers), 304 pF to VDDH and 180 pF to VSS
      - bias bench (0.5 mA each way), bias_loop bench, stress bench (VMID min and mean, VDDH - VMID over VIO)
-     - bias bench: shift 2.7-7.6 mV at 0.5 mA either way; stress bench run CI1: VDDH - VMID over VIO at most +24.8 mV (fs_hot), against +100 mV
+     - bias bench: shift 2.7-7.6 mV at 0.5 mA either way; stress bench run CI3: VDDH - VMID over VIO at most +30.4 mV (fs_hot), against +100 mV
    * - D9
      - IM2 from Ron imbalance; a linear model has no odd-order term
      - medium
      - Ron matched at tt (5.03 / 5.10 ohm); the model is not built
      - ron_n, ron_p benches; model pending
-     - ron_n 3.78-6.88 ohm, ron_p 3.74-7.41 ohm, run CI1; 0.07 ohm apart at tt, 0.53 ohm at ss_hot; model pending
+     - ron_n 3.78-6.87 ohm, ron_p 3.74-7.42 ohm, run CI3; model pending
    * - D10
      - CI time over the budget
      - medium
@@ -94,13 +94,13 @@ target; *low* costs cost or clarity only.
      - low
      - swing = 1 - (Ron_n+Ron_p)/(2(100+Ron)); switches sized for 5 ohm
      - stress bench swing_pct
-     - swing 93.6-96.8% at 10 MHz, run CI1 (limit 85%)
+     - swing 93.7-96.8% at 10 MHz, run CI3 (limit 85%)
    * - D13
      - a signed sum of supply currents hides current
      - low
      - idle_ua is the sum of the magnitudes of each supply's mean current
      - idle bench
-     - idle bench run CI1: 76.1 uA at tt (limit 200)
+     - idle bench run CI3: 76.0 uA at tt (limit 200)
    * - D14
      - dead time made ahead of two unequal paths collapses
      - medium
@@ -142,13 +142,13 @@ target; *low* costs cost or clarity only.
      - high
      - stress bench from a 100 us held idle in each state (the operating point through a 100 us transient, g3 at its own operating point), judged from the first edge to 6.5 us, settling printed as steady/peak_drift_mv; comparator tail keeper
      - stress bench
-     - run CI3: stress rows met at the five corners, drift 0.00-0.93 mV; signoff still notes the transient operating point (pending: operating-point)
+     - run CI3: stress rows met at the five corners (steady 3.17-3.46 V, peak 3.31-3.79 V), drift 0.00-0.93 mV; signoff still notes the transient operating point (pending: operating-point)
    * - E3
      - slow and cold crossing stops with 'timestep too small'; operating points only by the transient fallback
      - high
      - trim-leg plates given a DC path; crossing run: the stop at the first p-switch turn-on is gone; a separate stop at stage b of the level shifter worked round with a 0.5 ns largest step (pending: solver-stage-b)
      - crossing run X1 (doc/corners.md); signoff's notes
-     - run X1: ss_cold stage and pretrim benches run to the end; the mechanism of the stage-b stop is open
+     - run X1: ss_cold stage and pretrim benches run to the end; the mechanism of the stage-b stop is open, and run CI3 stopped the efficiency and pretrim runs at ff_cold 11 ns after a PWM rising edge even with 0.5 ns (pending: driver:spec:efficiency)
    * - E4
      - start-up: 5.5-6.6 V with VIO absent, VMID below -0.3 V, first edges after idle, calibration after power-up never run
      - high
@@ -160,7 +160,7 @@ target; *low* costs cost or clarity only.
      - high
      - cause found: the sensor started empty at the first decision (doc/failures.md, "Duty after trim 1.009% at sf_cold was the sensor starting empty"); the calibration interface asks for PWM before RST_N rises, and the cal bench starts with the sensor filled; dead time shortened; comparator offset reduced
      - cal bench, sense bench, duty bench
-     - cal bench run CI3: duty_after_trim met at the five corners (README); design goal 0.5% (see README for the corners above it)
+     - cal bench run CI3: duty_after_trim 0.383-0.724% at the five corners, met; the design goal 0.5% is missed at ss_hot (0.724%) and fs_hot (0.548%), both in the 90% window (dead-time term)
    * - E6
      - calibration interface written nowhere
      - medium

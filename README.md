@@ -20,50 +20,52 @@ within 1% of VDDH of the commanded duty. Core 1.2 V, I/O 3.3 V, carrier 4 MHz.
 
 ## Results
 
-Figures from run CI2: `.ci/run` on a clean clone of commit 0abf45b (2026-12-23, empty HOME),
+Figures from run CI3: `.ci/run` on a clean clone of commit 4f8d752 (2026-12-23, empty HOME),
 `signoff run signoff/driver.toml` at the five corners, every block simulated from its schematic
-netlist (no block is drawn yet). The run ended SIGNOFF OPEN: every row that failed stands in
-signoff/pending. "Worst" is the worst corner's figure, "Least margin" the limit's distance from
-it (negative: missed), "Least" and "Greatest" span the corners measured. Three significant
-figures. Rows of the model, the logic bench and the flow are not built yet (signoff/pending) and
-are left out here.
+netlist (no block is drawn yet). Run CI3 did not end green: the efficiency run at ff_cold stopped
+on 'timestep too small', which was not yet on the pending list; commit 60c30db adds that row
+(driver:spec:efficiency) and changes nothing simulated, and run CI4 is .ci/run on it. "Worst" is
+the worst corner's figure, "Least margin" the limit's distance from it (negative: missed),
+"Least" and "Greatest" span the corners measured. Three significant figures. Rows of the model,
+the logic bench and the flow are not built yet (signoff/pending) and are left out here, as is
+the efficiency row, which has no figure at ff_cold.
 
 | Row | Limit | Worst | Least margin | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| On-resistance of the n-switch block (extracted once drawn) | at most 12 | 6.88 | 5.12 | ohm | ss_hot | 3.78 | 6.88 | met on the schematic |
-| On-resistance of the p-switch block (schematic) | at most 12 | 7.41 | 4.59 | ohm | ss_hot | 3.74 | 7.41 | met on the schematic |
-| Largest settled Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.6 | 3.95 | -0.35 | V | sf_cold | 3.31 | 3.95 | missed on the schematic |
-| Largest instantaneous Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.9 | 4.63 | -0.728 | V | sf_cold | 3.82 | 4.63 | missed on the schematic |
+| On-resistance of the n-switch block (extracted once drawn) | at most 12 | 6.87 | 5.13 | ohm | ss_hot | 3.78 | 6.87 | met on the schematic |
+| On-resistance of the p-switch block (schematic) | at most 12 | 7.42 | 4.58 | ohm | ss_hot | 3.74 | 7.42 | met on the schematic |
+| Largest settled Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.6 | 3.46 | 0.14 | V | ff_cold | 3.17 | 3.46 | met on the schematic |
+| Largest instantaneous Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.9 | 3.79 | 0.112 | V | ff_cold | 3.31 | 3.79 | met on the schematic |
 | Largest reverse voltage of a junction to the grounded substrate, against the kit's 12 V junction breakdown | at most 12 | 8.62 | 3.38 | V | ff_cold | 7.38 | 8.62 | met on the schematic |
-| Output swing at 10 MHz as a share of VDDH, on transistors | at least 85 | 93.6 | 8.64 | % | ss_hot | 93.6 | 96.8 | met on the schematic |
-| Largest terminal voltage of any sg13_hv device while the supplies come up in either order, and while VIO drops out with VDDH up | at most 3.9 |  |  | V |  |  |  | not measured |
-| Output swing at 10 MHz right after VDDH has ramped up (the self-biased blocks have started) | at least 85 |  |  | % |  |  |  | not measured |
+| Output swing at 10 MHz as a share of VDDH, on transistors | at least 85 | 93.7 | 8.7 | % | ss_hot | 93.7 | 96.8 | met on the schematic |
+| Largest terminal voltage of any sg13_hv device while the supplies come up in either order, and while VIO drops out with VDDH up | at most 3.9 | 3.8 | 0.103 | V | ff_cold | 3.35 | 3.8 | met on the schematic |
+| Output swing at 10 MHz right after VDDH has ramped up (the self-biased blocks have started) | at least 85 | 93.8 | 8.76 | % | ss_hot | 93.8 | 97 | met on the schematic |
 | Phase margin of the VMID regulation loop of bsd_bias, loaded by its decoupling and the p-switch buffer | at least 45 | 63.8 | 18.8 | deg | fs_hot | 63.8 | 78.5 | met on the schematic |
-| Main function at typical: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.476 | 0.524 | % | tt | 0.476 | 0.476 | met on the schematic |
-| Main function at every corner: duty error at 4 MHz after calibration, whole circuit | at most 1 |  |  | % |  |  |  | not measured |
-| Calibration ends after reset, whole circuit | at most 40 |  |  | us |  |  |  | not measured |
-| Duty error at 4 MHz before trim (printed; signed) | no limit | 0.411 |  | % | tt | 0.303 | 0.58 | measured on the schematic (stretch) |
-| Power in the 100 ohm over power from all supplies, 4 MHz, 50% duty | at least 75 | 88 | 13 | % | ss_hot | 88 | 90 | met on the schematic |
-| Current from all supplies, output static high or low, on transistors | at most 200 | 74.8 | 125 | uA | tt | 74.8 | 74.8 | met on the schematic |
-| Decision point of the duty sensor and comparator against 50% duty, worst of 20 mismatch seeds, schematic | at most 0.3 | 0.227 | 0.0733 | % | tt sample 17 | 0.000115 | 0.227 | met on the schematic |
+| Main function at typical: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.456 | 0.544 | % | tt | 0.456 | 0.456 | met on the schematic |
+| Main function at every corner: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.724 | 0.276 | % | ss_hot | 0.383 | 0.724 | met on the schematic |
+| Calibration ends after reset, whole circuit | at most 40 | 19.8 | 20.2 | us | ss_hot | 19.8 | 19.8 | met on the schematic |
+| Duty error at 4 MHz before trim (printed; signed) | no limit |  |  | % |  |  |  | not measured (stretch) |
+| Current from all supplies, output static high or low, on transistors | at most 200 | 76 | 124 | uA | tt | 76 | 76 | met on the schematic |
+| Decision point of the duty sensor and comparator against 50% duty, worst of 20 mismatch seeds, schematic | at most 0.3 | 0.222 | 0.0782 | % | tt sample 20 | 0.000119 | 0.222 | met on the schematic |
 
-Figures of the same run where the table has none (schematic; "-" where the run stopped):
+Figures of the same run where the table has none (schematic):
 
 | bench | tt | ss_hot | sf_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| cal: duty error after trim, largest of 50/10/90% (%) | 0.476 | 0.752 | 0.406 | - (timestep) | - (timestep) |
-| cal: e50 / e10 / e90 (%) | +0.072 / -0.311 / +0.476 | +0.087 / -0.422 / +0.752 | +0.047 / -0.373 / +0.406 | - | - |
-| cal: trim code, done (us after reset release) | +2, 19.8 | +2, 19.8 | +3, 19.8 | - | - |
-| startup: swing after start (%) | 95.9 | 94.0 | 96.5 | - (timestep) | 94.6 |
-| stress: least dead time at the switch gates (ns) | 1.08 | 1.22 | 1.12 | 1.00 | 0.739 |
-| stress: largest VDDH - VMID over VIO (mV) | -7.1 | -22.8 | +15.1 | +10.1 | +24.8 |
+| cal: e50 / e10 / e90 (%) | +0.064 / -0.311 / +0.456 | +0.077 / -0.424 / +0.724 | +0.038 / -0.374 / +0.383 | -0.119 / -0.386 / +0.165 | -0.050 / -0.524 / +0.548 |
+| cal: trim code, done (us after reset release) | +2, 19.8 | +2, 19.8 | +3, 19.8 | +3, 19.8 | +2, 19.8 |
+| efficiency (%) | 88.9 | 87.1 | 89.7 | - (timestep) | 89.1 |
+| pretrim: duty error before trim (%) | +0.398 | +0.456 | +0.569 | - (timestep) | +0.306 |
+| stress: least dead time at the switch gates (ns) | 1.12 | 1.31 | 1.20 | 1.01 | 0.747 |
+| stress: largest VDDH - VMID over VIO (mV) | -3.4 | -22.9 | +14.7 | +20.1 | +30.4 |
+| stress: worst device, peak | n-side buffer XB4P vds 3.47 V | XB4P vds 3.31 V | MN3 vds 3.68 V | MP3 vds 3.79 V | MP2 vds 3.74 V |
+| startup: worst device, peak | MP3 vds 3.48 V | M5 vgd 3.35 V | bias MC2 vds 3.77 V | MP3 vds 3.80 V | MP3 vds 3.68 V |
 
-The startup bench's largest terminal voltage, from scratch `signoff sim` runs of the same
-design (commit d71fc99): 4.47 V tt, 4.65 V ss_hot, 4.78 V sf_cold, 5.07 V fs_hot (ff_cold
-stopped on 'timestep too small'). CI time of run CI2: 132 CPU-min by the runtimes that .ci/run
-prints (cal 53.9, stress 31.0, startup 19.9, pretrim 12.6, efficiency 11.8, sense 4.4), 22 min on 8 cores;
-the cal runs at ff_cold and fs_hot stopped early (4.6 min each), and had they run to the end
-(about 15 min each) the sum would be near 152.
+Duty error after trim is within the design goal of 0.5% at tt, sf_cold and ff_cold, and above
+it at ss_hot (0.724%, e90) and fs_hot (0.548%, e90): the 10% and 90% windows carry the dead-time
+term. The planted fault (tests/faults/pswitch_c_swap.patch, the p-switch's C1 and C2 swapped) is
+run by signoff on a copy at every corner; a scratch stress run at tt with it (before the comparator
+keeper and the r2 capacitor) gave 5.37 V peak against 3.47 V without it.
 
 ## Commands
 

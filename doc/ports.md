@@ -37,7 +37,7 @@ Levels: PWM, CLK, RST_N, T4..T0, TH, CMPCLK, DEC, DONE, ERR swing 0 to VDD. NIN 
   phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). Tolerance: PWM within
   10 ns of CLK. With PWM 10 ns behind CLK during the search (cal_late bench, scratch signoff sim
   run at tt on the design of commit 4f8d752, schematic) the trim is the same (+2), DONE at
-  19.75 us, e50/e10/e90 +0.062/-0.311/+0.456% against +0.072/-0.311/+0.476% in phase (run CI2);
-  not run at the other corners. By hand calculation a quarter period of skew costs up to 0.125%
+  19.75 us, e50/e10/e90 +0.062/-0.311/+0.456% against +0.064/-0.311/+0.456% in phase (cal
+  bench, run CI3, same design); not run at the other corners. By hand calculation a quarter period of skew costs up to 0.125%
   duty.
 - After DONE the trim is held until the next reset; PWM may take any duty.
