@@ -24,7 +24,9 @@ Figures from run CI3: `.ci/run` on a clean clone of commit 4f8d752 (2026-12-23, 
 `signoff run signoff/driver.toml` at the five corners, every block simulated from its schematic
 netlist (no block is drawn yet). Run CI3 did not end green: the efficiency run at ff_cold stopped
 on 'timestep too small', which was not yet on the pending list; commit 60c30db adds that row
-(driver:spec:efficiency) and changes nothing simulated, and run CI4 is .ci/run on it. "Worst" is
+(driver:spec:efficiency) and changes nothing simulated. Run CI3's planted-fault run and run CI4
+(.ci/run on 60c30db) both crashed on a full disk (scratch runs beside them filled it), so no
+run has yet shown this commit green or the fault caught in CI. "Worst" is
 the worst corner's figure, "Least margin" the limit's distance from it (negative: missed),
 "Least" and "Greatest" span the corners measured. Three significant figures. Rows of the model,
 the logic bench and the flow are not built yet (signoff/pending) and are left out here, as is
