@@ -194,5 +194,8 @@ Lshift bench after these changes (schematic): tt trim step 0.474-0.500 ns, TH 0.
 adds 1.4 uA), steady 3.30 V, peak 3.49 V (scratch copy of the bench's tt run); ss_hot trim step
 0.581-0.616 ns, TH 0.303 ns, monotonic, dead time 2.32 / 1.20 ns, 10.9 uA, steady 3.15 V, peak
 3.31 V. Open: at sf_cold the operating point with PWM held high now fails (ngspice's transient
-fallback stops on 'timestep too small' at node vddh), so the bench gives no figure there; not
-traced.
+fallback stops on 'timestep too small' at node vddh), so the bench gave no figure there. With
+rshunt=1e12 in the sign-off options (doc/simulation.md, "rshunt") the operating point converges
+by gmin stepping and the bench runs at sf_cold: trim step 0.523-0.554 ns, TH 0.267 ns, range
+16.63 ns, monotonic, dead time 1.98 / 1.13 ns (p / n), static current 12.9 uA, steady 3.17 V
+(XM4P of the p-switch), peak 3.34 V (scratch signoff sim run V1, schematic).

@@ -89,6 +89,16 @@ thread). Each figure below is one such run.
 
 ## ff_cold 'timestep too small'
 
+Run CI3 (commit 4f8d752): the efficiency and pretrim decks at ff_cold stopped at 4.26136 us,
+11.4 ns after a PWM rising edge, with the 0.5 ns largest step; the planted-fault stress run at
+ff_cold stopped at 4.36 us the same way. A scratch copy of the pretrim run (every node saved
+over 4.2-4.3 us, run D1) stops at the same instant: stage a's starved node xa falls through
+0.55 V at the 0.5 ns step while its trip inverter's output a1 rises 0.04 to 0.56 V over the last
+three points; nothing else moves. This is the stage-b stop of the cal bench, at stage a. With
+rshunt (below) the run passes it.
+
+Earlier (before the 0.5 ns step):
+
 The pretrim deck at ff_cold stops at 1.139 us (139 ns into a period): stage B's starved node xb
 ramps at the 1 ns largest step and its trip inverter's output b1 starts to rise; the step is
 then cut again and again to 1.25e-21 s, where the 1 uF board capacitor on vddh leaves the matrix
@@ -97,7 +107,7 @@ with a 1.139 us and a 1.2 us stop time.
 
 ## Operating points
 
-Whole circuit, PWM held high, `op` at tt: gmin stepping, true gmin stepping and source stepping
+Before rshunt (the subsection below), whole circuit, PWM held high, `op` at tt: gmin stepping, true gmin stepping and source stepping
 fail and ngspice falls back to a transient. The same deck with the level shifter replaced by
 ideal NIN and PIN sources converges by Newton. gminsteps=100, srcsteps=100 and itl1=500 did not
 change this. With the binary trim legs: the op converges with every trim leg removed, and with
@@ -106,10 +116,40 @@ removed alone: Newton is marginal here, not held by one node. A copy of the kit'
 with its gate resistance, body network and internal resistance set to zero (diagnostic only)
 converged by dynamic gmin stepping.
 
-Hazard: ngspice's transient fallback drops the `.ic` values. The pretrim deck's loaded start
+Hazard: ngspice's transient fallback drops the `.ic` values (the stress deck's 100 us held
+idle is such a fallback, with no `.ic`). The pretrim deck's loaded start
 (the load capacitor at VDDH/2) is not applied: at t = 0 lmid sat at 0.11 mV (PWM low at t = 0)
 and VMID at 4.55 V instead of 4.5 V. Decks with an XSPICE instance (cal) keep their `.ic`
 values, since their operating point takes another path (EVTop).
+
+### rshunt: the operating point by gmin stepping (scratch runs R1-R3, V1)
+
+`.option rshunt=1e12` puts 1 Tohm from every node to ground: about 1 pA a volt, some 7 nA
+over the circuit's roughly 1800 nodes at their levels. A node-by-node count of the DC paths in
+bsd_core (MOS channels and junctions, resistors, sources; gates and MIMs open) found no node
+without one, so no node of the design floats: the option helps Newton's conditioning, it does
+not stand in for a missing path.
+
+- Run R1, the pretrim deck at ff_cold with rshunt: the operating point converges by dynamic
+  gmin stepping (before: gmin, true gmin and source stepping failed, then the transient
+  fallback), and the run passes 4.26 us, where it had stopped (below). Run R3, the same with
+  1 nH in series with each board capacitor: also through. Two changes without rshunt, 1 nH of
+  board capacitor ESL (E1) and no board capacitors (E10), failed at the operating point itself.
+- Runs V1 (scratch `signoff sim` with rshunt, design of commit 61b7d3a), against run CI3
+  (commit 4f8d752, the same circuit): pretrim tt +0.4041% (CI3 +0.398), sf_cold +0.5572%
+  (CI3 +0.569); cal tt trim +2, e50 +0.0640 / e10 -0.3112 / e90 +0.4562% (CI3 +0.064 / -0.311
+  / +0.456); stress tt steady 3.3136 V, peak 3.4668 V (CI3 peak 3.47 V, XB4P); idle tt
+  75.77 uA (CI3 76.0); efficiency ff_cold 90.90% (CI3: stopped). The pretrim figures move by
+  0.006 and 0.012 points: with a converged operating point ngspice applies the deck's `.ic`
+  (loaded start), which the transient fallback had dropped.
+- The operating point converges by gmin stepping in the pretrim, efficiency, idle, ron_p and
+  lshift decks (tt, sf_cold, ff_cold seen). The stress deck without its held-idle transient
+  (tried with `.nodeset` on VMID, VCAS and VNB) still needs the fallback at tt, with PWM held
+  low and no `.ic`: it keeps its 100 us held idle, a defined start, so signoff's fallback note
+  stays on that bench.
+- The lshift bench at sf_cold, which had failed at its operating point with PWM held high,
+  runs: trim step 0.523-0.554 ns, monotonic, dead_n 1.13 ns, dead_p 1.98 ns, steady 3.17 V,
+  peak 3.34 V (run V1).
 
 ## Other attempts (scratch, pretrim deck at tt)
 
