@@ -138,7 +138,8 @@ not stand in for a missing path.
 - Runs V1 (scratch `signoff sim` with rshunt, design of commit 61b7d3a), against run CI3
   (commit 4f8d752, the same circuit): pretrim tt +0.4041% (CI3 +0.398), sf_cold +0.5572%
   (CI3 +0.569); cal tt trim +2, e50 +0.0640 / e10 -0.3112 / e90 +0.4562% (CI3 +0.064 / -0.311
-  / +0.456); stress tt steady 3.3136 V, peak 3.4668 V (CI3 peak 3.47 V, XB4P); idle tt
+  / +0.456); cal sf_cold trim +3, +0.0389 / -0.3735 / +0.3833% (CI3 +0.038 / -0.374 / +0.383);
+  stress tt steady 3.3136 V, peak 3.4668 V (CI3 peak 3.47 V, XB4P); idle tt
   75.77 uA (CI3 76.0); efficiency ff_cold 90.90% (CI3: stopped). The pretrim figures move by
   0.006 and 0.012 points: with a converged operating point ngspice applies the deck's `.ic`
   (loaded start), which the transient fallback had dropped.
