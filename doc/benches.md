@@ -141,6 +141,33 @@ Prints idle_high_ua and idle_low_ua (the sum of the magnitudes of the three supp
 each state) and idle_ua, the larger: a signed sum would hide current (doc/design_review.rst,
 D13).
 
+## latch
+
+The whole circuit in reset (trim 0) with PWM held low or high, and the level shifter's upper
+latch (ua, ub) held by `.ic` in the p-on state (ua at VDDH - VIO, ub at VDDH) or the p-off state
+(the reverse) through the operating point, released at t = 0; four runs of 1 us, 0.1 ns largest
+step. A `.nodeset` puts OUT near VDDH/2 for the case with both switches on. Each run checks that
+PIN starts on the forced side (the transient fallback of an operating point drops `.ic`); if any
+run did not, the bench prints no figure. Prints peak_vddh_ma (largest current into the VDDH pin
+over the four runs, on-chip decoupling included) and t_ok_max_ns (longest time until PIN is past
+the middle of [VMID, VDDH] on the side that PWM asks for).
+
+Scratch `signoff sim` runs L1 (design of commit 9aec16d with rshunt):
+
+| corner | PWM low, forced p on: peak (mA) / restored (ns) | PWM high, forced p off: peak (mA) / restored (ns) | states that PWM asks for: peak (mA) |
+|---|---|---|---|
+| tt | 263 / 46.9 | 196 / 11.8 | 0.10 |
+| ss_hot | 181 / 71.6 | 138 / 16.0 | 0.07 |
+| sf_cold | not forced (operating point) | 224 / 12.2 | 0.07 |
+| ff_cold | not forced (operating point) | 271 / 8.8 | 0.14 |
+| fs_hot | 207 / 57.1 | 162 / 12.1 | 0.11 |
+
+In every forced run the static path puts the latch back within 72 ns and the output ends at
+the rail that PWM asks for; the 138-271 mA is the p-switch charging the pin and load, or both
+switches on together until the latch turns. At sf_cold and ff_cold the case with both switches
+on does not start forced: its operating point fails gmin and source stepping even with `.nodeset`
+on OUT, lmid, n2 and p2, and the fallback drops `.ic` (the bench then prints no figure).
+
 ## lshift
 
 One bsd_lshift driving the real switch blocks: NIN into bsd_nswitch, PIN into bsd_pswitch, OUT
