@@ -6,7 +6,13 @@ BedsideStackDriver stress: sg13_hv devices at 10 MHz from a long idle, trim 0, a
 * so the first edges switch the full load current.
 * Hazard: Newton fails on the whole circuit, and ngspice's default 10 us fallback left g3
 * and g3p short of their idle levels (doc/failures.md).
-vpwm pwm_src 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 100n)    $ 10 MHz, 50%, 0.5 ns edges
+* PWM's high share and period: 50% at 10 MHz for the rows; the duty extremes at 4 MHz run
+* outside CI (--at duty=0.1 --at per=250e-9), since the level shifter drops pulses under its
+* rising-edge delay (about 17 ns)
+.param duty=0.5 per=100n
+vpwm pwm_src 0 pulse(0 {vdd} 100n 0.5n 0.5n {duty*per-0.5n} {per})    $ 0.5 ns edges
+vdty dty 0 {duty}                     $ read back for run 2
+vper perv 0 {per/1n}                  $ read back for run 2, in ns
 rpwm pwm_src pwm 100
 vrst rst_n 0 0                        $ held in reset, trim 0
 * the logic in reset: its outputs tied at their reset levels (trim 0, TH 0, no strobe)
@@ -46,7 +52,9 @@ set dnp0 = "$&dnp0"
 set dpn0 = "$&dpn0"
 * run 2: idle high, the source altered
 let vhi = v(vdd_reg)[0]
-alter @vpwm[pulse] = [ $&vhi 0 100n 0.5n 0.5n 49.5n 100n ]
+let per2 = v(perv)[0] * 1n
+let pw2 = (1 - v(dty)[0]) * per2 - 0.5n
+alter @vpwm[pulse] = [ $&vhi 0 100n 0.5n 0.5n $&pw2 $&per2 ]
 tran 0.5n 6.5u
 write stress_1.raw all
 meas tran omax1 max v(out) from=6.3u to=6.5u

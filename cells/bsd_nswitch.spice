@@ -41,6 +41,10 @@ XCR2 r2 VNB cap_cmim w=26e-6 l=26e-6     $ 1.0 pF: r2 rises 0.2 V in 50 ns
 * half of OUT - g3 above g3 while off and half of VNB under it while on.
 XM4A m t g3 g3 sg13_hv_pmos w=4u l=1u ng=1       $ off by +0.9 V while off
 XM4B VNB n2 m m sg13_hv_pmos w=4u l=1u ng=1      $ splits g3 - VNB with M4A
+* Hazard: with M4A and M4B both off, m had no path but leakage; femtoamps took it to VNB and
+* M4A's gate-drain to 4.8 V while idle high (stage bench, sf_cold). m now follows n2 while
+* off (splits g3 - VNB); while on, M4B holds m at VNB and the resistor draws 1.6 uA into n2.
+XRM m n2 VSS rhigh w=0.5e-6 l=617e-6     $ 2 M: m at n2 while off
 
 * estimated wire loads until drawn, about 0.2 fF per um; junction areas from w, l, ng
 cw_a1 a1 VSS 5f      $ 25 um

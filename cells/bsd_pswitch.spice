@@ -35,6 +35,11 @@ XC2A VDDH g3p cap_cmim w=85.4e-6 l=85.4e-6 $ 10.9 pF: ramp share 0.24
 XC2B g3p 0 cap_cmim w=116e-6 l=116e-6      $ 20.2 pF: C1+C2 5.1x MP3 gate
 XM5P r2p p2 VMID VMID sg13_hv_pmos w=2u l=1u ng=1  $ R2 return while off
 XM4P VMID p2 g3p 0 sg13_hv_nmos w=2u l=1u ng=1     $ g3p to VMID while on; Vth 1.8 V: off while off
+* Hazard: while off, only MP1's leakage fed p1 and p2 (MP3 pulls p2 down to g3p + |Vtp|);
+* a leak of 1 pA a volt took p2 to 1.2 V and MP2 to 4.55 V drain-source on the first turn-on
+* after an idle low (stage bench, ss_cold). The feed sets p1 at VMID + |Vtp| through MP2
+* and MP3, about 1 uA while off, none while on.
+XRPF VDDH p1 0 rhigh w=0.5e-6 l=617e-6    $ 2 M: p1 fed while off
 
 * estimated wire loads until drawn, about 0.2 fF per um; junction areas from w, l, ng
 cw_b1 b1 0 5f        $ 25 um

@@ -260,3 +260,50 @@ def test_settle_with_peak_only_fails(tmp_path):
                           [(["time", "v(d)"], [t, np.full_like(t, 1.0)])],
                           "--t0", "0", "--peak-only", "--settle", "8")
     assert rc == 2 and not f
+
+
+def duty_wave(t, duty, first_high):
+    """3.0 V in the last 20% of each PWM phase, 4.5 V elsewhere; phases from t = 0."""
+    x = (t % PERIOD) / PERIOD
+    a = duty if first_high else 1.0 - duty
+    in_first = x < a
+    pos = np.where(in_first, x / a, (x - a) / (1.0 - a))
+    return np.where(pos >= 0.8, 3.0, 4.5)
+
+
+@pytest.mark.parametrize("duty", [0.1, 0.9])
+def test_duty_windows_follow_the_phases(tmp_path, duty):
+    t = timebase(periods=6, step=0.05e-9)
+    g = duty_wave(t, duty, first_high=True)
+    args = ["--period", str(PERIOD), "--t0", "0", "--duty", str(duty), "--idle", "low"]
+    rc, f, _ = run(tmp_path, [nmos("xa", "d", "g", "0")], ["time", "v(g)", "v(d)"],
+                   [t, g, np.full_like(t, 1.0)], *args)
+    assert rc == 0
+    assert f["steady_max_v"] == pytest.approx(3.0, abs=0.05)
+    assert f["peak_max_v"] == pytest.approx(4.5, abs=0.01)
+    # the same record judged as an idle high run (phases swapped) sees the 4.5 V parts
+    args[-1] = "high"
+    rc, f, _ = run(tmp_path, [nmos("xa", "d", "g", "0")], ["time", "v(g)", "v(d)"],
+                   [t, g, np.full_like(t, 1.0)], *args)
+    assert rc == 0
+    assert f["steady_max_v"] > 3.5
+
+
+def test_duty_half_is_the_old_half_periods(tmp_path):
+    t = timebase()
+    g = np.where(half_phase(t) < 0.2, 4.0, 3.0)
+    rc, f, _ = run(tmp_path, [nmos("xa", "d", "g", "0")], ["time", "v(g)", "v(d)"],
+                   [t, g, np.full_like(t, 1.0)], "--period", str(PERIOD), "--t0", str(2 * PERIOD),
+                   "--duty", "0.5", "--idle", "high")
+    assert rc == 0
+    assert f["steady_max_v"] == pytest.approx(3.0, abs=0.02)
+
+
+@pytest.mark.parametrize("extra", [["--duty", "1.2", "--idle", "low"], ["--duty", "0.1"],
+                                   ["--duty", "0.1", "--idle", "low", "--idle", "high"]])
+def test_duty_bad_arguments_fail(tmp_path, extra):
+    t = timebase()
+    rc, f, err = run(tmp_path, [nmos("xa", "d", "g", "0")], ["time", "v(g)", "v(d)"],
+                     [t, np.full_like(t, 3.0), np.full_like(t, 1.0)],
+                     "--period", str(PERIOD), "--t0", "0", *extra)
+    assert rc == 2 and not f and "error" in err

@@ -14,7 +14,9 @@ Figures (volts, magnitudes):
                   NMOS drain or source above the substrate, a PMOS n-well above it
 
 Half periods start at --t0 and follow each other every --period/2; --t0 is the
-first edge of the stimulus. --raw may be given more than once (runs of one
+first edge of the stimulus. With --duty D (PWM's high share) and one --idle low or
+high for each --raw (PWM's level before t0), the phases are D and 1 - D of the
+period instead, the first one high after an idle low and low after an idle high. --raw may be given more than once (runs of one
 netlist from different start states, each judged from the same --t0); the
 figures are the worst over the runs. With --settle N the worst steady and peak
 figure of each whole period are also taken, and
@@ -157,15 +159,19 @@ def window_means(t, v, a, b):
     return (integral(b) - integral(a)) / (b - a)
 
 
-def half_windows(t, t0, period):
-    """The last 20% of every whole half period after t0: arrays of starts and ends."""
-    half = period / 2
-    n = int(np.floor((t[-1] - t0) / half * (1 + 1e-9)))
-    ends = t0 + half * np.arange(1, n + 1)
-    return ends - 0.2 * half, ends
+def half_windows(t, t0, period, first=0.5):
+    """The last 20% of every whole phase after t0: arrays of starts and ends.
+
+    Phases alternate between first * period and (1 - first) * period, from t0."""
+    lengths = np.array([first, 1.0 - first]) * period
+    n = int(np.floor((t[-1] - t0) / period * (1 + 1e-9)))
+    ends = t0 + period * np.repeat(np.arange(n + 1), 2) + np.tile(np.array([lengths[0], period]), n + 1)
+    lens = np.tile(lengths, n + 1)
+    keep = ends <= t[-1] * (1 + 1e-12)
+    return (ends - 0.2 * lens)[keep], ends[keep]
 
 
-def stress(devices, names, arr, t0, period=None, peak_only=False):
+def stress(devices, names, arr, t0, period=None, peak_only=False, first=0.5):
     t = arr[:, 0]
     if t0 >= t[-1]:
         raise StressError(f"t0 {t0} is after the end of the run ({t[-1]})")
@@ -174,7 +180,7 @@ def stress(devices, names, arr, t0, period=None, peak_only=False):
     if not peak_only:
         if period is None or period <= 0:
             raise StressError("a period is needed for the steady figure")
-        starts, ends = half_windows(t, t0, period)
+        starts, ends = half_windows(t, t0, period, first)
         if not len(ends):
             raise StressError("the run holds no whole half period after t0")
     worst = {"steady": (0.0, None), "peak": (0.0, None), "junction": (0.0, None)}
@@ -203,14 +209,14 @@ def stress(devices, names, arr, t0, period=None, peak_only=False):
     return worst
 
 
-def per_period(devices, names, arr, t0, period):
+def per_period(devices, names, arr, t0, period, first=0.5):
     """Worst steady and worst peak figure of each whole period after t0: two arrays."""
     t = arr[:, 0]
     wave = node_lookup(names, arr)
     n = int(np.floor((t[-1] - t0) / period * (1 + 1e-9)))
     if n < 1:
         raise StressError("the run holds no whole period after t0")
-    starts, ends = half_windows(t, t0, period)
+    starts, ends = half_windows(t, t0, period, first)
     starts, ends = starts[: 2 * n], ends[: 2 * n]
     first = np.searchsorted(t, t0)
     cuts = np.searchsorted(t, t0 + period * np.arange(n + 1))
@@ -243,22 +249,33 @@ def main(argv=None):
     p.add_argument("--t0", type=float, required=True, help="first judged edge, seconds")
     p.add_argument("--peak-only", action="store_true")
     p.add_argument("--settle", type=int, default=0, help="periods compared for settling")
+    p.add_argument("--duty", type=float, default=0.5, help="PWM's high share of the period")
+    p.add_argument("--idle", action="append", choices=["low", "high"],
+                   help="PWM's level before t0, one for each --raw (needed with --duty)")
     p.add_argument("--report", default=os.path.join(run, "stress_worst.txt"))
     a = p.parse_args(argv)
     raws = a.raw or [os.path.join(run, "stress.raw")]
     try:
         if a.settle and (a.peak_only or not a.period):
             raise StressError("--settle needs a period and the steady figure")
+        if not 0 < a.duty < 1:
+            raise StressError(f"--duty {a.duty} is not inside (0, 1)")
+        if a.idle is None and a.duty != 0.5:
+            raise StressError("--duty needs one --idle for each --raw")
+        idles = a.idle or ["low"] * len(raws)
+        if len(idles) != len(raws):
+            raise StressError(f"{len(idles)} --idle for {len(raws)} raw files")
         devices = read_devices(a.listing)
         worst = {"steady": (0.0, None), "peak": (0.0, None), "junction": (0.0, None)}
         drifts = {"steady": 0.0, "peak": 0.0}
-        for raw in raws:
+        for raw, idle in zip(raws, idles):
+            first = a.duty if idle == "low" else 1.0 - a.duty
             names, arr = read_raw(raw)
-            for key, (val, where) in stress(devices, names, arr, a.t0, a.period, a.peak_only).items():
+            for key, (val, where) in stress(devices, names, arr, a.t0, a.period, a.peak_only, first).items():
                 if val > worst[key][0] or worst[key][1] is None:
                     worst[key] = (val, f"{where} ({os.path.basename(raw)})")
             if a.settle:
-                steady, peak = per_period(devices, names, arr, a.t0, a.period)
+                steady, peak = per_period(devices, names, arr, a.t0, a.period, first)
                 drifts["steady"] = max(drifts["steady"], drift(steady, a.settle))
                 drifts["peak"] = max(drifts["peak"], drift(peak, a.settle))
     except StressError as e:

@@ -129,3 +129,5 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 81. **Open: the cal bench costs 16-19 CPU-min a corner** against the plan's 8 (scratch signoff sim runs, 0.5 ns step). In a 3 us cut of the cal deck at tt, emptying bsd_comp and bsd_duty cut the CPU time by 36% at the same points and iterations: the comparator's 27 sg13_hv devices and the sensor's 49 rppd segments cost per iteration, while the bursts after each edge come from the level shifter, the two buffers and the stacks in sequence.
 82. **Open: 'timestep too small' at ff_cold 11 ns after a PWM rising edge** (run CI3 on commit 4f8d752: the efficiency and pretrim benches both stopped at 4.26 us, node vddh, with the 0.5 ns largest step). pretrim at ff_cold ran to the end on commit 15e3728, before the 1 pF on the n-switch's r2 (scratch signoff sim run), so this stop too moves with small changes of the circuit. Not traced yet.
 83. **'timestep too small' at ff_cold, traced: stage a's trip** (run CI3: efficiency and pretrim at 4.26136 us, the planted-fault stress run at 4.36 us; scratch copy D1 of the pretrim run, every node saved). The stop came as stage a's starved node xa fell through 0.55 V and its trip inverter's output a1 rose over the last three 0.5 ns points, the stage-b stop of entry 80 one stage earlier; the operating points of these decks had come from ngspice's transient fallback. Fix: `rshunt=1e12` in the sign-off options (1 Tohm from every node to ground): the operating points converge by gmin stepping and the three runs pass (efficiency at ff_cold 90.90%, the planted fault's stress at ff_cold 5.91 V peak, scratch runs V1). Figures before and after at tt and sf_cold are in doc/simulation.md ("rshunt"); the stop's mechanism is still not known, and the 0.5 ns step stays.
+84. **M4A's gate-drain at 4.8 V while idle high: the node between M4A and M4B floated** (stage bench with rshunt 1e12, run X2 and scratch runs: 4.81 V at sf_cold, 4.94 V at ss_cold, 4.12 V at ss_cold with rshunt 1e15; 3.25 V with no rshunt). With the n-switch off both PMOS are off, so m had no path but leakage, and a few femtoamps decided where it sat; at VNB, M4A held t - VNB across its gate and drain. The stress bench had not shown it: its idle-high run starts from a 100 us held idle, in which m barely moves. Fix: 2 Mohm from m to n2 (XRM), which holds m at n2 while off and draws 1.6 uA into n2 while on; stage bench after: sf_cold 3.173 / 3.692 V steady / peak, ff_cold 3.460 / 3.784 V (XB2P, MP3), ss_cold 3.255 V steady (scratch runs, schematic).
+85. **MP2 at 4.55 V drain-source on the first turn-on after an idle low at ss_cold: only MP1's leakage fed p1 and p2** (stage bench at the ss_cold crossing, rshunt 1e12; 3.82 V with no rshunt). While the p-switch is off MP3 pulls p2 down to g3p + |Vtp| and nothing but MP1's off current holds p1 and p2 up; a leak of 1 pA a volt took p2 to 1.19 V. A 2 Mohm pull-up from VMID on p2 moved the worst to MP1 (4.38 V), since p1 still fell. Fix: 2 Mohm from VDDH to p1 (XRPF), about 1 uA while off, which sets p1 at VMID + |Vtp| through MP2 and MP3; stage bench after: ss_cold 3.252 / 3.708 V, sf_cold 3.172 / 3.669 V (scratch runs, schematic).
