@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 VVP     := build/rtl/bsd_cal.vvp
 
-.PHONY: all rtl tb sim test pytest bench corners powerup crossing clean
+.PHONY: all rtl tb sim test pytest bench corners powerup crossing layout layout-png clean
 
 all: rtl
 
@@ -49,6 +49,16 @@ powerup: rtl
 # one bench at one crossing, outside CI
 crossing: rtl
 	$(SIGNOFF) sim signoff/crossings.toml $(B) --corner $(X) --out build/crossing/$(B).$(X)
+
+# drawn blocks: GDS from the layout scripts (kit PCells through klayout), picture for doc/
+layout: build/gds/bsd_nswitch.gds
+
+build/gds/bsd_nswitch.gds: layout/bsd_nswitch.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/bsd_nswitch.py $@
+
+layout-png: build/gds/bsd_nswitch.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/bsd_nswitch_layout.png -rd w=1800 -rd h=600
 
 clean:
 	rm -rf build

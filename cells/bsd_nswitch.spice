@@ -28,8 +28,12 @@ XR1B t g3 VSS rhigh w=0.5e-6 l=63e-6    $ 204 k: on-state VNB/R1 8 uA
 XR2 g3 r2 VSS rhigh w=0.5e-6 l=244e-6    $ 790 k: k 0.66 with MN3's body effect
 * C1, C2 by charge balance (D1): c = C1/(C1+C2) = 0.40; R1*C1 3.2 us <= R2*C2 9.2 us
 * C2 returns to VSS, not through M5 (floating C2 lets g3 follow OUT) nor to VNB (40 pC an edge)
-XC1 OUT g3 cap_cmim w=72e-6 l=72e-6      $ 7.8 pF: c 0.40
-XC2 g3 VSS cap_cmim w=88e-6 l=88e-6      $ 11.6 pF: C1+C2 5.7x MN3 gate
+* one 50.91 um unit for both (MIM.g: 75 um square at most): C1 two units, C2 three, c 2/5
+XC1A OUT g3 cap_cmim w=50.91e-6 l=50.91e-6   $ C1 7.8 pF: c 0.40
+XC1B OUT g3 cap_cmim w=50.91e-6 l=50.91e-6
+XC2A g3 VSS cap_cmim w=50.91e-6 l=50.91e-6   $ C2 11.7 pF: C1+C2 5.7x MN3 gate
+XC2B g3 VSS cap_cmim w=50.91e-6 l=50.91e-6
+XC2C g3 VSS cap_cmim w=50.91e-6 l=50.91e-6
 XM5 r2 n2 VNB VSS sg13_hv_nmos w=2u l=1u ng=1     $ R2 return while off; Vgs to -VNB
 * Hazard: near threshold (n2 - VNB about 1.3 V with the body 3 V down) M5 let r2 follow g3 to
 * 4.8 V in the first off half-periods after VIO returned; its gate-drain then took 4.4 V at the
