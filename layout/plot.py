@@ -16,7 +16,7 @@ it = view.begin_layers()
 while not it.at_end():
     lp = it.current()
     name = lp.name.split(".")[0] if lp.name else ""
-    if name in HIDE or (lp.source_datatype not in (0,) and lp.source_layer not in (0,)):
+    if name in HIDE or lp.source_datatype != 0:
         lp.visible = False
     view.set_layer_properties(it, lp)
     it.next()
@@ -24,4 +24,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, int(w) if "w" in dir() else 1600, int(h) if "h" in dir() else 500)
+view.save_image(png, int(globals().get("w", 1600)), int(globals().get("h", 500)))

@@ -128,3 +128,9 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 80. **'timestep too small' at stage b of the level shifter** (cal bench at ff_cold 9.137 us and fs_hot 10.639 us; startup bench at ff_cold 4.96 us and sf_cold 29.066 us; pretrim at the sf_cold_vio_high crossing 3.139 us; scratch copies of each). Each stop came 10-15 ns after a PWM falling edge, at the 1 ns largest step, as stage b's starved node xb ramped down through the trip of XIB1 and b1 began to rise; nothing else moved and no device was over 3.45 V. The last accepted point is sound (against a 0.5 ns run of the same deck: b1 within 6.7 mV, every other node within 0.2 mV), yet no step from it converges, down to 1e-20 s; 'node vddh' is only where the 1 uF board capacitor leaves the matrix at such steps. `itl4=100` stops at the same instant; a 0.5 ns step, 5 fF in place of 1 fF on yb and b1, XBP or XBN removed, 100 nF of board decoupling, or saving fewer vectors each gets past it. Workaround: a 0.5 ns largest step in every whole-circuit bench (cal at tt and sf_cold: e50/e10/e90 within 0.003 points of the 1 ns run, trim unchanged; cal 15 to about 18 CPU-min at tt). Open: the mechanism. Closes **Open: the cal bench stops on 'timestep too small' at ff_cold (9.14 us) and fs_hot (10.64 us, node vddh)**.
 81. **Open: the cal bench costs 16-19 CPU-min a corner** against the plan's 8 (scratch signoff sim runs, 0.5 ns step). In a 3 us cut of the cal deck at tt, emptying bsd_comp and bsd_duty cut the CPU time by 36% at the same points and iterations: the comparator's 27 sg13_hv devices and the sensor's 49 rppd segments cost per iteration, while the bursts after each edge come from the level shifter, the two buffers and the stacks in sequence.
 82. **Open: 'timestep too small' at ff_cold 11 ns after a PWM rising edge** (run CI3 on commit 4f8d752: the efficiency and pretrim benches both stopped at 4.26 us, node vddh, with the 0.5 ns largest step). pretrim at ff_cold ran to the end on commit 15e3728, before the 1 pF on the n-switch's r2 (scratch signoff sim run), so this stop too moves with small changes of the circuit. Not traced yet.
+
+## Layout (bsd_nswitch drawn)
+83. **TGO.a at the ends of the stack's substrate ties** (scratch DRC run D1, the kit's deck): the thick-oxide marker ended on the ties' right ends, 0 um past their Activ. Fix: the marker 0.3 um past the ties.
+84. **M3.b in the buffer** (scratch DRC run D2, four places): the Metal3 tab taking a stage's output to the next gate ran 0.2 um beside the stage's own NMOS drain bus, the same net but a notch under 0.21 um. Fix: the stage's output Metal3 covers the whole stage between its two drain buses, and the tab leaves from it.
+85. **Open: LVS refuses the schematic's estimated wire loads** (signoff run L1): "the schematic holds ideal elements, which can't be drawn: cw_a1, cw_a2, cw_a3, cw_gn, cw_n1 and 5 more". Without the ten cw_* lines (scratch copy, run S1) LVS passes. The whole circuit still simulates them until driver.toml takes the layout.
+86. **Open: n1 and n2 carry 736 and 758 fF of wiring against 30 fF estimated** (signoff run L1, extracted "c"): Metal2 and Metal3 stacked over every source and drain column for the 100 mA lie side by side across each stack device, about 320 fF drain to source in each. gn has 214 fF (60 estimated) and g3 331 fF (20 estimated).
