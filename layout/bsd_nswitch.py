@@ -214,12 +214,22 @@ def build(out):
         s_to, d_to = bus_top[k]
         gl, gr = (1.6, 0.0) if k < 2 else (0.0, 3.6)
         gates.append(b.mos(cells["mn"], 0.0, y0, NG, WF, LN, s_to=s_to, d_to=d_to, gl=gl, gr=gr))
-    b.rect(TGO, -4.0, -2.4, x_end + 1.3, 75.0)
-    # substrate ties under each bus (LU.b: 20 um), joined at the left by a Metal1 strap
+    b.rect(TGO, -4.0, -2.4, x_end + 2.4, 75.0)
+    # substrate ring round the stack, and a tie under each bus (LU.b: 20 um)
+    rx = x_end + 1.1
     for y in (-1.6, 22.6, 47.6, 72.6):
         b.ptap(-1.0, y, x_end + 1.0, y + 0.8)
         b.rect(M1, -3.0, y, -1.0, y + 0.8)
+        b.rect(ACT, x_end + 1.0, y, rx, y + 0.8)
+        b.rect(M1, x_end + 1.0, y, rx, y + 0.8)
+    b.ptap(-2.9, -1.6, -2.1, 73.4)
     b.rect(M1, -3.0, -1.6, -2.0, 73.4)
+    # right side: Activ whole, contacts and Metal1 broken where MN3's gate leaves
+    b.rect(ACT, rx, -1.6, rx + 0.8, 73.4)
+    b.rect(PSD, rx - 0.18, -1.78, rx + 0.98, 73.58)
+    for y0, y1 in ((-1.6, 69.9), (71.75, 73.4)):
+        b.contacts_row(rx, y0, rx + 0.8, y1)
+        b.rect(M1, rx, y0, rx + 0.8, y1)
     b.cuts(V1, -1.0, -1.6, x_end + 1.0, -0.8, 0.19, 0.29, 0.05)
     # MN1, MN2 gates leave left on Metal2
     for k in (0, 1):
@@ -301,7 +311,10 @@ def build(out):
     b.ntap(px0, 26.6, px1, 27.4)
     b.cuts(V1, px0, 26.6, px1, 27.4, 0.19, 0.29, 0.05)
     b.rect(NW, px0 - 0.62, pya - 0.62, px1 + 0.62, 27.4 + 0.62)
-    b.ptap(xb - 1.0, -1.6, -1.0, -0.8)
+    b.ptap(xb - 1.0, -1.6, -3.5, -0.8)
+    b.rect(ACT, -3.5, -1.6, -2.9, -0.8)
+    b.rect(PSD, -3.5, -1.78, -2.9, -0.62)
+    b.rect(M1, -3.5, -1.6, -2.9, -0.8)
     b.cuts(V1, xb - 1.0, -1.6, -4.0, -0.8, 0.19, 0.29, 0.05)
     b.rect(TGO, xb - 1.6, -2.4, -3.5, 29.0)
 

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+# Merge a Magic netlist's MOS fingers into one device per (model, gate, body, length, drain/source
+# pair): w and junction areas and perimeters summed, ng counted. Other lines pass unchanged.
+# usage: python3 tools/merge_fingers.py build/extracted/bsd_nswitch.spice OUT.spice
+import re
+import sys
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+MOS = re.compile(r"^sg13_(hv|lv)_(nmos|pmos)$")
+
+
+def value(text):
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpfa])?", text.strip().lower())
+    if not m:
+        raise ValueError("not a number: " + text)
+    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+
+
+def merge(lines):
+    out, groups, order = [], {}, []
+    for line in lines:
+        tok = line.split()
+        if len(tok) < 6 or not tok[0].upper().startswith("X") or not MOS.match(tok[5]):
+            out.append(line)
+            continue
+        d, g, s, b, model = tok[1:6]
+        par = dict(t.split("=", 1) for t in tok[6:])
+        key = (model, g, b, value(par["l"]), frozenset((d, s)))
+        if key not in groups:
+            groups[key] = {"d": d, "s": s, "g": g, "b": b, "model": model, "l": par["l"],
+                           "w": 0.0, "ng": 0, "area": {}, "perim": {}, "rest": {}}
+            order.append(key)
+            out.append(key)
+        grp = groups[key]
+        grp["w"] += value(par.pop("w"))
+        grp["ng"] += int(par.pop("ng", "1"))
+        for net, a, p in ((d, "ad", "pd"), (s, "as", "ps")):
+            grp["area"][net] = grp["area"].get(net, 0.0) + value(par.pop(a, "0"))
+            grp["perim"][net] = grp["perim"].get(net, 0.0) + value(par.pop(p, "0"))
+        par.pop("l")
+        grp["rest"].update(par)
+    merged = []
+    for n, item in enumerate(out):
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        grp = groups[item]
+        d, s = grp["d"], grp["s"]
+        extra = "".join(" %s=%s" % kv for kv in sorted(grp["rest"].items()))
+        merged.append("XF%d %s %s %s %s %s w=%.6g l=%s ng=%d ad=%.6g pd=%.6g as=%.6g ps=%.6g%s\n" % (
+            n, d, grp["g"], s, grp["b"], grp["model"], grp["w"], grp["l"], grp["ng"],
+            grp["area"][d], grp["perim"][d], grp["area"][s], grp["perim"][s], extra))
+    return merged, len(order)
+
+
+def main():
+    src, dst = sys.argv[1], sys.argv[2]
+    with open(src) as f:
+        lines = f.readlines()
+    merged, n = merge(lines)
+    with open(dst, "w") as f:
+        f.writelines(merged)
+    fingers = sum(1 for l in lines if len(l.split()) > 5 and MOS.match(l.split()[5]))
+    print("%s: %d MOS fingers into %d devices" % (dst, fingers, n))
+
+
+if __name__ == "__main__":
+    main()
