@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 VVP     := build/rtl/bsd_cal.vvp
 
-.PHONY: all rtl tb sim test pytest bench corners powerup crossing layout layout-png clean
+.PHONY: all rtl tb sim test pytest bench corners powerup crossing layout layout-png merged clean
 
 all: rtl
 
@@ -56,6 +56,13 @@ layout: build/gds/bsd_nswitch.gds
 build/gds/bsd_nswitch.gds: layout/bsd_nswitch.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/bsd_nswitch.py $@
+
+# Magic's netlist (one transistor a finger) with the fingers merged, for the whole-circuit benches
+merged: build/extracted/bsd_nswitch_merged.spice
+
+build/extracted/bsd_nswitch_merged.spice: build/gds/bsd_nswitch.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/nswitch.toml bsd_nswitch
+	$(PYTHON) tools/merge_fingers.py build/extracted/bsd_nswitch.spice $@
 
 layout-png: build/gds/bsd_nswitch.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/bsd_nswitch_layout.png -rd w=1800 -rd h=600

@@ -27,8 +27,10 @@ In each stack device the source columns run down and the drain columns up, so on
 between two devices: VSS under MN1, n1 between MN1 and MN2, n2 between MN2 and MN3, OUT over
 MN3. Each gate has a poly bar with one contact a finger and a Metal1 bar: gn and VNB leave to
 the left on Metal2, g3 to the right, down a TopMetal1 riser to the C2 plates' rail. A substrate
-tie runs under every bus (the kit's LU.b: 20 um from any N+ to a tie), joined by a Metal1 strap
-at x -3.
+ring closes round the stack (contacts and Metal1 broken on the right where g3 leaves), and a
+tie runs under every bus (the kit's LU.b: 20 um from any N+ to a tie). The buffer's NMOS row
+has a tie along its foot, its PMOS well a tie along its top; M4A and M4B each have a well tie
+beside the device; the resistor row has a tie under it.
 
 ## Metal for 100 mA
 
@@ -49,7 +51,10 @@ Limits from the kit's technology LEF (DC average): Metal1 1 mA/um, Metal2-5 2 mA
   see the same gradient; k = 31/47 = 0.660 by count. Two dummies at each end, both heads tied to
   the substrate tie. Each chain turns at alternate ends; links are Metal3 tracks over Metal2
   stubs. Schematic lengths are unchanged: R1A 8 x 7.875 = 63 um, R1B 63 um, R2 31 x 7.875 =
-  244.1 um (schematic 244 um), matched within 0.05% after the series merge.
+  244.1 um (schematic 244 um), matched within 0.05% after the series merge. Each unit has its
+  own two heads (the kit model's 80e-6 ohm m a head): an operating point of the kit model at tt
+  gives 25.82 kohm a unit, 63 um 204.3 kohm and 244 um 790.4 kohm, so R1A drawn is 1.1% and R2
+  1.3% over the schematic, and k is 0.6596 drawn against 0.6592.
 - C1 and C2: one unit size, 50.91 um square (MIM.g allows 75 um): C1 two units, C2 three,
   in a row C2 C1 C2 C1 C2 with both centroids on the middle unit; c = 2/5 = 0.40. C1's top
   plates (OUT) rise to the OUT rail, C2's top plates (g3) and C1's bottom plates (g3, through
@@ -72,6 +77,14 @@ Extracted netlist (Magic, build/extracted/bsd_nswitch.spice, run L1): 264 device
 MOS fingers (168 in the stack), 51 rhigh units and 6 MIM; 594 capacitors, 2042 fF of wiring.
 Magic leaves each rhigh body as a net of its own with only its capacitance (about 1 fF to VSS),
 which signoff ties off with 1e15 ohm: 51 such nets.
+
+Merged fingers: `make merged` runs tools/merge_fingers.py on Magic's netlist, one device for
+each model, gate, body, length and drain-source pair, w and junction areas and perimeters
+summed, ng counted: 207 fingers into 14 devices, the capacitors unchanged. As the project's
+own netlist (`extracted =` in a scratch copy of nswitch.toml, run M1) it passes LVS and pex and
+gives the same ron_n to the sixth digit at all five corners. In the stage bench at sf_cold
+(scratch runs, schematic bias and p-switch) the merged netlist took about 12 minutes for the
+two runs, the per-finger one over 30 (stopped at signoff's limit), the schematic 8.
 
 Wiring capacitance against the schematic's estimates (total on the net, run L1):
 
