@@ -4,14 +4,14 @@ layout/bsd_nswitch.py draws the block from the kit's PCells (nmosHV, pmosHV, rhi
 klayout -zz -r call) and places and wires them itself; `make layout` writes
 build/gds/bsd_nswitch.gds and `make layout-png` the picture below. Coordinates are the block's
 own, in um. Runs named here: scratch DRC runs D1-D3 (the kit's run_drc.py, one thread, no
-density), signoff runs L1 (this worktree) and S1 (a scratch copy), scratch signoff sim runs
-G1 and G2 (stage bench).
+density), signoff runs L1 and L2 (this worktree; L2 on the final drawing, with the stack's
+ring) and S1, S2 and M1 (scratch copies), scratch signoff sim runs G1-G5 (stage bench).
 
 ![bsd_nswitch layout](bsd_nswitch_layout.png)
 
 ## Floorplan
 
-410 x 88 um, 36080 um2 (signoff figure bsd_nswitch.area_um2, run L1); the five MIM units take
+410 x 88 um, 36080 um2 (signoff figure bsd_nswitch.area_um2, run L2); the five MIM units take
 70% of it.
 
 | x (um) | what |
@@ -68,13 +68,13 @@ Limits from the kit's technology LEF (DC average): Metal1 1 mA/um, Metal2-5 2 mA
 
 | check | result | run |
 |---|---|---|
-| DRC, the kit's KLayout deck, one thread | no violation (28 s) | L1; also D3 with the deck's run_drc.py |
-| LVS | fails: "the schematic holds ideal elements, which can't be drawn: cw_a1, cw_a2, cw_a3, cw_gn, cw_n1 and 5 more" | L1 |
-| LVS with the ten cw_* lines taken out of the schematic | passes; netgen: "Circuits match uniquely", 25 devices and 15 nets after merging | S1 (scratch copy) |
-| ron_n, extracted layout | tt 5.03, ss_hot 6.87, sf_cold 4.43, ff_cold 3.78, fs_hot 6.18 ohm (at most 12) | L1 |
+| DRC, the kit's KLayout deck, one thread | no violation (20 s) | L2; also D7 with the deck's run_drc.py |
+| LVS | fails: "the schematic holds ideal elements, which can't be drawn: cw_a1, cw_a2, cw_a3, cw_gn, cw_n1 and 5 more" | L2 |
+| LVS with the ten cw_* lines taken out of the schematic | passes; netgen: "Circuits match uniquely", 25 devices and 15 nets after merging | S2 (scratch copy) |
+| ron_n, extracted layout | tt 5.03, ss_hot 6.87, sf_cold 4.43, ff_cold 3.78, fs_hot 6.18 ohm (at most 12) | L2 |
 
-Extracted netlist (Magic, build/extracted/bsd_nswitch.spice, run L1): 264 devices, 207 of them
-MOS fingers (168 in the stack), 51 rhigh units and 6 MIM; 594 capacitors, 2042 fF of wiring.
+Extracted netlist (Magic, build/extracted/bsd_nswitch.spice, run L2): 264 devices, 207 of them
+MOS fingers (168 in the stack), 51 rhigh units and 6 MIM; 594 capacitors, 2043 fF of wiring.
 Magic leaves each rhigh body as a net of its own with only its capacitance (about 1 fF to VSS),
 which signoff ties off with 1e15 ohm: 51 such nets.
 
@@ -86,7 +86,7 @@ gives the same ron_n to the sixth digit at all five corners. In the stage bench 
 (scratch runs, schematic bias and p-switch) the merged netlist took about 12 minutes for the
 two runs, the per-finger one over 30 (stopped at signoff's limit), the schematic 8.
 
-Wiring capacitance against the schematic's estimates (total on the net, run L1):
+Wiring capacitance against the schematic's estimates (total on the net, run L2):
 
 | net | estimate (fF) | extracted (fF) | mostly to |
 |---|---|---|---|
@@ -103,10 +103,26 @@ Wiring capacitance against the schematic's estimates (total on the net, run L1):
 
 The drain-to-source wiring of each stack device (about 320 fF) comes from stacking Metal2 and
 Metal3 over every column for the current; it lies across the device, in parallel with its own
-drain-source capacitance. Stage bench at sf_cold, drawn n-switch against its schematic (the
-bias network and p-switch as schematics): see the table below.
+drain-source capacitance.
 
-| stage bench, sf_cold | steady_max_v | peak_max_v | swing_pct | run |
-|---|---|---|---|---|
-| schematic (with cw_*) | 3.173 (bsd_bias XMPOC) | 3.691 (p-side XMP2) | 96.13 | G1 |
-| n-switch drawn, extracted "c" | see below | | | G2 |
+## Stage bench at sf_cold, drawn against schematic
+
+Scratch copies of the project with the drawn n-switch in driver.toml (`layout`, `parasitics =
+"c"`, the cw_* lines removed); bias network and p-switch as schematics; worst sg13_hv device
+over both runs (tools/stress.py).
+
+| n-switch | start | steady_max_v | peak_max_v | MN3 drain-source, first edge after idle high | swing_pct | run |
+|---|---|---|---|---|---|---|
+| schematic (with cw_*) | operating point | 3.173 (bsd_bias XMPOC) | 3.691 (p-side XMP2) | 3.673 V | 96.13 | G1 |
+| drawn, one transistor a finger | operating point | - | - | - | - | G2: over 30 minutes, stopped by signoff |
+| drawn, fingers merged | operating point failed, ngspice's transient fallback | 3.496 (MN3) | 4.131 (MN3) | 4.131 V | 96.13 | G3 |
+| schematic (with cw_*) | 100 us held idle (optran, as the stress bench) | 3.173 | 3.691 | 3.673 V | 96.13 | G5 |
+| drawn, fingers merged | 100 us held idle (optran) | 3.173 (bsd_bias XMPOC) | 3.691 (p-side XMP2) | 3.667 V | 96.13 | G4 |
+
+With the drawn n-switch the second run's operating point (idle high) fails: ngspice reports a
+singular matrix at the R1/R2 unit junctions, then dynamic and true gmin stepping and source
+stepping fail, and its 10 us transient fallback leaves g3 at 6.47 V and n2 at 5.21 V against
+6.64 and 5.63 V (doc/failures.md). From a 100 us held idle the drawn block's figures equal the
+schematic's: the worst devices are outside the n-switch, MN3's first-edge peak is 3.667 V.
+A DC operating point of the block alone, OUT held at 8.2 V (scratch deck, sf_cold models),
+gives g3, n2, n1, t, r2 and m within 4 mV of the schematic's.

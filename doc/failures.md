@@ -134,3 +134,4 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 84. **M3.b in the buffer** (scratch DRC run D2, four places): the Metal3 tab taking a stage's output to the next gate ran 0.2 um beside the stage's own NMOS drain bus, the same net but a notch under 0.21 um. Fix: the stage's output Metal3 covers the whole stage between its two drain buses, and the tab leaves from it.
 85. **Open: LVS refuses the schematic's estimated wire loads** (signoff run L1): "the schematic holds ideal elements, which can't be drawn: cw_a1, cw_a2, cw_a3, cw_gn, cw_n1 and 5 more". Without the ten cw_* lines (scratch copy, run S1) LVS passes. The whole circuit still simulates them until driver.toml takes the layout.
 86. **Open: n1 and n2 carry 736 and 758 fF of wiring against 30 fF estimated** (signoff run L1, extracted "c"): Metal2 and Metal3 stacked over every source and drain column for the 100 mA lie side by side across each stack device, about 320 fF drain to source in each. gn has 214 fF (60 estimated) and g3 331 fF (20 estimated).
+87. **The stage bench's idle-high operating point fails with the drawn n-switch** (scratch signoff sim runs G3 at sf_cold: MN3 3.496 V steady, 4.131 V peak on the first edge after idle high). ngspice reports a singular matrix at the R1/R2 unit junctions, gmin and source stepping fail, and the 10 us transient fallback leaves g3 at 6.47 V and n2 at 5.21 V against 6.64 and 5.63 V settled. Workaround: the stress bench's 100 us held idle (`optran 1 1 1 100n 100u 0`); from it the drawn block gives the schematic's figures (run G4: 3.173/3.691 V, MN3 3.667 V). Open: why 47 rhigh units in series defeat gmin stepping where three segments did not.
