@@ -65,7 +65,7 @@ build/extracted/bsd_nswitch_merged.spice: build/gds/bsd_nswitch.gds tools/merge_
 	$(PYTHON) tools/merge_fingers.py build/extracted/bsd_nswitch.spice $@
 
 layout-png: build/gds/bsd_nswitch.gds
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/bsd_nswitch_layout.png -rd w=1800 -rd h=600
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/bsd_nswitch_layout.png -rd w=1800 -rd h=420
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# bsd_nswitch layout, IHP SG13G2: devices from the kit's PCells (klayout -zz -r), placing and wiring here
+# bsd_nswitch layout, IHP SG13G2
 # usage: python3 layout/bsd_nswitch.py build/gds/bsd_nswitch.gds
 import math
 import os
@@ -141,11 +141,7 @@ class Block:
 
     def mos(self, cell, x0, y0, ng, wf, l, flip=False, s_to=None, d_to=None, straps=(M2, M3),
             gbar=1.0, gl=0.0, gr=0.0):
-        """multi-finger MOS from the PCell at active corner (x0, y0); even columns source,
-        odd columns drain; Metal1 widened to 0.29 over each column with Via1 along it,
-        straps over each column carried to the source and drain buses (y s_to, d_to);
-        gate poly bar with one contact a finger and a Metal1 bar (height gbar, gl/gr past the ends)
-        above the active (below it when flip)"""
+        """multi-finger MOS: even columns source, odd drain; gate bar above (below when flip)"""
         self.ref(cell, x0, y0)
         pitch = l + 0.38
         top, bot = y0 + wf, y0
@@ -188,13 +184,11 @@ def build(out):
         lib.add(cells[name])
     b = Block(top)
 
-    # ------------------------------------------------------------------ output stack
-    # MN1 (y 0), MN2 (y 25), MN3 (y 50): sources down, drains up, one bus between each pair.
-    # Peak current 100 mA: VSS and OUT buses carry it along their length on TopMetal1 8 um wide
-    # (15 mA/um DC average in the kit's LEF: 120 mA) over Metal2-5; n1 and n2 buses only pass
-    # a column's current to the next device (3.6 mA), Metal2+Metal3 3 um tall.
-    # Each drain or source column carries two half-fingers, 3.6 mA peak (1.8 mA at half duty):
-    # Metal1 0.29 um + Metal2 0.6 um + Metal3 0.6 um hold 2.7 mA DC average.
+    # output stack
+    # sources down, drains up, one bus between each pair
+    # 100 mA peak: VSS and OUT on TopMetal1 8 um (15 mA/um in the kit's LEF) over Metal2-5.
+    # A column carries 3.6 mA peak, 1.8 mA at half duty: Metal1 0.29 + Metal2 0.6 + Metal3 0.6
+    # hold 2.7 mA. n1, n2 pass one column's current sideways: Metal2+Metal3 3 um.
     pitch = LN + 0.38
     x_end = NG * pitch + 0.30
     ys = [0.0, 25.0, 50.0]
@@ -243,7 +237,7 @@ def build(out):
     # g3 over the stack to the bias network on Metal5
     b.rect(M5, -62.0, 67.0, 61.0, 69.0)
 
-    # ------------------------------------------------------------------ C1, C2: C2 C1 C2 C1 C2
+    # C1, C2: C2 C1 C2 C1 C2
     # one unit size, centroids together; C1 top plate OUT, C2 top plate g3 (PLUS first)
     cpitch = 53.5
     cy0 = 12.5
@@ -263,8 +257,8 @@ def build(out):
             b.rect(TM1, xm - 10, 9.0, xm + 10, cy0 + 1.0)
             b.rect(M5, xm - 10, vss_bus[3], xm + 10, cy0)
 
-    # ------------------------------------------------------------------ buffer
-    # stages left to right, gap before each holds its gate riser; N row on VSS, P row flipped under VIO
+    # buffer
+    # stages left to right, gate riser in the gap before each
     nbus, pbus, pya = (10.6, 11.6), (13.0, 14.0), 16.0
     vio_bus = (26.5, 28.0)
     stages = [("b1n", 1, 5.0, "b1p", 1), ("b2n", 2, 7.5, "b2p", 3),
@@ -318,7 +312,7 @@ def build(out):
     b.cuts(V1, xb - 1.0, -1.6, -4.0, -0.8, 0.19, 0.29, 0.05)
     b.rect(TGO, xb - 1.6, -2.4, -3.5, 29.0)
 
-    # ------------------------------------------------------------------ M5, M4B, M4A
+    # M5, M4B, M4A
     yd = 36.0
     m5 = b.mos(cells["m5"], -40.0, yd, 1, 2.0, 1.0, s_to=35.0, d_to=39.5, straps=(M2,), gbar=0.5, gl=1.34)
     m4b = b.mos(cells["m4"], -34.0, yd, 1, 4.0, 1.0, s_to=35.0, d_to=41.5, straps=(M2,), gbar=0.5, gl=1.3)
@@ -372,8 +366,8 @@ def build(out):
     b.stack(M1, M4, -28.2, m4a["gbar"][1], -27.4, m4a["gbar"][1] + 0.8)
     b.rect(M1, -28.2, m4a["gbar"][1], -25.0, m4a["gbar"][3])
 
-    # ------------------------------------------------------------------ R1, R2: rhigh units
-    # R1A+R1B 16 units and R2 31 spread among each other (k = 31/47), two dummies each end
+    # R1, R2: rhigh units
+    # R1 16 units among R2's 31 (k = 31/47), two dummies each end
     rx0, ry0 = -62.0, 56.5
     n_act = 47
     r1_pos = [round((i + 0.5) * n_act / 16 - 0.5) for i in range(16)]
@@ -392,7 +386,7 @@ def build(out):
     head = {"top": (ry0 + U_RES + 0.15, ry0 + U_RES + 0.41), "bot": (ry0 - 0.41, ry0 - 0.15)}
     track_y = {"top": [ry0 + U_RES + 0.9 + 0.6 * k for k in range(4)],
                "bot": [ry0 - 0.9 - 0.6 * k for k in range(4)]}
-    # chains: (units, first end net) ; unit j enters at top when j even
+    # unit j of a chain enters at top when j even
     r1 = [i for i, k in enumerate(kinds) if k == "A"]
     r2 = [i for i, k in enumerate(kinds) if k == "C"]
     links = []   # (side, i_from, i_to, net)
@@ -463,7 +457,7 @@ def build(out):
     b.ptap(xs[0] - 1.0, ptap_y[0], xs[-1] + 1.5, ptap_y[1])
     b.rect(M1, xs[-1] + 1.5, ptap_y[0], -2.0, ptap_y[1])
 
-    # ------------------------------------------------------------------ ports
+    # ports
     b.pin(TM1, "OUT", 0.0, out_bus[1], 20.0, out_bus[3])
     b.pin(TM1, "VSS", 0.0, vss_bus[1], 20.0, vss_bus[3])
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-# Merge a Magic netlist's MOS fingers into one device per (model, gate, body, length, drain/source
-# pair): w and junction areas and perimeters summed, ng counted. Other lines pass unchanged.
+# merge Magic's MOS fingers: one device per model, gate, body, length, drain-source pair
 # usage: python3 tools/merge_fingers.py build/extracted/bsd_nswitch.spice OUT.spice
 import re
 import sys
