@@ -29,7 +29,7 @@ sim: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl pytest tb
+test: rtl pytest tb layout
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || exit $$?; \
