@@ -49,7 +49,41 @@ Findings (each stays open in signoff/pending, row `crossings`, until mended):
 - **lshift steady 3.77-3.82 V** at the cold crossings is XSB2 with VIO absent (doc/failures.md,
   "Open: with VIO absent, XSB2 holds VCAS - VNB = VDDH/2 drain-source").
 
-Since run X1 the n-switch (M4A/M4B, the r2 capacitor), the level shifter's upper latch (middle
-gate from a VDDH divider, sa2/sb2 discharge), the bias (VMID ramp boost) and the comparator (tail
-keeper) have changed, and the whole-circuit benches take a 0.5 ns largest step (doc/failures.md,
-fourth round). The crossings have not been run again on them (signoff/pending, crossings).
+## Run X2: the design of commit 9aec16d, rshunt 1e12
+
+The same benches on the mended blocks (n-switch M4A/M4B and the r2 capacitor, the upper latch's
+middle gate from a VDDH divider, the VMID ramp boost, the comparator's tail keeper) with the
+sign-off options' rshunt 1e12 and the 0.5 ns largest step; one `signoff sim
+signoff/crossings.toml BENCH --corner X` run each. The stage bench's post script in
+crossings.toml had drifted from driver.toml's (one raw file, judged from 305 ns, no settling);
+run X1's stage figures came from it. Run X2 judged the stage from 2.5 ns over both runs, which
+found two idle-state faults (doc/failures.md, "M4A's gate-drain at 4.8 V while idle high" and "MP2 at 4.55 V drain-source on the first turn-on after an idle low at ss_cold"); its stage column below is
+from run X2b, the stage bench alone on commit 475a439 (both mends).
+
+| bench: figure | limit or target | ss_cold | ff_hot_low | sf_cold_vio_high | ff_cold_wcs | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| ron_n: ron_ohm | <= 12 | 4.59 | 5.93 | 4.25 | 3.78 | 6.91 |
+| ron_p: ron_ohm | <= 12 | 6.08 | 5.06 | 4.05 | 3.74 | 7.43 |
+| stage (X2b): steady_max_v | <= 3.6 | STAGE_SS | STAGE_FH | STAGE_SV | STAGE_FW | STAGE_SB |
+| stage (X2b): peak_max_v | <= 3.9 | PEAK_SS | PEAK_FH | PEAK_SV | PEAK_FW | PEAK_SB |
+| bias_loop: pm_deg | >= 45 | 78.2 | 63.2 | 80.5 | 81.0 | 63.0 |
+| bias: iq_ua | <= 60 (plan) | 31.4 | **60.3** | 34.1 | 34.7 | 59.0 |
+| bias: fall_min_v | >= -0.3 (plan) | **-0.310** | -0.186 | -0.287 | -0.281 | -0.210 |
+| lshift: step_min_ns / step_max_ns | 0.375-0.625 (plan) | 0.567 / **0.641** | **0.348** / 0.426 | 0.476 / 0.509 | 0.560 / 0.609 | 0.383 / 0.431 |
+| lshift: dead_n_ns / dead_p_ns | > 0 | 1.34 / 2.42 | 0.71 / 1.69 | 1.24 / 1.74 | 1.37 / 1.64 | 0.57 / 2.23 |
+| lshift: steady_max_v / peak_max_v | <= 3.6 / 3.9 | 3.15 / 3.34 | 3.15 / 3.34 | 3.45 / 3.66 | 3.45 / 3.66 | 3.15 / 3.33 |
+| duty: ripple_pct / strobe_err_pct | <= 0.3 / - | 0.230 / -0.062 | 0.108 / +0.044 | 0.229 / -0.061 | 0.228 / -0.061 | 0.109 / +0.045 |
+| comp: t_decide_ns | - | 8.6 | 9.2 | 6.9 | 5.8 | 10.5 |
+| pretrim: duty_err_pct | - | +0.360 | +0.409 | +0.523 | +0.564 | +0.239 |
+
+Findings:
+- Every operating point converged by gmin stepping, and pretrim runs to the end at every
+  crossing (the stop at sf_cold_vio_high in run X1 is gone).
+- The lshift bench's XSB2 stress with VIO absent (3.77-3.82 V in run X1) is gone: the largest
+  is 3.45 V steady (XSA's PMOS gate-drain) at the VIO-high crossings.
+- Still missed: the trim step, 0.641 ns at ss_cold and 0.348 ns at ff_hot_low, against the plan's
+  0.375-0.625 ns (the rounding stays under half a step, 0.13% of a 4 MHz period at 0.641 ns);
+  the bias bench's lowest node while VDDH falls with VIO absent, -0.310 V at ss_cold; the bias
+  quiescent, 60.3 uA at ff_hot_low. Each stays in signoff/pending (crossings).
+- Run X2 ran every bench but the stage before the two mends of commit
+  475a439 (a resistor in each switch block's bias, idle-state only); they were not run again.
