@@ -64,8 +64,8 @@ from run X2b, the stage bench alone on commit 475a439 (both mends).
 |---|---|---|---|---|---|---|
 | ron_n: ron_ohm | <= 12 | 4.59 | 5.93 | 4.25 | 3.78 | 6.91 |
 | ron_p: ron_ohm | <= 12 | 6.08 | 5.06 | 4.05 | 3.74 | 7.43 |
-| stage (X2b): steady_max_v | <= 3.6 | STAGE_SS | STAGE_FH | STAGE_SV | STAGE_FW | STAGE_SB |
-| stage (X2b): peak_max_v | <= 3.9 | PEAK_SS | PEAK_FH | PEAK_SV | PEAK_FW | PEAK_SB |
+| stage (X2b): steady_max_v | <= 3.6 | 3.25 | 3.16 | 3.45 | 3.45 | 3.21 |
+| stage (X2b): peak_max_v | <= 3.9 | 3.71 | 3.30 | 3.65 | 3.79 | 3.31 |
 | bias_loop: pm_deg | >= 45 | 78.2 | 63.2 | 80.5 | 81.0 | 63.0 |
 | bias: iq_ua | <= 60 (plan) | 31.4 | **60.3** | 34.1 | 34.7 | 59.0 |
 | bias: fall_min_v | >= -0.3 (plan) | **-0.310** | -0.186 | -0.287 | -0.281 | -0.210 |
