@@ -38,8 +38,11 @@ XA4 xa t4n d VDD VSS bsd_lshift_leg lc=29.093u ws=8u wg=2.4u    $ not T4: 16 uni
 CWXA xa VSS 5f                                     $ spans six legs, 85 um2 of MIM
 XIA1 xa a1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ strong NMOS: trips near Vth
 XIA2 a1 a2 VDD VSS bsd_lshift_invl wn=0.5u wp=1u   $ a2: not PWM, trimmed rise
-CWA1 a1 VSS 1f                                     $ wire estimate
-CWA2 a2 VSS 2f                                     $ wire estimate
+* Hazard: with 1 fF on the trip nodes the solver stopped ('timestep too small') as a starved
+* node's trip inverter switched at ff_cold (doc/failures.md); 5 fF, about 25 um of wire with
+* the next gate's tab, on each trip and delay output node.
+CWA1 a1 VSS 5f                                     $ wire estimate, 25 um
+CWA2 a2 VSS 5f                                     $ wire estimate, 25 um
 
 * stage b: matched falling edge
 * Stage a at code 0 (16 units on, 15.5 off) plus one unit: the PIN path is longer than the
@@ -55,8 +58,8 @@ XBP xb VSS xb VDD sg13_lv_pmos w=2.4u l=0.13u      $ off passes, channel on, as 
 CWXB xb VSS 3f                                     $ one strip and two devices
 XIB1 xb b1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ as XIA1
 XIB2 b1 d VDD VSS bsd_lshift_invl wn=0.5u wp=1u    $ d: PWM, both edges delayed
-CWB1 b1 VSS 1f                                     $ wire estimate
-CWD d VSS 3f                                       $ wire estimate
+CWB1 b1 VSS 5f                                     $ wire estimate, 25 um
+CWD d VSS 5f                                       $ wire estimate, 25 um
 
 * dead-time delay: dd is d, rise via stage c, fall via stage e
 * Each the least that keeps the switch gates apart at every corner (lshift bench, dead_p_ns
@@ -68,8 +71,8 @@ CWYC yc VSS 1f                                     $ wire estimate
 CWXC xc VSS 2f                                     $ wire only: p dead time
 XIC1 xc c1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ as XIA1
 XIC2 c1 c2 VDD VSS bsd_lshift_invl wn=0.5u wp=1u   $ as XIA2
-CWC1 c1 VSS 1f                                     $ wire estimate
-CWC2 c2 VSS 1f                                     $ wire estimate
+CWC1 c1 VSS 5f                                     $ wire estimate, 25 um
+CWC2 c2 VSS 5f                                     $ wire estimate, 25 um
 XMEP xe c2 VDD VDD sg13_lv_pmos w=1u l=0.13u       $ as XMAP
 XMES xe c2 ye VSS sg13_lv_nmos w=1u l=0.13u        $ as XMAS
 XMEC ye nb VSS VSS sg13_lv_nmos w=1u l=2u          $ as XMCC
@@ -78,8 +81,8 @@ XCE xe VSS cap_cmim w=1.75u l=1.83u                $ one unit, on: n dead time
 CWXE xe VSS 2f                                     $ wire estimate
 XIE1 xe e1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ as XIA1
 XIE2 e1 dd VDD VSS bsd_lshift_invl wn=0.5u wp=1u   $ as XIA2
-CWE1 e1 VSS 1f                                     $ wire estimate
-CWDD dd VSS 2f                                     $ wire estimate
+CWE1 e1 VSS 5f                                     $ wire estimate, 25 um
+CWDD dd VSS 5f                                     $ wire estimate, 25 um
 
 * dead-time split: ncm = nor(d, dd), pcm = nand(d, dd)
 XNRP1 nrm d VDD VDD sg13_lv_pmos w=2u l=0.13u      $ series pmos pair, 2x width
