@@ -132,11 +132,11 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 84. **M4A's gate-drain at 4.8 V while idle high: the node between M4A and M4B floated** (stage bench with rshunt 1e12, run X2 and scratch runs: 4.81 V at sf_cold, 4.94 V at ss_cold, 4.12 V at ss_cold with rshunt 1e15; 3.25 V with no rshunt). With the n-switch off both PMOS are off, so m had no path but leakage, and a few femtoamps decided where it sat; at VNB, M4A held t - VNB across its gate and drain. The stress bench had not shown it: its idle-high run starts from a 100 us held idle, in which m barely moves. Fix: 2 Mohm from m to n2 (XRM), which holds m at n2 while off and draws 1.6 uA into n2 while on; stage bench after: sf_cold 3.173 / 3.692 V steady / peak, ff_cold 3.460 / 3.784 V (XB2P, MP3), ss_cold 3.255 V steady (scratch runs, schematic).
 85. **MP2 at 4.55 V drain-source on the first turn-on after an idle low at ss_cold: only MP1's leakage fed p1 and p2** (stage bench at the ss_cold crossing, rshunt 1e12; 3.82 V with no rshunt). While the p-switch is off MP3 pulls p2 down to g3p + |Vtp| and nothing but MP1's off current holds p1 and p2 up; a leak of 1 pA a volt took p2 to 1.19 V. A 2 Mohm pull-up from VMID on p2 moved the worst to MP1 (4.38 V), since p1 still fell. Fix: 2 Mohm from VDDH to p1 (XRPF), about 1 uA while off, which sets p1 at VMID + |Vtp| through MP2 and MP3; stage bench after: ss_cold 3.252 / 3.708 V, sf_cold 3.172 / 3.669 V (scratch runs, schematic).
 
-86a. **'timestep too small' at ff_cold again, stress bench at 5.21136 us** (scratch signoff sim run on commit 475a439, after the XRM and XRPF mends; a scratch copy of run 1 with every node saved stops at the same instant). The last three accepted points, at the 0.5 ns largest step, carry stage a's trip output a1 from 0.04 to 0.56 V while xa falls through 0.55 V: the same numbers as the pretrim stop of "'timestep too small' at ff_cold, traced: stage a's trip", so rshunt had only moved the circuit off the point. A node of a few femtofarads holds too little charge for the step control to shorten the step while it swings. Fix: the trip and delay-output nodes of the level shifter's starved stages (a1, a2, b1, d, c1, c2, e1, dd) carry 5 fF of wire estimate instead of 1-3 fF, about 25 um of wire with the next gate's tab; the copy with 5 fF on a1 and a2 only, and the one with all eight, both ran through. The mechanism is a reading of the step control, not a proof.
+86. **'timestep too small' at ff_cold again, stress bench at 5.21136 us** (scratch signoff sim run on commit 475a439, after the XRM and XRPF mends; a scratch copy of run 1 with every node saved stops at the same instant). The last three accepted points, at the 0.5 ns largest step, carry stage a's trip output a1 from 0.04 to 0.56 V while xa falls through 0.55 V: the same numbers as the pretrim stop of "'timestep too small' at ff_cold, traced: stage a's trip", so rshunt had only moved the circuit off the point. A node of a few femtofarads holds too little charge for the step control to shorten the step while it swings. Fix: the trip and delay-output nodes of the level shifter's starved stages (a1, a2, b1, d, c1, c2, e1, dd) carry 5 fF of wire estimate instead of 1-3 fF, about 25 um of wire with the next gate's tab; the copy with 5 fF on a1 and a2 only, and the one with all eight, both ran through. The mechanism is a reading of the step control, not a proof.
 
 ## Layout (bsd_nswitch drawn)
-86. **TGO.a at the ends of the stack's substrate ties** (scratch DRC run D1, the kit's deck): the thick-oxide marker ended on the ties' right ends, 0 um past their Activ. Fix: the marker 0.3 um past the ties.
-87. **M3.b in the buffer** (scratch DRC run D2, four places): the Metal3 tab taking a stage's output to the next gate ran 0.2 um beside the stage's own NMOS drain bus, the same net but a notch under 0.21 um. Fix: the stage's output Metal3 covers the whole stage between its two drain buses, and the tab leaves from it.
-88. **Open: LVS refuses the schematic's estimated wire loads** (signoff run L1): "the schematic holds ideal elements, which can't be drawn: cw_a1, cw_a2, cw_a3, cw_gn, cw_n1 and 5 more". Without the ten cw_* lines (scratch copy, run S1) LVS passes. The whole circuit still simulates them until driver.toml takes the layout.
-89. **Open: n1 and n2 carry 736 and 758 fF of wiring against 30 fF estimated** (signoff run L1, extracted "c"): Metal2 and Metal3 stacked over every source and drain column for the 100 mA lie side by side across each stack device, about 320 fF drain to source in each. gn has 214 fF (60 estimated) and g3 331 fF (20 estimated).
-90. **The stage bench's idle-high operating point fails with the drawn n-switch** (scratch signoff sim runs G3 at sf_cold: MN3 3.496 V steady, 4.131 V peak on the first edge after idle high). ngspice reports a singular matrix at the R1/R2 unit junctions, gmin and source stepping fail, and the 10 us transient fallback leaves g3 at 6.47 V and n2 at 5.21 V against 6.64 and 5.63 V settled. Workaround: the stress bench's 100 us held idle (`optran 1 1 1 100n 100u 0`); from it the drawn block gives the schematic's figures (run G4: 3.173/3.691 V, MN3 3.667 V). Open: why 47 rhigh units in series defeat gmin stepping where three segments did not.
+87. **TGO.a at the ends of the stack's substrate ties** (scratch DRC run D1, the kit's deck): the thick-oxide marker ended on the ties' right ends, 0 um past their Activ. Fix: the marker 0.3 um past the ties.
+88. **M3.b in the buffer** (scratch DRC run D2, four places): the Metal3 tab taking a stage's output to the next gate ran 0.2 um beside the stage's own NMOS drain bus, the same net but a notch under 0.21 um. Fix: the stage's output Metal3 covers the whole stage between its two drain buses, and the tab leaves from it.
+89. **Open: LVS refuses the schematic's estimated wire loads** (signoff run L1): "the schematic holds ideal elements, which can't be drawn: cw_a1, cw_a2, cw_a3, cw_gn, cw_n1 and 5 more". Without the ten cw_* lines (scratch copy, run S1) LVS passes. The whole circuit still simulates them until driver.toml takes the layout.
+90. **Open: n1 and n2 carry 736 and 758 fF of wiring against 30 fF estimated** (signoff run L1, extracted "c"): Metal2 and Metal3 stacked over every source and drain column for the 100 mA lie side by side across each stack device, about 320 fF drain to source in each. gn has 214 fF (60 estimated) and g3 331 fF (20 estimated).
+91. **The stage bench's idle-high operating point fails with the drawn n-switch** (scratch signoff sim runs G3 at sf_cold: MN3 3.496 V steady, 4.131 V peak on the first edge after idle high). ngspice reports a singular matrix at the R1/R2 unit junctions, gmin and source stepping fail, and the 10 us transient fallback leaves g3 at 6.47 V and n2 at 5.21 V against 6.64 and 5.63 V settled. Workaround: the stress bench's 100 us held idle (`optran 1 1 1 100n 100u 0`); from it the drawn block gives the schematic's figures (run G4: 3.173/3.691 V, MN3 3.667 V). Open: why 47 rhigh units in series defeat gmin stepping where three segments did not.
