@@ -323,6 +323,16 @@ all fail on the whole circuit; the load starts from that idle too (10 nF at 0 V 
 the first edges switch the full load current. Then 100 ns more of the idle, and 10 MHz, 50%,
 from 100 ns on, through 100 ohm with 0.5 ns edges, until 6.5 us.
 
+Parameters `duty` (PWM's high share, 0.5) and `per` (the period, 100 ns) serve the duty
+extremes outside CI: `signoff sim signoff/driver.toml stress --corner C --at duty=0.1 --at
+per=250e-9`. The post script takes them from signoff's SIGNOFF_DUTY and SIGNOFF_PER (0.5 and
+100 ns when unset). At 10 MHz the extremes cannot be made: the level shifter drops a pulse
+shorter than its rising-edge delay, about 17 ns (signoff/pending,
+min-pulse-width). Scratch runs D10 and D90 at tt, 4 MHz, on
+an interim design (commit 475a439 less the p-switch's XRPF, rshunt 1e15): 10% steady 3.403 V
+(bsd_bias XMPS) / peak 3.485 V, 90% steady 3.306 V (bsd_bias XMNO) / peak 3.467 V (XB4P);
+dead time 1.08 and 1.16 ns.
+
 tools/stress.py (the post script) judges every sg13_hv device of both runs from the first edge
 to the end (steady: last 20% of every half period; peak: instantaneous) and prints how far the
 worst of the last 8 periods moved from the 8 before (steady/peak_drift_mv).
