@@ -3,9 +3,10 @@ Design review table
 
 Every finding of the plan's review (D1-D14), of the second reading of the plan (R1-R4) and of
 the review of the first cut (E1-E7), with its severity, the fix (or the reason for none), the
-test or run that covers it, and its current result. "Run CI3" is ``.ci/run`` on a clean clone of
-commit 4f8d752 (``signoff run signoff/driver.toml``, all five corners, schematic netlists;
-README.md has its table); block benches (bias, duty, comp, sense, lshift) were run with
+test or run that covers it, and its current result. "Run CI5" is ``.ci/run`` on a clean clone of
+commit 8942fa1 (``signoff run signoff/driver.toml``, all five corners, schematic netlists, then
+``signoff/nswitch.toml`` on the drawn n-switch; README.md has its table); "run CI3" the same on
+commit 4f8d752; block benches (bias, duty, comp, sense, lshift) were run with
 ``signoff sim`` and are named by bench; "scratch" runs are copies of a bench deck run by hand and
 named in doc/failures.md.
 Failure notes are cited by their titles in doc/failures.md.
@@ -28,91 +29,91 @@ target; *low* costs cost or clarity only.
      - high
      - C1/C2 by charge balance (c 0.40 n-side, 0.31 p-side), C1+C2 >= 5x the cascode gate, R1C1 <= R2C2 (3.2/9.2 us, 5.8/16.8 us)
      - stress bench from a 100 us held idle in each state (tools/stress.py, every sg13_hv device, first edge to end, settling over 8 periods); stage bench
-     - run CI3: stress_steady 3.17-3.46 V, stress_peak 3.31-3.79 V, met at the five corners (n-switch mends: M4A/M4B, no leak while off, k 0.660-0.662; 1 pF on r2); settling drift under 1 mV
+     - run CI5: stress_steady 3.17-3.46 V, stress_peak 3.31-3.80 V, met at the five corners (n-switch mends: M4A/M4B with m held at n2 while off, k 0.660-0.662; 1 pF on r2; p-switch's p1 fed from VDDH while off); stage bench at the five crossings 3.16-3.45 / 3.30-3.79 V (run X2b)
    * - D2
      - upper-latch pull-down stack with its top gate at VMID holds 4.4-4.75 V
      - high
      - top gate at VCAS (compensated divider in bsd_bias), edges written through coupling MIMs, low level held by followers at VCAS (doc/failures.md, "A fixed VCAS top gate cannot serve ...")
      - stress bench (latch devices included)
-     - run CI3: the latch devices are not the worst stress at any corner; middle gate now from 0.45 VDDH (doc/failures.md, "The middle static pull-downs on VNB held up to VDDH/2")
+     - run CI5: the latch devices are not the worst stress at any corner; middle gate now from 0.45 VDDH (doc/failures.md, "The middle static pull-downs on VNB held up to VDDH/2")
    * - D3
      - upper latch wakes in a random state, p and n on together
      - high
      - weak static path holds and restores the state
-     - startup bench (peak VDDH current); the case with the latch forced by .ic is not built (pending: latch-forced-state)
-     - startup bench, run CI3: peak VDDH current printed (peak_vddh_ma); forced-state case not built (pending: latch-forced-state)
+     - startup bench (peak VDDH current); latch bench (the upper latch forced by .ic, PWM held low and high)
+     - startup bench, run CI5: peak VDDH current 156-346 mA; latch bench (scratch runs L1): restored within 72 ns, 138-271 mA, at tt, ss_hot and fs_hot; at sf_cold and ff_cold the case with both switches on does not start forced (pending: latch-forced-state)
    * - D4
      - VIO absent with VDDH up: cascodes near BVDSS
      - high
      - VNB = max(VIO, VDDH/3) with a fallback that sources; VMID falls back to about 2VDDH/3; the upper latch's middle pull-downs from a 0.45 VDDH divider with sa2/sb2 discharge; VMID ramp boost in bsd_bias
      - bias bench (VIO absent, VIO returning, VDDH falling); startup bench
-     - run CI3: startup_stress 3.48-3.80 V, met at the five corners; lowest node: bias bench -0.215 to -0.287 V, but sa/sab -0.39 to -0.47 V in the startup bench (pending: node-undershoot)
+     - run CI5: startup_stress 3.38-3.81 V, met at the five corners; lowest node: bias bench -0.215 to -0.287 V, but sa/sab -0.39 to -0.47 V in the startup bench (pending: node-undershoot)
    * - D5
      - corner list missed the worst stress and the sf skew
      - high
      - the locked corners (tt, ss_hot, sf_cold, ff_cold, fs_hot); crossings outside CI
      - the lock; crossings outside CI (signoff/crossings.toml, doc/corners.md)
-     - corners locked; crossings run X1 on the design of dc9b048: misses listed in doc/corners.md and pending (crossings); not re-run on the mended blocks
+     - corners locked; crossings run X2 (doc/corners.md): every bench runs at every crossing; missed: trim step 0.641 / 0.348 ns, bias lowest node -0.310 V, bias quiescent 60.3 uA (pending: crossings)
    * - D6
      - duty sensor settling and strobe point
      - high
      - SENSE tied to REF in reset; strobe on CLK's rising edge; per-bit waits from the slowest sensor; PWM running before RST_N rises (doc/ports.md, calibration interface)
      - duty bench, sense bench (20 seeds), cal bench
-     - sense bench, run CI3 (20 seeds, tt and sf_cold; row sense_decision_point); cal bench at the five corners (run CI3); powerup run P2 at tt: trim and e50 as the cal bench's filled start (doc/ports.md)
+     - sense bench, run CI5 (20 seeds, tt and sf_cold; row sense_decision_point, worst 0.222%); cal bench at the five corners (run CI5); powerup run P2 at tt: trim and e50 as the cal bench's filled start (doc/ports.md)
    * - D7
      - trim step spread, truncation, rail codes
      - medium
      - repeated unit cells (MIM, switch, transmission gate), delay bias from VIO with skewed trip inverters; TH half step; rounding and err in bsd_cal
      - lshift bench (step min/max); tb/bsd_cal_tb.sv
-     - lshift bench (scratch signoff sim runs, mended level shifter): 0.474-0.500 ns tt, 0.581-0.616 ns ss_hot, 0.378-0.408 ns fs_hot, 0.462-0.498 ns ff_cold, monotonic; sf_cold not measured (pending: lshift-op-sf_cold); crossings 0.348 and 0.641 ns (run X1, pending); tb/bsd_cal_tb.sv 0 failures
+     - lshift bench (scratch signoff sim runs, mended level shifter): 0.474-0.500 ns tt, 0.581-0.616 ns ss_hot, 0.378-0.408 ns fs_hot, 0.462-0.498 ns ff_cold, 0.523-0.554 ns sf_cold (run V1), monotonic; crossings 0.348 and 0.641 ns (run X2, pending); tb/bsd_cal_tb.sv 0 failures
    * - D8
      - VMID moves under the p-switch buffer's charge
      - high
      - class-AB VMID regulator (error pair, one integrating node, source and sink followers), 304 pF to VDDH and 180 pF to VSS
      - bias bench (0.5 mA each way), bias_loop bench, stress bench (VMID min and mean, VDDH - VMID over VIO)
-     - bias bench: shift 2.7-7.6 mV at 0.5 mA either way; stress bench run CI3: VDDH - VMID over VIO at most +30.4 mV (fs_hot), against +100 mV
+     - bias bench: shift 2.7-7.6 mV at 0.5 mA either way; stress bench run CI5: VDDH - VMID over VIO at most +30.0 mV (fs_hot), against +100 mV
    * - D9
      - IM2 from Ron imbalance; a linear model has no odd-order term
      - medium
      - Ron matched at tt (5.03 / 5.10 ohm); the model is not built
      - ron_n, ron_p benches; model pending
-     - ron_n 3.78-6.87 ohm, ron_p 3.74-7.42 ohm, run CI3; model pending
+     - run CI5: ron_n 3.78-6.88 ohm (schematic), 3.78-6.87 ohm on the drawn block (nswitch.toml), ron_p 3.74-7.41 ohm; model pending
    * - D10
      - CI time over the budget
      - medium
      - per-bench runtimes printed by .ci/run; bsd_core lets reset benches run without d_cosim; the stress post vectorised (doc/simulation.md)
      - CI log
-     - run CI3: see ci-time in signoff/pending and the runtimes .ci/run prints; the cal bench 16-19 CPU-min a corner with the 0.5 ns step, the stress bench 9-10 with its 6.5 us run
+     - run CI5: 331.7 CPU-min; see ci-time in signoff/pending and the runtimes .ci/run prints; the cal bench 16-19 CPU-min a corner with the 0.5 ns step, the stress bench 9-10 with its 6.5 us run
    * - D11
      - stress judged only on soft-switched 50% edges
      - high
-     - weak turn-on stages in both buffers; the stress bench judges from the first edge after a 100 us held idle in either state; 10% and 90% duty rows not built (pending: stress-duty-extremes)
-     - stress bench
-     - run CI3: first-edge peaks 3.68 V (sf_cold, MN3 after idle high) and 3.79 V (ff_cold, MP3 after idle low), under 3.9 V; 10% and 90% rows pending
+     - weak turn-on stages in both buffers; the stress bench judges from the first edge after a 100 us held idle in either state; the stress bench takes duty and period parameters for 10% and 90% at 4 MHz, outside CI (10 MHz extremes are shorter than the level shifter's least pulse)
+     - stress bench; stress bench with --at duty=0.1/0.9 --at per=250e-9
+     - run CI5: first-edge peaks 3.67 V (sf_cold, MN3 after idle high) and 3.80 V (ff_cold, MP3 after idle low), under 3.9 V; 10% / 90% at tt, interim design (scratch runs D10, D90): peak 3.49 / 3.47 V; other corners not run (pending: stress-duty-extremes)
    * - D12
      - swing formula ignored the series 10 nF
      - low
      - swing = 1 - (Ron_n+Ron_p)/(2(100+Ron)); switches sized for 5 ohm
      - stress bench swing_pct
-     - swing 93.7-96.8% at 10 MHz, run CI3 (limit 85%)
+     - swing 93.7-96.8% at 10 MHz, run CI5 (limit 85%)
    * - D13
      - a signed sum of supply currents hides current
      - low
      - idle_ua is the sum of the magnitudes of each supply's mean current
      - idle bench
-     - idle bench run CI3: 76.0 uA at tt (limit 200)
+     - idle bench run CI5: 76.5 uA at tt (limit 200)
    * - D14
      - dead time made ahead of two unequal paths collapses
      - medium
      - dead time measured at the switch gates (MN1 gate, MP1 gate through 0.7 V of their off rail), shortened in bsd_lshift
      - stress bench dead_min_ns; lshift bench dead_n_ns, dead_p_ns
-     - stress bench, run CI3: least non-overlap at the gates 0.748 ns (fs_hot) to 1.31 ns (ss_hot); cross-conduction charge not measured (pending: dead-time-corners)
+     - stress bench, run CI5: least non-overlap at the gates 0.899 ns (fs_hot) to 1.64 ns (ss_hot); cross-conduction charge not measured (pending: dead-time-corners)
    * - R1
      - duty error judged only at 50%
      - medium
      - cal bench holds the trim after DONE and judges 50, 10 and 90%
      - cal bench
-     - cal bench run CI3 at the five corners: the 10% or 90% window is the largest error (doc/README results)
+     - cal bench run CI5 at the five corners: the 10% or 90% window is the largest error (doc/README results)
    * - R2
      - no net for the n-stack's fallback bias
      - high
@@ -136,31 +137,31 @@ target; *low* costs cost or clarity only.
      - high
      - class-AB regulator with a sense port VMS, joined to VMID in bsd_core
      - bias_loop bench (locked row vmid_loop_stability); stress bench
-     - bias_loop run CI3: phase margin 63.8-78.5 deg, row vmid_loop_stability met; VMID ramp peak 3.09-3.41 V with the ramp boost (bias bench)
+     - bias_loop run CI5: phase margin 63.8-78.5 deg, row vmid_loop_stability met; VMID ramp peak 3.09-3.41 V with the ramp boost (bias bench)
    * - E2
      - stress judged before the bias and self-bias settle, from a guessed .ic
      - high
      - stress bench from a 100 us held idle in each state (the operating point through a 100 us transient, g3 at its own operating point), judged from the first edge to 6.5 us, settling printed as steady/peak_drift_mv; comparator tail keeper
      - stress bench
-     - run CI3: stress rows met at the five corners (steady 3.17-3.46 V, peak 3.31-3.79 V), drift 0.00-0.93 mV; signoff still notes the transient operating point (pending: operating-point)
+     - run CI5: stress rows met at the five corners (steady 3.17-3.46 V, peak 3.31-3.80 V); signoff's transient-fallback note stays on the stress bench alone, whose held idle is a transient by design (pending: operating-point)
    * - E3
      - slow and cold crossing stops with 'timestep too small'; operating points only by the transient fallback
      - high
      - trim-leg plates given a DC path; crossing run: the stop at the first p-switch turn-on is gone; a separate stop at stage b of the level shifter worked round with a 0.5 ns largest step (pending: solver-stage-b)
      - crossing run X1 (doc/corners.md); signoff's notes
-     - run X1: ss_cold stage and pretrim benches run to the end; the mechanism of the stage-b stop is open, and run CI3 stopped the efficiency and pretrim runs at ff_cold 11 ns after a PWM rising edge even with 0.5 ns (pending: driver:spec:efficiency)
+     - run X2: every bench runs at every crossing; run CI5: every whole-circuit bench runs at the five corners (rshunt 1e12 in the sign-off options, 5 fF on the level shifter's trip nodes); the stop's mechanism is a reading, not a proof (pending: solver-stage-b)
    * - E4
      - start-up: 5.5-6.6 V with VIO absent, VMID below -0.3 V, first edges after idle, calibration after power-up never run
      - high
      - latch middle gates from 0.45 VDDH with sa2/sb2 discharge, VNB fallback that sources, VMID ramp boost, 1 pF on the n-switch's r2; least wait from supplies-up 8 us (doc/ports.md)
      - startup bench, bias bench, powerup bench (make powerup)
-     - run CI3: startup_stress 3.48-3.80 V at the five corners; powerup run P2 at tt: DONE 19.75 us after release, trim +2, e50 +0.067%; sa/sab undershoot open (pending: node-undershoot)
+     - run CI5: startup_stress 3.38-3.81 V at the five corners; powerup run P2 at tt: DONE 19.75 us after release, trim +2, e50 +0.067%; sa/sab undershoot open (pending: node-undershoot)
    * - E5
      - duty after trim 1.009% at sf_cold
      - high
      - cause found: the sensor started empty at the first decision (doc/failures.md, "Duty after trim 1.009% at sf_cold was the sensor starting empty"); the calibration interface asks for PWM before RST_N rises, and the cal bench starts with the sensor filled; dead time shortened; comparator offset reduced
      - cal bench, sense bench, duty bench
-     - cal bench run CI3: duty_after_trim 0.383-0.724% at the five corners, met; the design goal 0.5% is missed at ss_hot (0.724%) and fs_hot (0.548%), both in the 90% window (dead-time term)
+     - cal bench run CI5: duty_after_trim 0.404-0.790% at the five corners, met; the design goal 0.5% is missed at ss_hot (0.790%) and fs_hot (0.573%), both in the 90% window (dead-time term)
    * - E6
      - calibration interface written nowhere
      - medium
@@ -172,4 +173,4 @@ target; *low* costs cost or clarity only.
      - medium
      - see D10 and doc/simulation.md: binary trim legs, notch sensor (cal 45 to 35 us), analog trtol kept with the logic's A devices (1850 to about 1050 points a period)
      - CI log
-     - run CI3: see D10; pending: ci-time
+     - run CI5: 331.7 CPU-min; see D10; pending: ci-time
