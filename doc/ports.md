@@ -18,10 +18,10 @@ reason follows.
 
 Levels: PWM, CLK, RST_N, T4..T0, TH, CMPCLK, DEC, DONE, ERR swing 0 to VDD. NIN swings 0 to VIO
 (high: n-switch on). PIN swings VMID to VDDH (low: p-switch on). PWM high gives OUT high.
-PWM pulses, high or low, shorter than the level shifter's rising-edge delay (about 17 ns at tt,
-stage a's starved ramp) do not reach OUT: at 4 MHz a duty under about 7% or over 93% is lost
-(seen in scratch stress runs at 10 MHz, 10% duty; not measured over the corners; signoff/pending,
-min-pulse-width).
+A PWM high pulse shorter than the level shifter's rising-edge delay (about 17 ns at tt, stage a's
+starved ramp) does not reach OUT: at 4 MHz a duty under about 7% is lost (seen in a scratch
+stress run at 10 MHz, 10% duty, where OUT never rose; short low pulses and the other corners not
+run; signoff/pending, min-pulse-width).
 
 ## Calibration interface
 
