@@ -127,8 +127,14 @@ values, since their operating point takes another path (EVTop).
 `.option rshunt=1e12` puts 1 Tohm from every node to ground: about 1 pA a volt, some 7 nA
 over the circuit's roughly 1800 nodes at their levels. A node-by-node count of the DC paths in
 bsd_core (MOS channels and junctions, resistors, sources; gates and MIMs open) found no node
-without one, so no node of the design floats: the option helps Newton's conditioning, it does
-not stand in for a missing path.
+without one. That count takes an off channel for a path, though: a node between off devices
+is set by leakage alone, and at the cold corners 1 pA a volt outweighs the devices' own
+leakage. Two such nodes moved far (the n-switch's m between M4A and M4B, the p-switch's p1
+and p2 while off; doc/failures.md, "M4A's gate-drain at 4.8 V while idle high" and "MP2 at
+4.55 V drain-source on the first turn-on after an idle low at ss_cold") and now have defined
+levels (XRM, XRPF). rshunt 1e15 kept that hazard (m still at 4.12 V at ss_cold) and lost the
+convergence (the lshift and pretrim decks fell back to the transient), so 1e12 stays: it
+errs toward more leakage, which a leakage-defined node must survive anyway.
 
 - Run R1, the pretrim deck at ff_cold with rshunt: the operating point converges by dynamic
   gmin stepping (before: gmin, true gmin and source stepping failed, then the transient
