@@ -80,3 +80,27 @@ does not overshoot its settled share of VDDH.
 ## Open
 
 - Quiescent 64.7 uA at fs_hot against the 60 uA budget (bias bench iq_ua).
+
+## Faster loop, tried and not taken
+
+Scratch runs on a copy of commit 61b7d3a (bias, bias_loop, stage at the five corners; stress at
+tt, ss_hot, sf_cold; startup at ff_cold and sf_cold; schematic). Sizes: RB2 (branch C) and RD in
+rppd, RD 960 k (0.6 RB2; in rhigh MC2 took 3.98 V at the ff_cold start-up); RSA/RSB 200 k rhigh
+to 64 k rppd (at 10-16 k node a fell to -0.47 V with VDDH falling and VIO absent); RZ1/RZ2
+450 k rhigh to 324 k rppd (in rhigh the margin at fs_hot fell to 40-44 deg); CC1/CC2 1.33/0.67
+to 1.07/0.53 pF; chain DN/DP 8 to 7 fingers; ramp-boost mirror MTB 1:1 to 1:2.
+
+| | tt | ss_hot | sf_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|
+| VMID within 5 mV after the first edge, stage bench, idle low/high (us) | 2.1 / 2.4 | 2.8 / 3.0 | 2.4 / 2.7 | 1.5 / 1.8 | 1.8 / 2.0 |
+| pm_deg (before, run CI5) | 51.7 (72.0) | 50.0 (68.4) | 55.0 (78.5) | 52.6 (74.1) | 47.5 (63.8) |
+| bias iq_ua (before) | 45.8 (43.1) | 37.8 (36.0) | 39.8 (31.7) | 57.3 (56.5) | 55.7 (64.7) |
+
+Before, VMID took 3.3-8.3 us. The slowest corner's settling traded against the least margin
+along one line over the sizes swept (2.2 us at 44.4 deg, 2.4 at 45.6, 2.7 at 47.5, 3.0 at 50.4):
+VMID's 484 pF on the followers' 0.7-0.8 mS puts a pole at 210-260 kHz. Stress rows held at the
+three corners run (steady/peak 3.314/3.467 V tt, 3.180/3.312 V ss_hot, 3.193/3.676 V sf_cold);
+startup_stress rose to 3.875 V at ff_cold (25 mV under the limit) and 3.781 V at sf_cold. Cut
+short, those stress runs' 8-period drift was at most 0.48 mV at 3.5 us, so this loop would allow
+a 3.5 us stress bench. Not taken before a sign-off run: the start-up and phase margins left were
+too thin to land without one (signoff/pending, ci-time and bias-quiescent).
