@@ -93,7 +93,7 @@ to 1.07/0.53 pF; chain DN/DP 8 to 7 fingers; ramp-boost mirror MTB 1:1 to 1:2.
 | | tt | ss_hot | sf_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|
 | VMID within 5 mV after the first edge, stage bench, idle low/high (us) | 2.1 / 2.4 | 2.8 / 3.0 | 2.4 / 2.7 | 1.5 / 1.8 | 1.8 / 2.0 |
-| pm_deg (before, run CI5) | 51.7 (72.0) | 50.0 (68.4) | 55.0 (78.5) | 52.6 (74.1) | 47.5 (63.8) |
+| pm_deg (before) | 51.7 (72.0) | 50.0 (68.4) | 55.0 (78.5) | 52.6 (74.1) | 47.5 (63.8) |
 | bias iq_ua (before) | 45.8 (43.1) | 37.8 (36.0) | 39.8 (31.7) | 57.3 (56.5) | 55.7 (64.7) |
 
 Before, VMID took 3.3-8.3 us. The slowest corner's settling traded against the least margin
