@@ -16,9 +16,9 @@ Figures (volts, magnitudes):
 Half periods start at --t0 and follow each other every --period/2; --t0 is the
 first edge of the stimulus. With --duty D (PWM's high share) and one --idle low or
 high for each --raw (PWM's level before t0), the phases are D and 1 - D of the
-period instead, the first one high after an idle low and low after an idle high. --raw may be given more than once (runs of one
-netlist from different start states, each judged from the same --t0); the
-figures are the worst over the runs. With --settle N the worst steady and peak
+period instead, the first one high after an idle low and low after an idle high.
+--raw may be given more than once (runs of one netlist from different start
+states, each judged from the same --t0); the figures are the worst over the runs. With --settle N the worst steady and peak
 figure of each whole period are also taken, and
   steady_drift_mv, peak_drift_mv   the largest over the runs of |worst of the
                                    last N periods - worst of the N before|, mV
@@ -218,7 +218,7 @@ def per_period(devices, names, arr, t0, period, first=0.5):
         raise StressError("the run holds no whole period after t0")
     starts, ends = half_windows(t, t0, period, first)
     starts, ends = starts[: 2 * n], ends[: 2 * n]
-    first = np.searchsorted(t, t0)
+    i0 = np.searchsorted(t, t0)
     cuts = np.searchsorted(t, t0 + period * np.arange(n + 1))
     steady, peak = np.zeros(n), np.zeros(n)
     for name, kind, d, g, s, b in devices:
@@ -226,7 +226,7 @@ def per_period(devices, names, arr, t0, period, first=0.5):
         for label, x, y in pairs(kind):
             diff = nets[x] - nets[y]
             mag = np.abs(diff)
-            pk = np.maximum.reduceat(mag[first:cuts[-1]], cuts[:-1] - first)
+            pk = np.maximum.reduceat(mag[i0:cuts[-1]], cuts[:-1] - i0)
             peak = np.maximum(peak, pk)
             st = np.abs(window_means(t, diff, starts, ends)).reshape(n, 2).max(axis=1)
             steady = np.maximum(steady, st)
