@@ -9,7 +9,7 @@ csi VIO 0 100n
 xbias VDDH VIO 0 VMID VCAS VNB VMS bsd_bias
 * VMID's heaviest load between edges: the p-switch held on, so the last buffer stage's
 * pull-down ties MP1's gate (about 8.8 pF) to VMID and MP2's gate sits on it.
-xp OUT PIN VDDH VMID bsd_pswitch
+xp OUT PIN VDDH VMID 0 bsd_pswitch
 rpin PIN VMID 1k                      $ p-switch held on
 rload OUT lmid 100
 cload lmid 0 10n

@@ -54,7 +54,7 @@ X1 pwm t4 t3 t2 t1 t0 th nin pin vdd vio vddh vmid vcas 0 bsd_lshift
 CWN nin 0 30f                        $ wire, as in bsd_top
 CWP pin vddh_sw 30f                  $ wire, as in bsd_top
 XN out nin vio_sw 0 vnb_sw bsd_nswitch  $ real n-switch block
-XP out pin vddh_sw vmid_sw bsd_pswitch  $ real p-switch block
+XP out pin vddh_sw vmid_sw 0 bsd_pswitch  $ real p-switch block
 CPAD out 0 20p                       $ pin
 RL out outc 100                      $ load, 100 ohm + 10 nF
 CL outc 0 10n

@@ -10,7 +10,7 @@ csi VIO 0 100n
 xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
 vpin pin_s VMID 0                     $ PIN at VMID, p-switch on
 rpin pin_s PIN 100
-xp OUT PIN VDDH VMID bsd_pswitch
+xp OUT PIN VDDH VMID 0 bsd_pswitch
 iout OUT 0 20m                        $ 20 mA out of OUT
 .tran 10n 1u
 .control

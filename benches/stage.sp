@@ -9,7 +9,7 @@ rsi vio_s VIO 0.2
 csi VIO 0 100n
 xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
 xn OUT NIN VIO 0 VNB bsd_nswitch
-xp OUT PIN VDDH VMID bsd_pswitch
+xp OUT PIN VDDH VMID 0 bsd_pswitch
 * run 1, idle low: NIN 0/VIO, low (n off) 5.5..55 ns of each period, 0.5 ns edges
 vnin nin_s 0 PULSE({vio} 0 5n 0.5n 0.5n 49.5n 100n)
 rnin nin_s NIN 100

@@ -4,7 +4,7 @@
 .subckt bsd_core OUT PWM RST_N T4 T3 T2 T1 T0 TH CMPCLK DEC VDDH VIO VDD VSS
 xls  PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VSS bsd_lshift
 xn   OUT NIN VIO VSS VNB bsd_nswitch
-xp   OUT PIN VDDH VMID bsd_pswitch
+xp   OUT PIN VDDH VMID VSS bsd_pswitch
 xb   VDDH VIO VSS VMID VCAS VNB VMID bsd_bias   $ VMS joined to VMID: the loop senses the rail
 xd   OUT VDDH VSS RST_N SENSE REF VDD VIO bsd_duty
 xc   SENSE REF CMPCLK DEC VDD VIO VSS bsd_comp
