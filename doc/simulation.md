@@ -158,6 +158,29 @@ errs toward more leakage, which a leakage-defined node must survive anyway.
   runs: trim step 0.523-0.554 ns, monotonic, dead_n 1.13 ns, dead_p 1.98 ns, steady 3.17 V,
   peak 3.34 V (run V1).
 
+### rshunt against none: the stage bench at the cold corners (scratch runs S-R1 to S-R5)
+
+`signoff sim` of the stage bench on commit 5069256 (schematic netlists), with the sign-off
+options as they are (rshunt 1e12) and with rshunt taken out (a scratch copy of driver.toml).
+Without rshunt the idle-high run's operating point at sf_cold fails (gmin, true gmin and source
+stepping), and ngspice's transient fallback starts g3 at 6.04 V against the 6.61 V that the
+converged operating point gives: the first edges then read 4.14 V. The same deck with a 100 us
+transient operating point, sources held (`optran 1 1 1 100n 100u 0`, as the stress bench),
+starts settled and gives the rshunt figures. The stress figures agree within 1.1 mV at both
+corners, so rshunt decides no device's stress here; n2 of the n-switch while idle high, which
+only the stack's leakage sets, moves 46-70 mV with it.
+
+| corner | run | options | operating point, idle high | steady (V) | peak (V) | worst device | n2 max, idle high (V) |
+|---|---|---|---|---|---|---|---|
+| sf_cold | S-R1 | rshunt 1e12 | gmin stepping | 3.1721 | 3.6688 | MN3 vds | 5.5574 |
+| sf_cold | S-R2 | none | transient fallback (10 us) | 3.4960 | 4.1425 | MN3 vds | 5.2241 |
+| sf_cold | S-R3 | none, 100 us transient op | held transient | 3.1721 | 3.6699 | MN3 vds | 5.5109 |
+| ff_cold | S-R4 | rshunt 1e12 | gmin stepping | 3.4602 | 3.7923 | MP3 vds | 5.7533 |
+| ff_cold | S-R5 | none | converged | 3.4601 | 3.7923 | MP3 vds | 5.8232 |
+
+The start is what moves the figure: a bench that starts from the fallback's short transient
+is not judged from the idle the chip has, which the stress bench's held idle already avoids.
+
 ## Other attempts (scratch, pretrim deck at tt)
 
 | change | accepted points (1.5 us) | effect | kept |
