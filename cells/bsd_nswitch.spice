@@ -49,16 +49,4 @@ XM4B VNB n2 m m sg13_hv_pmos w=4u l=1u ng=1      $ splits g3 - VNB with M4A
 * M4A's gate-drain to 4.8 V while idle high (stage bench, sf_cold). m now follows n2 while
 * off (splits g3 - VNB); while on, M4B holds m at VNB and the resistor draws 1.6 uA into n2.
 XRM m n2 VSS rhigh w=0.5e-6 l=617e-6     $ 2 M: m at n2 while off
-
-* estimated wire loads until drawn, about 0.2 fF per um; junction areas from w, l, ng
-cw_a1 a1 VSS 5f      $ 25 um
-cw_a2 a2 VSS 10f     $ 50 um
-cw_a3 a3 VSS 20f     $ 100 um
-cw_gn gn VSS 60f     $ gate bus over 56 fingers
-cw_n1 n1 VSS 30f     $ strap MN1-MN2, 150 um
-cw_n2 n2 VSS 30f     $ strap MN2-MN3, 150 um
-cw_g3 g3 VSS 20f     $ MN3 gate to C1/C2, 100 um
-cw_r2 r2 VSS 4f      $ 20 um
-cw_t t VSS 4f        $ 20 um
-cw_m m VSS 2f        $ 10 um
 .ends bsd_nswitch

@@ -27,6 +27,7 @@ NG = 56
 LN, LP = 0.6, 0.5  # buffer lengths
 U_CAP = 50.91      # MIM unit: C1 two, C2 three (MIM.g: 75 um square at most)
 U_RES = 7.875      # rhigh unit: R1A 8, R1B 8, R2 31 (63, 63, 244.1 um)
+U_RM, N_RM = 51.415, 12   # XRM: 12 units, 617.0 um
 PCELLS = {
     # name: (pcell, w, l, ng)
     "mn": ("nmosHV", "1120u", "0.6u", "56"),
@@ -41,6 +42,7 @@ PCELLS = {
     "m5": ("nmosHV", "2u", "1u", "1"),
     "m4": ("pmosHV", "4u", "1u", "1"),
     "runit": ("rhigh", "0.5u", "%gu" % U_RES, "0"),
+    "rmunit": ("rhigh", "0.5u", "%gu" % U_RM, "0"),
     "cunit": ("cmim", "%gu" % U_CAP, "%gu" % U_CAP, ""),
     "cr2": ("cmim", "26u", "26u", ""),
 }
@@ -195,7 +197,7 @@ def build(out):
     vss_bus = (-75.0, -8.5, 335.0, -0.5)
     out_bus = (-75.0, 71.5, 56.2, 79.5)
     n1_bus = (0.0, 21.5, x_end, 24.5)
-    n2_bus = (-47.0, 46.5, x_end, 49.5)
+    n2_bus = (-76.1, 46.5, x_end, 49.5)
     for x0, y0, x1, y1 in (n1_bus, n2_bus):
         b.rect(M2, x0, y0, x1, y1)
         b.rect(M3, x0, y0, x1, y1)
@@ -456,6 +458,33 @@ def build(out):
         b.cuts(V1, xc - 0.15, ptap_y[0], xc + 0.15, ptap_y[1], 0.19, 0.22, 0.05)
     b.ptap(xs[0] - 1.0, ptap_y[0], xs[-1] + 1.5, ptap_y[1])
     b.rect(M1, xs[-1] + 1.5, ptap_y[0], -2.0, ptap_y[1])
+
+    # XRM: m to n2, one row left of CR2; both ends at the top
+    mx0, my0 = -88.0, 8.0
+    mxs = [mx0 + i * 1.0 for i in range(N_RM)]
+    for xi in mxs:
+        b.ref(cells["rmunit"], xi, my0)
+    xa, xz = mxs[0], mxs[-1]
+    b.rect(PSD, xa - 0.18, my0 - 0.61, xz + 0.68, my0 + U_RM + 0.61)
+    b.rect(NSD, xa - 0.18, my0 - 0.61, xz + 0.68, my0 + U_RM + 0.61)
+    b.rect(EXTB, xa - 0.2, my0 - 0.61, xz + 0.7, my0 + U_RM + 0.61)
+    b.rect(SAL, xa - 0.2, my0, xz + 0.7, my0 + U_RM)
+    mtop = (my0 + U_RM + 0.15, my0 + U_RM + 0.41)
+    mbot = (my0 - 0.41, my0 - 0.15)
+    for j in range(N_RM - 1):
+        h0, h1 = mbot if j % 2 == 0 else mtop
+        b.rect(M1, mxs[j] + 0.02, h0, mxs[j + 1] + 0.48, h1)
+    # m: first unit up to Metal4, down and along y 37 to m's Metal3
+    x0 = mxs[0]
+    b.stack(M1, M4, x0 + 0.02, mtop[0], x0 + 0.48, mtop[0] + 0.5)
+    b.rect(M4, x0 + 0.02, 37.0, x0 + 0.48, mtop[0] + 0.5)
+    b.rect(M4, x0 + 0.02, 37.0, -29.0, 38.0)
+    b.cuts(V3, -29.6, 37.0, -29.0, 38.0, 0.19, 0.22, 0.05)
+    # n2: last unit over to the n2 bus on Metal2
+    x1 = mxs[-1]
+    b.rect(M1, x1 + 0.02, mtop[0], -75.6, mtop[0] + 0.5)
+    b.cuts(V1, -76.1, mtop[0], -75.6, mtop[0] + 0.5, 0.19, 0.22, 0.05)
+    b.rect(M2, -76.1, n2_bus[1], -75.6, mtop[0] + 0.5)
 
     # ports
     b.pin(TM1, "OUT", 0.0, out_bus[1], 20.0, out_bus[3])
