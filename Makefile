@@ -29,7 +29,7 @@ sim: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl pytest tb layout
+test: rtl pytest tb layout merged
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || exit $$?; \
@@ -60,7 +60,7 @@ build/gds/bsd_nswitch.gds: layout/bsd_nswitch.py
 # Magic's netlist (one transistor a finger) with the fingers merged, for the whole-circuit benches
 merged: build/extracted/bsd_nswitch_merged.spice
 
-build/extracted/bsd_nswitch_merged.spice: build/gds/bsd_nswitch.gds tools/merge_fingers.py
+build/extracted/bsd_nswitch_merged.spice: build/gds/bsd_nswitch.gds cells/bsd_nswitch.spice tools/merge_fingers.py
 	$(SIGNOFF) extract signoff/nswitch.toml bsd_nswitch
 	$(PYTHON) tools/merge_fingers.py build/extracted/bsd_nswitch.spice $@
 

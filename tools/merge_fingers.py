@@ -18,13 +18,24 @@ def value(text):
 
 def merge(lines):
     out, groups, order = [], {}, []
-    for line in lines:
+    subckt = ends = False
+    for k, line in enumerate(lines, 1):
         tok = line.split()
-        if len(tok) < 6 or not tok[0].upper().startswith("X") or not MOS.match(tok[5]):
+        low = tok[0].lower() if tok else ""
+        subckt = subckt or low == ".subckt"
+        ends = ends or low == ".ends"
+        at = [i for i, t in enumerate(tok) if MOS.match(t)]
+        if not low.startswith("x") or not at:
             out.append(line)
             continue
+        # a MOS line: four nets, the model, then name=value only
+        par = [t.split("=", 1) for t in tok[6:]]
+        if at != [5] or any(len(p) != 2 for p in par):
+            raise ValueError("line %d: not a MOS line of Magic's form: %s" % (k, line.strip()))
         d, g, s, b, model = tok[1:6]
-        par = dict(t.split("=", 1) for t in tok[6:])
+        par = dict(par)
+        if "w" not in par or "l" not in par:
+            raise ValueError("line %d: MOS without w or l: %s" % (k, line.strip()))
         key = (model, g, b, value(par["l"]), frozenset((d, s)))
         if key not in groups:
             groups[key] = {"d": d, "s": s, "g": g, "b": b, "model": model, "l": par["l"],
@@ -50,14 +61,21 @@ def merge(lines):
         merged.append("XF%d %s %s %s %s %s w=%.6g l=%s ng=%d ad=%.6g pd=%.6g as=%.6g ps=%.6g%s\n" % (
             n, d, grp["g"], s, grp["b"], grp["model"], grp["w"], grp["l"], grp["ng"],
             grp["area"][d], grp["perim"][d], grp["area"][s], grp["perim"][s], extra))
+    if not (subckt and ends and order):
+        raise ValueError("no .subckt with MOS devices and .ends")
     return merged, len(order)
 
 
 def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice OUT.spice")
     src, dst = sys.argv[1], sys.argv[2]
-    with open(src) as f:
-        lines = f.readlines()
-    merged, n = merge(lines)
+    try:
+        with open(src) as f:
+            lines = f.readlines()
+        merged, n = merge(lines)
+    except (OSError, ValueError) as e:
+        sys.exit("merge_fingers: %s: %s" % (src, e))
     with open(dst, "w") as f:
         f.writelines(merged)
     fingers = sum(1 for l in lines if len(l.split()) > 5 and MOS.match(l.split()[5]))
