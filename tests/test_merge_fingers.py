@@ -30,8 +30,18 @@ def test_known_answer(tmp_path):
     dst = tmp_path / "merged.spice"
     r = run(CASE, dst)
     assert r.returncode == 0, r.stderr
-    assert "7 MOS fingers into 4 devices" in r.stdout
+    assert "7 MOS fingers into 4 devices; 1 nets with no device" in r.stdout
     assert dst.read_text() == ANSWER.read_text()
+
+
+def test_island_dropped_device_net_kept(tmp_path):
+    dst = tmp_path / "merged.spice"
+    assert run(CASE, dst).returncode == 0
+    text = dst.read_text()
+    # net_n1_5 touches no device: it goes with its two capacitors
+    assert "net_n1_5" not in text
+    # fg is an rhigh end: kept with its tie and capacitor
+    assert "Rfloat1 fg 0 1e15" in text and "Cw4 fg VSS 5e-16" in text
 
 
 def test_sums_and_drain_side(tmp_path):

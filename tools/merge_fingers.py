@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# merge Magic's MOS fingers: one device per model, gate, body, length, drain-source pair
+# merge Magic's MOS fingers: one device per model, gate, body, length, drain-source pair;
+# drop the nets that touch no device (rhigh bodies), with their capacitors
 # usage: python3 tools/merge_fingers.py build/extracted/bsd_nswitch.spice OUT.spice
 import re
 import sys
@@ -7,6 +8,7 @@ import sys
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 MOS = re.compile(r"^sg13_(hv|lv)_(nmos|pmos)$")
+TIE = re.compile(r"^Rfloat\d*\s+(\S+)\s+0\s+\S+\s*$")
 
 
 def value(text):
@@ -14,6 +16,33 @@ def value(text):
     if not m:
         raise ValueError("not a number: " + text)
     return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+
+
+def drop_islands(lines):
+    """nets tied off by signoff (Rfloat) that no device touches: Magic's rhigh bodies.
+
+    Hazard: each holds only 1e15 ohm to ground, a pivot under ngspice's pivtol, which made
+    the stage bench's operating point fail (doc/failures.md). The kit's rhigh model carries
+    the body's capacitance itself (postsim=0).
+    """
+    tied = {m.group(1) for m in map(TIE.match, lines) if m}
+    used = set()
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0][0] in "XxMm":
+            used.update(t for t in tok[1:] if "=" not in t)
+    islands = tied - used
+    out, cap = [], 0.0
+    for line in lines:
+        tok = line.split()
+        m = TIE.match(line)
+        if m and m.group(1) in islands:
+            continue
+        if tok and tok[0][0] in "Cc" and (tok[1] in islands or tok[2] in islands):
+            cap += value(tok[3])
+            continue
+        out.append(line)
+    return out, len(islands), cap
 
 
 def merge(lines):
@@ -73,13 +102,15 @@ def main():
     try:
         with open(src) as f:
             lines = f.readlines()
-        merged, n = merge(lines)
+        kept, islands, cap = drop_islands(lines)
+        merged, n = merge(kept)
     except (OSError, ValueError) as e:
         sys.exit("merge_fingers: %s: %s" % (src, e))
     with open(dst, "w") as f:
         f.writelines(merged)
     fingers = sum(1 for l in lines if len(l.split()) > 5 and MOS.match(l.split()[5]))
-    print("%s: %d MOS fingers into %d devices" % (dst, fingers, n))
+    print("%s: %d MOS fingers into %d devices; %d nets with no device, %.0f fF on them, dropped"
+          % (dst, fingers, n, islands, cap * 1e15))
 
 
 if __name__ == "__main__":

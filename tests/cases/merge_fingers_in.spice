@@ -10,5 +10,10 @@ X6 VIO A OUT VIO sg13_hv_pmos ad=0.3p pd=1.9u as=0.3p ps=1.9u w=1.5u l=0.5u pre_
 X7 n1 OUT VSS VSS sg13_hv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.6u pre_layout=0
 C0 OUT VSS 1.5e-15
 Cw1 n1 G 2.0e-16
+Cw2 net_n1_5 VSS 9.8e-16
+Cw3 OUT net_n1_5 1.4e-18
+X8 fg OUT VSS rhigh l=7.875u w=0.5u b=0
+Cw4 fg VSS 5e-16
 Rfloat0 net_n1_5 0 1e15
+Rfloat1 fg 0 1e15
 .ends blk

@@ -7,5 +7,7 @@ XF5 n1 G VSS VSS sg13_hv_nmos w=1e-06 l=1u ng=1 ad=2e-13 pd=1.4e-06 as=2e-13 ps=
 XF6 n1 OUT VSS VSS sg13_hv_nmos w=1e-06 l=0.6u ng=1 ad=2e-13 pd=1.4e-06 as=2e-13 ps=1.4e-06 pre_layout=0
 C0 OUT VSS 1.5e-15
 Cw1 n1 G 2.0e-16
-Rfloat0 net_n1_5 0 1e15
+X8 fg OUT VSS rhigh l=7.875u w=0.5u b=0
+Cw4 fg VSS 5e-16
+Rfloat1 fg 0 1e15
 .ends blk
