@@ -22,11 +22,12 @@ within 1% of VDDH of the commanded duty. Core 1.2 V, I/O 3.3 V, carrier 4 MHz.
 
 Figures from run CI5: `.ci/run` on a clean clone of commit 8942fa1 (2026-12-23, empty HOME),
 `signoff run signoff/driver.toml` at the five corners with every block simulated from its
-schematic netlist, then `signoff run signoff/nswitch.toml` on the drawn n-switch. The
-whole-circuit rows do not use the drawing yet (signoff/pending, nswitch-layout). "Worst" is the
-worst corner's figure, "Least margin" the limit's distance from it, "Least" and "Greatest" span
-the corners. Three significant figures. Rows of the model, the logic bench and the flow are not
-built yet (signoff/pending) and are left out here.
+schematic netlist, then `signoff run signoff/nswitch.toml` on the drawn n-switch. In CI5 the
+whole-circuit rows did not use the drawing; driver.toml now simulates the extracted n-switch,
+run so far only in the stage and pretrim benches (doc/bsd_nswitch_layout.md; signoff/pending,
+nswitch-layout). "Worst" is the worst corner's figure, "Least margin" the limit's distance from
+it, "Least" and "Greatest" span the corners. Three significant figures. Rows of the model, the
+logic bench and the flow are not built yet (signoff/pending) and are left out here.
 
 | Row | Limit | Worst | Least margin | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -109,6 +110,6 @@ row not yet met or not yet built, with its figure or reason.
 | tools/ | stress.py (device stress over every sg13_hv device of a run, and its settling), runtimes.py (bench runtimes for the CI log), merge_fingers.py (one device per merged finger group of an extracted netlist), size_switch.py and size_lshift.py (sizing tables quoted in the cells) |
 | signoff/ | driver.toml (the whole driver), nswitch.toml (the drawn n-switch), crossings.toml (outside CI), driver.limits.toml and nswitch.limits.toml (locked copies), pending |
 | layout/ | bsd_nswitch.py (the n-switch's drawing: kit PCells placed and wired by gdstk), plot.py (its picture) |
-| tests/ | pytest of the measurement code |
+| tests/ | pytest of the measurement code and of merge_fingers.py (known netlists in cases/); faults/, the planted faults |
 | doc/ | failures.md (each design failure: cause, fix), design_review.rst (the review table), ports.md (ports and the calibration interface), simulation.md (simulation cost), benches.md (what each bench does and prints), one note a block (bsd_*.md) |
 | .ci/run | CI: installs what it uses, runs `make test` |

@@ -4,18 +4,22 @@ layout/bsd_nswitch.py draws the block from the kit's PCells (nmosHV, pmosHV, rhi
 klayout -zz -r call) and places and wires them itself; `make layout` writes
 build/gds/bsd_nswitch.gds and `make layout-png` the picture below. Coordinates are the block's
 own, in um. Runs named here: scratch DRC runs D1-D3 (the kit's run_drc.py, one thread, no
-density), signoff runs L1 and L2 (this worktree; L2 on the final drawing, with the stack's
-ring) and S1, S2 and M1 (scratch copies), scratch signoff sim runs G1-G5 (stage bench).
+density), signoff runs L1 and L2 (before XRM) and L3 and L4 (this worktree, with XRM; L4 on
+the final drawing with the planted fault) and S1, S2 and M1 (scratch copies), scratch signoff
+sim runs G1-G5 (stage bench, before XRM), and `signoff sim` runs E1-E6 (this worktree,
+driver.toml with the extracted block) and H1-H3 (a clean copy of commit 5069256, schematic
+with its estimated wire loads).
 
 ![bsd_nswitch layout](bsd_nswitch_layout.png)
 
 ## Floorplan
 
-410 x 88 um, 36080 um2 (signoff figure bsd_nswitch.area_um2, run L2); the five MIM units take
-70% of it.
+423 x 88 um, 37242 um2 (signoff figure bsd_nswitch.area_um2, run L4); the five MIM units take
+68% of it.
 
 | x (um) | what |
 |---|---|
+| -88 to -76.5, y 7.6 to 59.8 | XRM: 12 rhigh units of 51.415 um in series, m to n2 |
 | -75 to -46 | CR2 (26 um MIM, bottom plate VNB) |
 | -44 to -7, y 0 to 28 | buffer: NMOS row on the VSS bus, PMOS row flipped under the VIO rail, one well with its tie; stages XB1..XB4 left to right |
 | -41 to -22, y 36 to 41 | M5, M4B, M4A, each PMOS in its own well with its tie (bodies m and g3) |
@@ -30,7 +34,9 @@ the left on Metal2, g3 to the right, down a TopMetal1 riser to the C2 plates' ra
 ring closes round the stack (contacts and Metal1 broken on the right where g3 leaves), and a
 tie runs under every bus (the kit's LU.b: 20 um from any N+ to a tie). The buffer's NMOS row
 has a tie along its foot, its PMOS well a tie along its top; M4A and M4B each have a well tie
-beside the device; the resistor row has a tie under it.
+beside the device; the resistor row has a tie under it. XRM's two ends are both at the top:
+m leaves on Metal4 down the row's left edge and along y 37 to m's Metal3, n2 on Metal2 to the
+n2 bus, which runs on left to x -76.
 
 ## Metal for 100 mA
 
@@ -66,27 +72,33 @@ Limits from the kit's technology LEF (DC average): Metal1 1 mA/um, Metal2-5 2 mA
 
 ## Results
 
-| check | result | run |
-|---|---|---|
-| DRC, the kit's KLayout deck, one thread | no violation (20 s) | L2; also D7 with the deck's run_drc.py |
-| LVS | fails: "the schematic holds ideal elements, which can't be drawn: cw_a1, cw_a2, cw_a3, cw_gn, cw_n1 and 5 more" | L2 |
-| LVS with the ten cw_* lines taken out of the schematic | passes; netgen: "Circuits match uniquely", 25 devices and 15 nets after merging | S2 (scratch copy) |
-| ron_n, extracted layout | tt 5.03, ss_hot 6.87, sf_cold 4.43, ff_cold 3.78, fs_hot 6.18 ohm (at most 12) | L2 |
+Each figure names its run and whether it is of the extracted block or of the schematic.
 
-Extracted netlist (Magic, build/extracted/bsd_nswitch.spice, run L2): 264 devices, 207 of them
-MOS fingers (168 in the stack), 51 rhigh units and 6 MIM; 594 capacitors, 2043 fF of wiring.
-Magic leaves each rhigh body as a net of its own with only its capacitance (about 1 fF to VSS),
-which signoff ties off with 1e15 ohm: 51 such nets.
+| check or figure | result | netlist | run |
+|---|---|---|---|
+| DRC, the kit's KLayout deck, one thread | no violation | layout | L4 |
+| LVS | "24 devices and 5 ports match" | layout against cells/bsd_nswitch.spice | L4 |
+| pex | 2127 fF of wiring, no resistors | extracted (Magic) | L4 |
+| ron_n at tt, ss_hot, sf_cold, ff_cold, fs_hot (at most 12 ohm) | tt 5.03, ss_hot 6.88, sf_cold 4.43, ff_cold 3.78, fs_hot 6.18 ohm | extracted (Magic) | L4 |
+| planted fault nswitch_r2_short (resistor row one unit short: R2 29 units, one left hanging from r2) | caught by lvs: "rhigh: 5 in the layout, 4 in the schematic", an open rhigh end (tests/faults/nswitch_r2_short.patch) | layout | L4 |
+
+Extracted netlist (Magic, build/extracted/bsd_nswitch.spice from `make merged`; run L4's pex
+netlist is the same): 276 devices, 207 of them
+MOS fingers (168 in the stack), 63 rhigh units and 6 MIM; 2127 fF of wiring. Magic leaves each
+rhigh body as a net of its own with only its capacitance (about 1 fF to VSS for a short unit),
+which signoff ties off with 1e15 ohm: 63 such nets.
 
 Merged fingers: `make merged` runs tools/merge_fingers.py on Magic's netlist, one device for
 each model, gate, body, length and drain-source pair, w and junction areas and perimeters
-summed, ng counted: 207 fingers into 14 devices, the capacitors unchanged. As the project's
-own netlist (`extracted =` in a scratch copy of nswitch.toml, run M1) it passes LVS and pex and
-gives the same ron_n to the sixth digit at all five corners. In the stage bench at sf_cold
-(scratch runs, schematic bias and p-switch) the merged netlist took about 12 minutes for the
-two runs, the per-finger one over 30 (stopped at signoff's limit), the schematic 8.
+summed, ng counted: 207 fingers into 14 devices. It also drops the 63 body nets with their
+capacitors (119 fF), since their 1e15 ohm ties made the operating point fail
+(doc/failures.md, "The stage bench's idle-high operating point failed with the drawn
+n-switch"); the kit's rhigh model carries the body's capacitance itself. driver.toml takes this
+netlist as the block's `extracted =`. Before XRM, as the project's own netlist in nswitch.toml
+(scratch copy, run M1) it passed LVS and pex and gave the same ron_n to the sixth digit at all
+five corners.
 
-Wiring capacitance against the schematic's estimates (total on the net, run L2):
+Wiring capacitance against the schematic's old estimates (total on the net, run L4):
 
 | net | estimate (fF) | extracted (fF) | mostly to |
 |---|---|---|---|
@@ -95,34 +107,57 @@ Wiring capacitance against the schematic's estimates (total on the net, run L2):
 | a3 | 20 | 82 | |
 | gn | 60 | 214 | VSS 157 (gate bar over the stack's ties, bus to the buffer) |
 | n1 | 30 | 736 | VSS 334, n2 317: the column straps side by side across MN1 and MN2 |
-| n2 | 30 | 758 | OUT 318, n1 317: the same across MN2 and MN3 |
+| n2 | 30 | 764 | OUT 318, n1 317: the same across MN2 and MN3 |
 | g3 | 20 | 331 | VSS 203, OUT 77: the TopMetal1 rail and riser, the Metal5 bar over the stack |
 | r2 | 4 | 16 | |
 | t | 4 | 6 | |
-| m | 2 | 5 | |
+| m | 2 | 11 | |
 
 The drain-to-source wiring of each stack device (about 320 fF) comes from stacking Metal2 and
 Metal3 over every column for the current; it lies across the device, in parallel with its own
 drain-source capacitance.
 
-## Stage bench at sf_cold, drawn against schematic
+## Whole circuit with the extracted block
 
-Scratch copies of the project with the drawn n-switch in driver.toml (`layout`, `parasitics =
-"c"`, the cw_* lines removed); bias network and p-switch as schematics; worst sg13_hv device
-over both runs (tools/stress.py).
+`signoff sim signoff/driver.toml BENCH --corner C`: bsd_nswitch extracted (merged netlist),
+every other block from its schematic. The schematic runs H1-H3 are the same benches on a clean
+copy of commit 5069256, where bsd_nswitch is its schematic with the estimated wire loads (cw_*).
+CPU time is ngspice's user time for the bench at one corner. MN1-MN3 figures are the largest
+drain-source voltage from the first edge (tools/stress.py's window), run 1 (idle low) / run 2
+(idle high, its first edge after the idle).
 
-| n-switch | start | steady_max_v | peak_max_v | MN3 drain-source, first edge after idle high | swing_pct | run |
-|---|---|---|---|---|---|---|
-| schematic (with cw_*) | operating point | 3.173 (bsd_bias XMPOC) | 3.691 (p-side XMP2) | 3.673 V | 96.13 | G1 |
-| drawn, one transistor a finger | operating point | - | - | - | - | G2: over 30 minutes, stopped by signoff |
-| drawn, fingers merged | operating point failed, ngspice's transient fallback | 3.496 (MN3) | 4.131 (MN3) | 4.131 V | 96.13 | G3 |
-| schematic (with cw_*) | 100 us held idle (optran, as the stress bench) | 3.173 | 3.691 | 3.673 V | 96.13 | G5 |
-| drawn, fingers merged | 100 us held idle (optran) | 3.173 (bsd_bias XMPOC) | 3.691 (p-side XMP2) | 3.667 V | 96.13 | G4 |
+| figure | stage tt, extracted (E5) | stage tt, schematic (H1) | stage sf_cold, extracted (E4) | stage sf_cold, schematic (H3) |
+|---|---|---|---|---|
+| swing_pct (%) | 95.594 | 95.590 | 96.126 | 96.123 |
+| steady_max_v (V) | 3.3047 (bsd_bias XMPS) | 3.3046 (XMPS) | 3.1721 (bsd_bias XMPOC) | 3.1721 (XMPOC) |
+| peak_max_v (V) | 3.4586 (XB4P, run 1) | 3.4672 (XB4P, run 2) | 3.6666 (MN3, run 2) | 3.6688 (MN3, run 2) |
+| MN3 drain-source, run 1 / run 2 (V) | 2.518 / 3.343 | 2.502 / 3.346 | 3.098 / 3.667 | 3.079 / 3.669 |
+| MN2 drain-source, run 1 / run 2 (V) | 2.425 / 3.071 | 2.812 / 3.191 | 2.591 / 3.466 | 3.029 / 3.581 |
+| MN1 drain-source, run 1 / run 2 (V) | 2.893 / 2.953 | 2.641 / 2.892 | 2.759 / 2.860 | 2.466 / 2.712 |
+| g3_max_v / n2_max_v (V) | 6.483 / 5.342 | 6.508 / 5.346 | 6.646 / 5.557 | 6.645 / 5.557 |
+| g3 / n2 at the start of run 2, idle high (V) | 6.275 / 5.304 | 6.273 / 5.333 | 6.616 / 5.516 | 6.614 / 5.545 |
+| CPU time (s) | 179 | 136 | 195 | 137 |
 
-With the drawn n-switch the second run's operating point (idle high) fails: ngspice reports a
-singular matrix at the R1/R2 unit junctions, then dynamic and true gmin stepping and source
-stepping fail, and its 10 us transient fallback leaves g3 at 6.47 V and n2 at 5.21 V against
-6.64 and 5.63 V (doc/failures.md). From a 100 us held idle the drawn block's figures equal the
-schematic's: the worst devices are outside the n-switch, MN3's first-edge peak is 3.667 V.
-A DC operating point of the block alone, OUT held at 8.2 V (scratch deck, sf_cold models),
-gives g3, n2, n1, t, r2 and m within 4 mV of the schematic's.
+| figure | pretrim tt, extracted (E6) | pretrim tt, schematic (H2) |
+|---|---|---|
+| duty error before trim (%) | 0.418 | 0.405 |
+| CPU time (s) | 174 | 157 |
+
+What moved against the schematic: with n1 and n2 at 0.74 and 0.76 pF of wiring, 0.32 pF of
+it across each stack device, against 30 fF estimated to VSS, the stack shares its voltage
+differently on the edges. MN2 takes less (0.12 V less at
+sf_cold on the first edge after the idle high, 0.44 V less at sf_cold on run 1's edges) and MN1
+more (up to 0.29 V more, 2.76 against 2.47 V at sf_cold, run 1); MN3, which sets the peak
+row, is within 20 mV, and the worst devices of both benches are where they were, outside the
+stack but for MN3 at sf_cold. n2 sits 29 mV lower in the idle high. The duty error before
+trim at tt rises by 0.013 points. The stage bench costs 32% more CPU at tt and 42% more at
+sf_cold, pretrim 11% more. Runs E1-E3 were the same three with the 63 body nets still in the
+netlist (before the mend): the same figures within 2 mV and 0.001 points, and 229, 198 and
+174 s of CPU (stage sf_cold, stage tt, pretrim tt). The extracted block has been run in no
+other bench and at no other corner yet.
+
+Operating points: every run here converged by dynamic gmin stepping, none through the
+transient fallback. Before XRM and the body-net mend, scratch run G3 (sf_cold) had the drawn
+block's idle-high operating point fall back to ngspice's 10 us transient, which gave MN3 4.131 V
+on the first edge against 3.667 V from a 100 us held idle (G4); doc/failures.md, entries 91
+and 92.
