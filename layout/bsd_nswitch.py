@@ -80,6 +80,12 @@ def pcells(path):
     return gdstk.read_gds(path)
 
 
+def fingers(name):
+    """finger count and width (um) of a PCELLS entry"""
+    ng = int(PCELLS[name][3])
+    return ng, float(PCELLS[name][1].rstrip("u")) / ng
+
+
 def g(v):
     return round(v / GRID) * GRID
 
@@ -263,19 +269,25 @@ def build(out):
     # stages left to right, gate riser in the gap before each
     nbus, pbus, pya = (10.6, 11.6), (13.0, 14.0), 16.0
     vio_bus = (26.5, 28.0)
-    stages = [("b1n", 1, 5.0, "b1p", 1), ("b2n", 2, 7.5, "b2p", 3),
-              ("b3n", 5, 9.0, "b3p", 9), ("b4n", 14, 135.0 / 14, "b4p", 1)]
-    widths = [max(n * (LN + 0.38), p * (LP + 0.38)) + 0.30 for _, n, _, _, p in stages]
+    # sizes from PCELLS; both rows hold fingers up to 10 um
+    stages = []
+    for k in range(1, 5):
+        nn, wfn = fingers("b%dn" % k)
+        pn, wfp = fingers("b%dp" % k)
+        if max(wfn, wfp) > 10.0:
+            raise ValueError("buffer stage %d: finger over 10 um" % k)
+        stages.append(("b%dn" % k, nn, wfn, "b%dp" % k, pn, wfp))
+    widths = [max(n * (LN + 0.38), p * (LP + 0.38)) + 0.30 for _, n, _, _, p, _ in stages]
     gap = 2.5
     xb = -7.0 - sum(widths) - gap * len(stages)
     x = xb
     prev = None
     pxs = []
-    for (nc, nn, wfn, pc, pn), wd in zip(stages, widths):
+    for (nc, nn, wfn, pc, pn, wfp), wd in zip(stages, widths):
         x += gap
         wn, wp = nn * (LN + 0.38) + 0.30, pn * (LP + 0.38) + 0.30
         n = b.mos(cells[nc], x, 0.0, nn, wfn, LN, s_to=vss_bus[3], d_to=nbus[0], gbar=0.5, gl=1.34)
-        p = b.mos(cells[pc], x, pya, pn, 10.0, LP, flip=True, s_to=vio_bus[0], d_to=pbus[1], gbar=0.5, gl=1.34)
+        p = b.mos(cells[pc], x, pya, pn, wfp, LP, flip=True, s_to=vio_bus[0], d_to=pbus[1], gbar=0.5, gl=1.34)
         pxs.append((x, x + wp))
         for y0, y1, w in ((nbus[0], nbus[1], wn), (pbus[0], pbus[1], wp)):
             b.rect(M2, x - 0.15, y0, x + w + 0.15, y1)
