@@ -4,17 +4,17 @@ layout/bsd_nswitch.py draws the block from the kit's PCells (nmosHV, pmosHV, rhi
 klayout -zz -r call) and places and wires them itself; `make layout` writes
 build/gds/bsd_nswitch.gds and `make layout-png` the picture below. Coordinates are the block's
 own, in um. Runs named here: scratch DRC runs D1-D3 (the kit's run_drc.py, one thread, no
-density), signoff runs L1 and L2 (before XRM) and L3 and L4 (this worktree, with XRM; L4 on
-the final drawing with the planted fault) and S1, S2 and M1 (scratch copies), scratch signoff
-sim runs G1-G5 (stage bench, before XRM), and `signoff sim` runs E1-E6 (this worktree,
-driver.toml with the extracted block) and H1-H3 (a clean copy of commit 5069256, schematic
-with its estimated wire loads).
+density), signoff runs L1 and L2 (before XRM) and L3-L5 (this worktree, with XRM; L4 and L5
+with the planted fault, L5 on the final script, whose geometry equals L4's) and S1, S2 and M1
+(scratch copies), scratch signoff sim runs G1-G5 (stage bench, before XRM), and `signoff sim`
+runs E1-E6 (this worktree, driver.toml with the extracted block) and H1-H3 (a clean copy of
+commit 5069256, schematic with its estimated wire loads).
 
 ![bsd_nswitch layout](bsd_nswitch_layout.png)
 
 ## Floorplan
 
-423 x 88 um, 37242 um2 (signoff figure bsd_nswitch.area_um2, run L4); the five MIM units take
+423 x 88 um, 37242 um2 (signoff figure bsd_nswitch.area_um2, run L5); the five MIM units take
 68% of it.
 
 | x (um) | what |
@@ -76,13 +76,13 @@ Each figure names its run and whether it is of the extracted block or of the sch
 
 | check or figure | result | netlist | run |
 |---|---|---|---|
-| DRC, the kit's KLayout deck, one thread | no violation | layout | L4 |
-| LVS | "24 devices and 5 ports match" | layout against cells/bsd_nswitch.spice | L4 |
-| pex | 2127 fF of wiring, no resistors | extracted (Magic) | L4 |
-| ron_n at tt, ss_hot, sf_cold, ff_cold, fs_hot (at most 12 ohm) | tt 5.03, ss_hot 6.88, sf_cold 4.43, ff_cold 3.78, fs_hot 6.18 ohm | extracted (Magic) | L4 |
-| planted fault nswitch_r2_short (resistor row one unit short: R2 29 units, one left hanging from r2) | caught by lvs: "rhigh: 5 in the layout, 4 in the schematic", an open rhigh end (tests/faults/nswitch_r2_short.patch) | layout | L4 |
+| DRC, the kit's KLayout deck, one thread | no violation | layout | L5 |
+| LVS | "24 devices and 5 ports match" | layout against cells/bsd_nswitch.spice | L5 |
+| pex | 2127 fF of wiring, no resistors | extracted (Magic) | L5 |
+| ron_n at tt, ss_hot, sf_cold, ff_cold, fs_hot (at most 12 ohm) | tt 5.03, ss_hot 6.88, sf_cold 4.43, ff_cold 3.78, fs_hot 6.18 ohm | extracted (Magic) | L5 |
+| planted fault nswitch_r2_short (resistor row one unit short: R2 29 units, one left hanging from r2) | caught by lvs: "rhigh: 5 in the layout, 4 in the schematic", an open rhigh end (tests/faults/nswitch_r2_short.patch) | layout | L5 |
 
-Extracted netlist (Magic, build/extracted/bsd_nswitch.spice from `make merged`; run L4's pex
+Extracted netlist (Magic, build/extracted/bsd_nswitch.spice from `make merged`; run L5's pex
 netlist is the same): 276 devices, 207 of them
 MOS fingers (168 in the stack), 63 rhigh units and 6 MIM; 2127 fF of wiring. Magic leaves each
 rhigh body as a net of its own with only its capacitance (about 1 fF to VSS for a short unit),
@@ -98,7 +98,7 @@ netlist as the block's `extracted =`. Before XRM, as the project's own netlist i
 (scratch copy, run M1) it passed LVS and pex and gave the same ron_n to the sixth digit at all
 five corners.
 
-Wiring capacitance against the schematic's old estimates (total on the net, run L4):
+Wiring capacitance against the schematic's old estimates (total on the net, run L5):
 
 | net | estimate (fF) | extracted (fF) | mostly to |
 |---|---|---|---|
