@@ -471,7 +471,7 @@ def build(out):
     b.ptap(xs[0] - 1.0, ptap_y[0], xs[-1] + 1.5, ptap_y[1])
     b.rect(M1, xs[-1] + 1.5, ptap_y[0], -2.0, ptap_y[1])
 
-    # XRM: m to n2, one row left of CR2; both ends at the top
+    # XRM: m to n2, one row left of CR2; an even count puts both ends at the top
     mx0, my0 = -88.0, 8.0
     mxs = [mx0 + i * 1.0 for i in range(N_RM)]
     for xi in mxs:

@@ -7,7 +7,7 @@ own, in um. Runs named here: scratch DRC runs D1-D3 (the kit's run_drc.py, one t
 density), signoff runs L1 and L2 (before XRM) and L3-L5 (this worktree, with XRM; L4 and L5
 with the planted fault, L5 on the final script, whose geometry equals L4's) and S1, S2 and M1
 (scratch copies), scratch signoff sim runs G1-G5 (stage bench, before XRM), and `signoff sim`
-runs E1-E6 (this worktree, driver.toml with the extracted block) and H1-H3 (a clean copy of
+runs E1-E7 (this worktree, driver.toml with the extracted block) and H1-H4 (a clean copy of
 commit 5069256, schematic with its estimated wire loads).
 
 ![bsd_nswitch layout](bsd_nswitch_layout.png)
@@ -120,23 +120,23 @@ drain-source capacitance.
 ## Whole circuit with the extracted block
 
 `signoff sim signoff/driver.toml BENCH --corner C`: bsd_nswitch extracted (merged netlist),
-every other block from its schematic. The schematic runs H1-H3 are the same benches on a clean
+every other block from its schematic. The schematic runs H1-H4 are the same benches on a clean
 copy of commit 5069256, where bsd_nswitch is its schematic with the estimated wire loads (cw_*).
 CPU time is ngspice's user time for the bench at one corner. MN1-MN3 figures are the largest
 drain-source voltage from the first edge (tools/stress.py's window), run 1 (idle low) / run 2
 (idle high, its first edge after the idle).
 
-| figure | stage tt, extracted (E5) | stage tt, schematic (H1) | stage sf_cold, extracted (E4) | stage sf_cold, schematic (H3) |
-|---|---|---|---|---|
-| swing_pct (%) | 95.594 | 95.590 | 96.126 | 96.123 |
-| steady_max_v (V) | 3.3047 (bsd_bias XMPS) | 3.3046 (XMPS) | 3.1721 (bsd_bias XMPOC) | 3.1721 (XMPOC) |
-| peak_max_v (V) | 3.4586 (XB4P, run 1) | 3.4672 (XB4P, run 2) | 3.6666 (MN3, run 2) | 3.6688 (MN3, run 2) |
-| MN3 drain-source, run 1 / run 2 (V) | 2.518 / 3.343 | 2.502 / 3.346 | 3.098 / 3.667 | 3.079 / 3.669 |
-| MN2 drain-source, run 1 / run 2 (V) | 2.425 / 3.071 | 2.812 / 3.191 | 2.591 / 3.466 | 3.029 / 3.581 |
-| MN1 drain-source, run 1 / run 2 (V) | 2.893 / 2.953 | 2.641 / 2.892 | 2.759 / 2.860 | 2.466 / 2.712 |
-| g3_max_v / n2_max_v (V) | 6.483 / 5.342 | 6.508 / 5.346 | 6.646 / 5.557 | 6.645 / 5.557 |
-| g3 / n2 at the start of run 2, idle high (V) | 6.275 / 5.304 | 6.273 / 5.333 | 6.616 / 5.516 | 6.614 / 5.545 |
-| CPU time (s) | 179 | 136 | 195 | 137 |
+| figure | stage tt, extracted (E5) | stage tt, schematic (H1) | stage sf_cold, extracted (E4) | stage sf_cold, schematic (H3) | stage ff_cold, extracted (E7) | stage ff_cold, schematic (H4) |
+| --- | --- | --- | --- | --- | --- | --- |
+| swing_pct (%) | 95.594 | 95.590 | 96.126 | 96.123 | 96.841 | 96.837 |
+| steady_max_v (V) | 3.3047 (bsd_bias XMPS) | 3.3046 (XMPS) | 3.1721 (bsd_bias XMPOC) | 3.1721 (XMPOC) | 3.4602 (p-side XB2P) | 3.4602 (XB2P) |
+| peak_max_v (V) | 3.4586 (XB4P, run 1) | 3.4672 (XB4P, run 2) | 3.6666 (MN3, run 2) | 3.6688 (MN3, run 2) | 3.7928 (p-side MP3, run 1) | 3.7923 (MP3, run 1) |
+| MN3 drain-source, run 1 / run 2 (V) | 2.518 / 3.343 | 2.502 / 3.346 | 3.098 / 3.667 | 3.079 / 3.669 | 2.643 / 3.518 | 2.622 / 3.525 |
+| MN2 drain-source, run 1 / run 2 (V) | 2.425 / 3.071 | 2.812 / 3.191 | 2.591 / 3.466 | 3.029 / 3.581 | 2.733 / 3.340 | 3.160 / 3.454 |
+| MN1 drain-source, run 1 / run 2 (V) | 2.893 / 2.953 | 2.641 / 2.892 | 2.759 / 2.860 | 2.466 / 2.712 | 3.239 / 3.209 | 2.982 / 3.038 |
+| g3_max_v / n2_max_v (V) | 6.483 / 5.342 | 6.508 / 5.346 | 6.646 / 5.557 | 6.645 / 5.557 | 6.987 / 5.751 | 7.018 / 5.795 |
+| g3 / n2 at the start of run 2, idle high (V) | 6.275 / 5.304 | 6.273 / 5.333 | 6.616 / 5.516 | 6.614 / 5.545 | 6.720 / 5.711 | 6.717 / 5.739 |
+| CPU time (s) | 179 | 136 | 195 | 137 | 243 | 169 |
 
 | figure | pretrim tt, extracted (E6) | pretrim tt, schematic (H2) |
 |---|---|---|
@@ -145,16 +145,16 @@ drain-source voltage from the first edge (tools/stress.py's window), run 1 (idle
 
 What moved against the schematic: with n1 and n2 at 0.74 and 0.76 pF of wiring, 0.32 pF of
 it across each stack device, against 30 fF estimated to VSS, the stack shares its voltage
-differently on the edges. MN2 takes less (0.12 V less at
-sf_cold on the first edge after the idle high, 0.44 V less at sf_cold on run 1's edges) and MN1
-more (up to 0.29 V more, 2.76 against 2.47 V at sf_cold, run 1); MN3, which sets the peak
-row, is within 20 mV, and the worst devices of both benches are where they were, outside the
-stack but for MN3 at sf_cold. n2 sits 29 mV lower in the idle high. The duty error before
-trim at tt rises by 0.013 points. The stage bench costs 32% more CPU at tt and 42% more at
-sf_cold, pretrim 11% more. Runs E1-E3 were the same three with the 63 body nets still in the
-netlist (before the mend): the same figures within 2 mV and 0.001 points, and 229, 198 and
-174 s of CPU (stage sf_cold, stage tt, pretrim tt). The extracted block has been run in no
-other bench and at no other corner yet.
+differently on the edges. MN2 takes less (0.11-0.12 V less on the first edge after the idle
+high, up to 0.44 V less on run 1's edges) and MN1 more (up to 0.29 V more; at ff_cold 3.24
+against 2.98 V, now the stack's largest in run 1); MN3 is within 25 mV, and the worst devices
+of the bench are where they were: outside the stack at tt and ff_cold, MN3 at sf_cold. n2 sits
+about 29 mV lower in the idle high. The duty error before trim at tt rises by 0.013 points. The
+stage bench costs 32% more CPU at tt, 42% more at sf_cold and 44% more at ff_cold; pretrim 11%
+more. Runs E1-E3 were E4-E6 with the 63 body nets still in the netlist (before the mend): the
+same figures within 2 mV and 0.001 points, and 229, 198 and 174 s of CPU (stage sf_cold, stage
+tt, pretrim tt). The extracted block has been run in no
+other bench, and the stage bench at no other corner, yet.
 
 Operating points: every run here converged by dynamic gmin stepping, none through the
 transient fallback. Before XRM and the body-net mend, scratch run G3 (sf_cold) had the drawn

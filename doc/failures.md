@@ -142,4 +142,4 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 91. **The stage bench's idle-high operating point fails with the drawn n-switch** (scratch signoff sim runs G3 at sf_cold: MN3 3.496 V steady, 4.131 V peak on the first edge after idle high). ngspice reports a singular matrix at the R1/R2 unit junctions, gmin and source stepping fail, and the 10 us transient fallback leaves g3 at 6.47 V and n2 at 5.21 V against 6.64 and 5.63 V settled. Workaround: the stress bench's 100 us held idle (`optran 1 1 1 100n 100u 0`); from it the drawn block gives the schematic's figures (run G4: 3.173/3.691 V, MN3 3.667 V). Open: why 47 rhigh units in series defeat gmin stepping where three segments did not.
 92. **The stage bench's idle-high operating point failed with the drawn n-switch: Magic's rhigh bodies held by 1e15 ohm only.** Magic extracts the body of each rhigh unit as a net of its own, joined to nothing but its capacitance (about 1 fF to VSS); signoff ties each off with 1e15 ohm, a 1e-15 S pivot under ngspice's pivtol of 1e-13. Run G3's circuit (commit 5ece4f2: drawing without XRM, p-switch without XRPF, no rshunt), rerun as a scratch deck at sf_cold, failed as G3 did: singular matrix, dynamic and true gmin and source stepping failed, and the transient fallback left g3 at 6.05 V. The same deck converged by dynamic gmin stepping with the 51 body nets and their capacitors taken out, or with each tie at 1e12 ohm, and still fell back with R1A, R1B and R2 each joined into one resistor (singular at t then). So the cause was the body ties, not the 47 units in series; the warnings named unit heads, not the body nets. rshunt 1e12 (since commit 9aec16d) gives every node 1e-12 S, and with XRPF the deck converged even without rshunt, so the sign-off runs no longer showed it. Fix: tools/merge_fingers.py drops every net that signoff ties off and no device touches, with its capacitors (63 nets, 119 fF of 2127 fF; the kit's rhigh model carries the body's capacitance itself). Closes **The stage bench's idle-high operating point fails with the drawn n-switch**.
 93. **LVS: the drawing lacked XRM and the schematic carried estimated wire loads** (runs L1, L2). Fix: XRM drawn as 12 rhigh units of 51.415 um (617.0 um) in a row left of CR2; the ten cw_* lines are gone from cells/bsd_nswitch.spice, since driver.toml now simulates the extracted block. LVS: 24 devices and 5 ports match (run L5). Closes **Open: LVS refuses the schematic's estimated wire loads**.
-94. **n1 and n2 with their drawn wiring in the whole circuit** (runs E4-E6 against H1-H3, doc/bsd_nswitch_layout.md): with 0.74 and 0.76 pF on n1 and n2, 0.32 pF of it across each stack device, MN2 takes up to 0.44 V less on the edges and MN1 up to 0.29 V more (stage bench, sf_cold, run 1); MN3's peak (3.667 against 3.669 V at sf_cold), the swing and the worst devices are unchanged, and the duty error before trim at tt moves from 0.405 to 0.418%. No fix needed at tt and sf_cold; the other corners and benches wait for a CI run. Closes **Open: n1 and n2 carry 736 and 758 fF of wiring against 30 fF estimated** as far as these runs go.
+94. **n1 and n2 with their drawn wiring in the whole circuit** (stage runs E4, E5, E7 at sf_cold, tt, ff_cold and pretrim E6 at tt, against H1-H4 on the schematic; doc/bsd_nswitch_layout.md): with 0.74 and 0.76 pF on n1 and n2, 0.32 pF of it across each stack device, MN2 takes up to 0.44 V less on the edges and MN1 up to 0.29 V more (3.24 V at ff_cold, 2.98 V on the schematic); MN3's peak (3.667 against 3.669 V at sf_cold), the swing and the bench's worst devices are unchanged, and the duty error before trim at tt moves from 0.405 to 0.418%. No fix needed at these corners; ss_hot, fs_hot and the other benches wait for a CI run. Closes **Open: n1 and n2 carry 736 and 758 fF of wiring against 30 fF estimated** as far as these runs go.
