@@ -5,7 +5,7 @@ klayout -zz -r call) and places and wires them itself; `make layout` writes
 build/gds/bsd_nswitch.gds and `make layout-png` the picture below. Coordinates are the block's
 own, in um. Runs named here: scratch DRC runs D1-D3 (the kit's run_drc.py, one thread, no
 density), signoff runs L1 and L2 (before XRM) and L3-L5 (this worktree, with XRM; L4 and L5
-with the planted fault, L5 on the final script, whose geometry equals L4's) and S1, S2 and M1
+with the planted fault, L5 on the final drawing, whose geometry equals L4's) and S1, S2 and M1
 (scratch copies), scratch signoff sim runs G1-G5 (stage bench, before XRM), and `signoff sim`
 runs E1-E7 (this worktree, driver.toml with the extracted block) and H1-H4 (a clean copy of
 commit 5069256, schematic with its estimated wire loads).
