@@ -62,11 +62,13 @@ CWB1 b1 VSS 5f                                     $ wire estimate, 25 um
 CWD d VSS 5f                                       $ wire estimate, 25 um
 
 * dead-time delay: dd is d, rise via stage c, fall via stage e
-* Each the least that keeps the switch gates apart at every corner (lshift bench, dead_p_ns
-* and dead_n_ns): stage c before MP1 turns on, stage e before MN1 turns on.
+* Each the least that keeps the switch gates 1 ns apart at every corner and duty (pretrim_duty
+* bench at 10% and 90%, dead_p_ns and dead_n_ns): stage c before MP1 turns on (least at
+* ff_cold), stage e before MN1 turns on (least at fs_hot). Each dead time adds to the duty
+* error at 10% and 90% (doc/failures.md, duty error at 10% and 90%).
 XMCP xc d VDD VDD sg13_lv_pmos w=1u l=0.13u        $ as XMAP
 XMCS xc d yc VSS sg13_lv_nmos w=1u l=0.13u         $ as XMAS
-XMCC yc nb VSS VSS sg13_lv_nmos w=1u l=2u          $ same bias: tracks trim step
+XMCC yc nb VSS VSS sg13_lv_nmos w=1.8u l=2u        $ 1.8x bias: shorter p dead time
 CWYC yc VSS 1f                                     $ wire estimate
 CWXC xc VSS 2f                                     $ wire only: p dead time
 XIC1 xc c1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ as XIA1
@@ -75,9 +77,9 @@ CWC1 c1 VSS 5f                                     $ wire estimate, 25 um
 CWC2 c2 VSS 5f                                     $ wire estimate, 25 um
 XMEP xe c2 VDD VDD sg13_lv_pmos w=1u l=0.13u       $ as XMAP
 XMES xe c2 ye VSS sg13_lv_nmos w=1u l=0.13u        $ as XMAS
-XMEC ye nb VSS VSS sg13_lv_nmos w=1u l=2u          $ as XMCC
+XMEC ye nb VSS VSS sg13_lv_nmos w=1u l=2u          $ 1:1 mirror, as XMAC
 CWYE ye VSS 1f                                     $ wire estimate
-XCE xe VSS cap_cmim w=1.75u l=1.83u                $ one unit, on: n dead time
+XCE xe VSS cap_cmim w=1.75u l=3.55u                $ n dead time >= 1 ns at fs_hot
 CWXE xe VSS 2f                                     $ wire estimate
 XIE1 xe e1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ as XIA1
 XIE2 e1 dd VDD VSS bsd_lshift_invl wn=0.5u wp=1u   $ as XIA2

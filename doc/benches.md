@@ -232,6 +232,27 @@ Prints duty_err_pct, in percent, signed (positive: the output is high too long).
 Earlier run: the self-bias networks and VMID settle from the start in about 4 us; a 16 us run at
 tt read -0.65% over 1-2 us, +0.13% over 4-5 us and +0.15 to +0.19% from 5 to 16 us.
 
+## pretrim_duty
+
+The pretrim deck at any duty: `signoff sim signoff/driver.toml pretrim_duty --corner C --at
+duty=0.1` (0.5 when unset). No row; it runs outside CI, about 3-4 CPU-min a run. The load
+capacitor starts at duty x VDDH, so the 6 us run judges a settled load. Prints duty_err_pct
+(mean(OUT)/mean(VDDH pin) less PWM's own mean share, signed) and the terms behind it, each in
+ns, taken in the period from 5.5 us:
+
+- nin_fall_ns, pin_fall_ns, out_rise_ns from PWM rising; pin_rise_ns, nin_rise_ns, out_fall_ns
+  from PWM falling (NIN and PIN at the middle of their swing, OUT at VDDH/2);
+- dead_p_ns (MN1's gate falling through 0.7 V to MP1's gate through VDDH - 0.7 V) and dead_n_ns
+  (the reverse), the stress bench's measure;
+- stage_c_ns and stage_e_ns (d to dd, rising and falling), d_rise_ns and d_fall_ns (PWM to d),
+  ncm_nin_fall_ns, ncm_nin_rise_ns, pcm_pin_fall_ns, pcm_pin_rise_ns (the split to the pins);
+- nin_gn_off_ns, nin_gn_on_ns, pin_gp_on_ns, pin_gp_off_ns (pin to switch gate at 0.7 V);
+- nin_out_rise_ns, pin_out_rise_ns, pin_out_fall_ns, nin_out_fall_ns, gp_out_rise_ns,
+  gn_out_fall_ns (pin or gate to OUT).
+
+At 10% duty the rising edge is hard-switched and the falling edge soft; at 90% the reverse.
+Figures: doc/bsd_lshift.md, "Duty error at 10% and 90%".
+
 ## ron_n
 
 bsd_nswitch on, VNB from bsd_bias: NIN held at VIO through 100 ohm, 20 mA forced into OUT.

@@ -55,7 +55,8 @@ PIN path being longer than the NIN path. It is not a replica: one MIM strip (1.5
 the on legs, one unit and the off legs' wires) and two devices that carry the off legs'
 junctions (XBN: switch drains and holders, 9.4 um; XBP: passes, 2.4 um, its channel on). The
 strip was set at tt for the rising and falling delays of the untrimmed driver as before the
-change. Stage e's one-unit leg became a 1.75 x 1.83 um MIM to ground.
+change. Stage e's one-unit leg became a 1.75 x 1.83 um MIM to ground, since lengthened to
+1.75 x 3.55 um for the n-side dead time ("Duty error at 10% and 90%" below).
 
 Leg charges from tools/size_lshift.py (charge drawn from the starved node over its 15 ns fall
 from VDD to 0.45 V, leg on less leg off, in units of the T0 leg; carry: the T4 leg less
@@ -107,6 +108,64 @@ trim step.
 Bias and swing, not the legs, set the spread of the step over the corners (ff_cold least,
 ss_hot greatest, ratio 1.63 against the window's 1.67); within a corner the steps fall by
 about 5% from code -16 to 15 at every corner, as with the unit cells.
+
+## Duty error at 10% and 90%
+
+pretrim_duty bench (doc/benches.md): the whole circuit in reset, trim 0, 4 MHz, the load at its
+mean for the duty, judged over 5-6 us; schematic. Run D0 is commit 5069256; run D4 is the same
+with stage c's mirror XMCC 1.8 um (was 1 um), stage e's MIM 1.75 x 3.55 um (was 1.75 x 1.83)
+and bsd_nswitch's turn-on pull-up XB4P 20 um (was 10 um). Scratch `signoff sim` runs, one a
+corner and duty. Edge times in ns from the PWM edge; a dead time at the gates is 0.7 V from
+each gate's off rail.
+
+| figure | ss_hot 10% | ss_hot 90% | fs_hot 10% | fs_hot 90% | ff_cold 90% |
+|---|---|---|---|---|---|
+| duty error, D0 (%) | -0.160 | +1.246 | -0.248 | +0.971 | +0.627 |
+| duty error, D4 (%) | -0.015 | +1.075 | -0.137 | +0.773 | +0.633 |
+| p-side dead time, D0 / D4 | 2.77 / 2.22 | 2.43 / 1.86 | 2.34 / 1.80 | 1.93 / 1.37 | 1.53 / 1.07 |
+| n-side dead time, D0 / D4 | 1.57 / 1.97 | 1.66 / 2.06 | 0.87 / 1.04 | 0.98 / 1.14 | 1.15 / 1.46 |
+| stage c, D0 / D4 | 1.78 / 1.23 | 1.79 / 1.23 | - / 0.82 | - / 0.82 | 1.12 / 0.67 |
+| stage e, D0 / D4 | 2.87 / 3.73 | 2.87 / 3.73 | - / 2.78 | - / 2.78 | 1.75 / 2.30 |
+| OUT rising from PWM, D0 / D4 | 26.13 / 25.60 | 25.05 / 24.76 | 21.52 / 21.00 | 20.45 / 20.10 | 16.08 / 15.72 |
+| OUT falling from PWM, D0 / D4 | 26.04 / 26.03 | 28.02 / 27.32 | 21.09 / 20.92 | 22.72 / 21.93 | 17.48 / 17.20 |
+| PIN to OUT rising, D0 / D4 | 2.99 / 2.99 hard | 1.79 / 2.01 soft | 2.70 / 2.71 hard | 1.75 / 1.92 soft | 1.23 / 1.30 soft |
+| NIN to OUT falling, D0 / D4 | 3.00 / 2.11 soft | 5.17 / 3.59 hard | 3.10 / 2.25 soft | 4.81 / 3.34 hard | 2.83 / 1.99 hard |
+| MP1 gate to OUT rising, D0 / D4 | 1.67 / 1.68 | 0.50 / 0.72 | 1.52 / 1.53 | 0.60 / 0.77 | 0.55 / 0.62 |
+| MN1 gate to OUT falling, D0 / D4 | 1.40 / 0.99 | 3.57 / 2.46 | 1.54 / 1.19 | 3.24 / 2.28 | 2.01 / 1.41 |
+
+(e90 - e10)/2 before trim: ss_hot 0.703 (D0) to 0.545 points (D4), fs_hot 0.610 to 0.455;
+the budget after trim is 0.35. e50 at ss_hot (D4) +0.467%, so the part common to 10% and 90%
+less e50 is +0.063 points (D0: +0.079, from run CI5's pretrim +0.464%); at fs_hot e50 +0.270%
+and +0.048 points (D0: +0.056 from CI5's +0.306%). The D0 fs_hot runs came from the deck before
+it printed the stage delays.
+
+After trim, cal bench at ss_hot on D4 (run C1, schematic): trim code +2, DONE 19.75 us after
+the reset release, e50 +0.099%, e10 -0.320%, e90 +0.629%: (e90 - e10)/2 0.474 points and
+(e90 + e10)/2 0.155 (run CI5: -0.464 / +0.790%, 0.627 and 0.163).
+
+What the figures say:
+
+- At 10% the rising edge waits for MP1 (hard) and the falling edge follows MP1's turn-off
+  with 70-76 mA of load current (soft); at 90% the reverse. So e90 - e10 carries both dead
+  times and what each hard edge adds: at ss_hot in D0, OUT fell 1.98 ns later at 90% than at
+  10% and rose 1.09 ns earlier.
+- MN1's 10 um turn-on was the largest single term: 3.57 ns from its gate at 0.7 V to OUT at
+  half VDDH on the hard edge at ss_hot, 1.40 ns on the soft one. At 20 um, 2.46 ns. The stage
+  bench's first falling edge after an idle high limits it (MN3 3.717 V at 20 um, 3.851 V at
+  30 um, ff_cold; doc/failures.md). MP1's hard edge adds about 1 ns more than its soft edge;
+  its 60 um pull-down stays, since MP3 already reaches 3.792 V on the first rising edge after
+  an idle low (stage bench, ff_cold, runs S10 and S20).
+- Every delay that sets a dead time is slower at ss_hot than where that dead time is least:
+  the p side is least at ff_cold at 90% (1.07 ns in D4, 1.86 ns at ss_hot); the n side is least
+  at fs_hot at 10% (1.04 ns, 1.97 ns at ss_hot), where the PMOS-limited p-off path (PIN's rise
+  through XPB2's PMOS, the p-switch buffer's XB2P and XB4P) runs 1.7 ns behind the n-on path,
+  against 0.85 ns at ff_cold. Stage c and e are current-starved on the core rail and take 1.3 to
+  1.8 times longer at ss_hot than at fs_hot or ff_cold. At ss_hot each dead time is about 1 ns
+  over its least value, up to 0.8 points of e90 - e10 if each counted in full; doc/failures.md
+  notes the two ways of tracking the corner that were tried.
+- The n-side dead time was under 1 ns at fs_hot before (0.87 ns at 10%, as the stress bench's
+  0.899 ns in run CI5); stage e's longer MIM brings it to 1.04 ns, and the faster MN1 turn-on
+  would otherwise have taken it to about 0.6 ns.
 
 ## Sizing table
 

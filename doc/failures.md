@@ -140,3 +140,60 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 89. **Open: LVS refuses the schematic's estimated wire loads** (signoff run L1): "the schematic holds ideal elements, which can't be drawn: cw_a1, cw_a2, cw_a3, cw_gn, cw_n1 and 5 more". Without the ten cw_* lines (scratch copy, run S1) LVS passes. The whole circuit still simulates them until driver.toml takes the layout.
 90. **Open: n1 and n2 carry 736 and 758 fF of wiring against 30 fF estimated** (signoff run L1, extracted "c"): Metal2 and Metal3 stacked over every source and drain column for the 100 mA lie side by side across each stack device, about 320 fF drain to source in each. gn has 214 fF (60 estimated) and g3 331 fF (20 estimated).
 91. **The stage bench's idle-high operating point fails with the drawn n-switch** (scratch signoff sim runs G3 at sf_cold: MN3 3.496 V steady, 4.131 V peak on the first edge after idle high). ngspice reports a singular matrix at the R1/R2 unit junctions, gmin and source stepping fail, and the 10 us transient fallback leaves g3 at 6.47 V and n2 at 5.21 V against 6.64 and 5.63 V settled. Workaround: the stress bench's 100 us held idle (`optran 1 1 1 100n 100u 0`); from it the drawn block gives the schematic's figures (run G4: 3.173/3.691 V, MN3 3.667 V). Open: why 47 rhigh units in series defeat gmin stepping where three segments did not.
+
+## Duty error at 10% and 90% duty (bsd_lshift, switch buffers)
+
+Runs named here are scratch `signoff sim` runs of the pretrim_duty bench (doc/benches.md) and
+the stage bench, schematic, on commit 5069256 with the change named. D0 is the circuit before.
+
+92. **The part of the duty error that grows with distance from 50%, (e90 - e10)/2, was 0.70
+    points at ss_hot and 0.61 at fs_hot before trim** (runs D0; cal bench after trim, run CI5:
+    0.63 and 0.56; budget 0.35). At 10% the rising edge is hard-switched and the falling edge
+    soft, at 90% the reverse, so e90 - e10 carries both dead times and the extra time of both
+    hard edges: at ss_hot OUT fell 1.98 ns later at 90% than at 10% and rose 1.09 ns earlier.
+    Dead time at the gates (ss_hot) 2.43-2.77 ns on the p side, 1.57-1.66 ns on the n side;
+    MN1's 10 um turn-on took 3.57 ns from its gate at 0.7 V to OUT at half VDDH on the hard
+    edge, against 1.40 ns on the soft one. The n-side dead time was already under 1 ns at
+    fs_hot (0.87 ns at 10%). Terms: doc/bsd_lshift.md, "Duty error at 10% and 90%".
+93. **Attempt 1: a faster hard edge and a shorter p-side dead time missed the budget** (runs D1:
+    XB4P of bsd_nswitch 20 um, stage c's mirror XMCC 2 um, stage e's MIM 1.75 x 3.25 um).
+    Spread 0.526 points at ss_hot (e10 -0.014, e90 +1.038), 0.440 at fs_hot, 0.237 at ff_cold;
+    MN1's hard edge 3.57 to 2.46 ns at ss_hot; p-side dead time 1.007 ns at ff_cold, 1.79 ns at
+    ss_hot; n-side 0.92 ns at fs_hot, 1.82 ns at ss_hot. Cause: every delay that sets a dead
+    time (stage c and e on the core rail, the latches, both buffers) is 1.6-1.8 times longer at
+    ss_hot than at the corner that sets its least value (ff_cold for p, fs_hot for n, where the
+    PMOS-limited p-off path runs 1.7 ns behind the n-on path, against 0.85 ns at ff_cold), so a
+    dead time of 1 ns there is about 1.8-2 ns at ss_hot. A 30 um XB4P took MN3 to 3.851 V on the
+    first falling edge after an idle high (stage bench at ff_cold, run S30; 3.717 V at 20 um,
+    run S20; under 3.60 V at 10 um, run S10), so the hard edge cannot go much further. Kept, with
+    margins on both dead times (XMCC 1.8 um, MIM 1.75 x 3.55 um): see 96.
+94. **Attempt 2: the n-side dead time moved from stage e into NIN's pull-up failed** (runs D2:
+    stage e without its MIM and with a 2 um mirror, XNO's PMOS 0.25 um in place of 2 um, XMCC
+    1.8 um). A PMOS-limited delay on the VIO rail is about equal at ss_hot and fs_hot, where
+    stage e is 1.34 times longer at ss_hot. NIN's rise took 3.2-3.6 ns from ncm (0.6-1.0 ns
+    before), the n-side dead time went to 1.80 ns at fs_hot and 2.51 ns at ss_hot, and the weak
+    pull-up lowered XNO's trip, so NIN fell 0.4 ns earlier and the p-side dead time grew to 2.2
+    ns; e90 +1.420 at ss_hot. Cause: the core-rail rest of the n-on path still differs between
+    ss_hot and fs_hot; sized for 1 ns at fs_hot the gain at ss_hot comes to about 0.15 ns, with
+    a 2-3 ns NIN ramp into the n-switch buffer. Dropped.
+95. **Attempt 3: trip points set on the latches' slow edges gave back what they took** (runs D3:
+    attempt 1 with XNO's NMOS 0.5 um, XSA's NMOS 1.5 um, XMCC 1.8 um, MIM 1.75 x 3.75 um). n off
+    comes on the weak rise of q1b and p on on the weak rise of q2b, so a higher XNO trip and a
+    lower XSA trip move both towards each other most where the PMOS is slow. p-side dead time
+    1.27-1.61 ns at ss_hot, spread 0.483 points there (e10 +0.074, e90 +1.039), n-side 1.03 ns
+    at fs_hot; but 0.69 ns at ff_cold. Cause: the shift was 0.52 ns at ss_hot and 0.31 ns at
+    ff_cold; stage c must give the 0.36 ns back at ff_cold (about 1.1 um for XMCC), which costs
+    about 0.43 ns at ss_hot, a net of about 0.1 ns. Dropped.
+96. **Open: (e90 - e10)/2 after trim 0.474 points at ss_hot, budget 0.35** (cal bench at ss_hot,
+    run C1, schematic: trim +2, e50 +0.099, e10 -0.320, e90 +0.629; run CI5: -0.464 / +0.790,
+    0.627 points). Kept from attempt 1 with margins: XB4P of bsd_nswitch 20 um, XMCC 1.8 um,
+    stage e's MIM 1.75 x 3.55 um. Before trim (runs D4): 0.545 points at ss_hot (D0 0.703),
+    0.455 at fs_hot (D0 0.610); dead time at the gates at least 1.07 ns (p side, ff_cold, 90%)
+    and 1.04 ns (n side, fs_hot, 10%). The common part (e90 + e10)/2 after trim is 0.155 points
+    at ss_hot, of which e50's rounding is 0.099. What is left is the dead time's corner spread
+    (each side about 1 ns over its least value at ss_hot) and the two hard edges, which the
+    stage bench's first-edge peaks hold (MN3 3.717 V, MP3 3.792 V at ff_cold). Needs: a dead
+    time that tracks the corner, either from the switch gates themselves (each switch turning
+    on once the other's gate is seen off) or from a delay that tracks the PMOS-limited p-off
+    path, and a hard-edge turn-on that is weak only until OUT has moved (new devices in the
+    switch blocks).
