@@ -11,6 +11,7 @@ xdut out pwm rst_n 0 0 0 0 0 0 0 dec vddh vio vdd 0 bsd_core
 .control
 save v(out) v(vddh) v(vio) v(vdd) v(pwm) v(xdut.nin) v(xdut.pin) v(xdut.xn.gn) v(xdut.xp.gp) v(lmid) v(xdut.vmid)
 + v(xdut.xls.d) v(xdut.xls.dd) v(xdut.xls.ncm) v(xdut.xls.pcm)
+* largest step 0.5 ns, as the pretrim deck (doc/simulation.md)
 tran 0.5n 6u
 meas tran o avg v(out) from=5u to=6u
 meas tran h avg v(vddh) from=5u to=6u
@@ -18,6 +19,7 @@ meas tran hv avg v(vddh) from=5.4u to=5.8u
 meas tran iv avg v(vio) from=5.4u to=5.8u
 meas tran cv avg v(vdd) from=5.4u to=5.8u
 meas tran dy avg v(pwm) from=5u to=6u
+* mean(OUT)/mean(VDDH pin) less PWM's own share, signed
 let duty_err_pct = 100 * (o / h - dy / cv)
 print duty_err_pct
 * edges in the period from 5.5 us

@@ -143,6 +143,22 @@ After trim, cal bench at ss_hot on D4 (run C1, schematic): trim code +2, DONE 19
 the reset release, e50 +0.099%, e10 -0.320%, e90 +0.629%: (e90 - e10)/2 0.474 points and
 (e90 + e10)/2 0.155 (run CI5: -0.464 / +0.790%, 0.627 and 0.163).
 
+Lshift bench at fs_hot on D4 (run L4, schematic; before: the Measured table above): dead time
+1.72 ns before MP1 turns on (2.12) and 0.986 ns before MN1 turns on (0.57), each at 0.6 V from
+the gate's off rail with the bench's ideal rails; trim step 0.459-0.522 ns (0.463-0.498), TH
+0.224 ns, range 14.72 ns, monotonic; rising delay 18.28 ns, falling delay 18.59 ns (17.50:
+stage e's longer MIM), OUT rising less falling -0.147 ns; static current 13.9 uA; largest
+steady 3.17 V, peak 3.33 V. pretrim_duty at ff_cold, 10% (D4): dead times 1.20 ns (p) and
+1.40 ns (n), duty error +0.138%. Not run on D4: tt and sf_cold, where the Measured table above
+has both dead times above those at ff_cold and fs_hot.
+
+Output stage held: stage bench at ff_cold (runs S10 before, S20 with XB4P 20 um; the bench drives
+NIN and PIN itself, so only XB4P bears on it): steady 3.460 V both, peak 3.792 V both (MP3,
+first rising edge after an idle low), MN3 3.717 V on the first falling edge after an idle high
+(under 3.60 V at 10 um; 3.851 V at 30 um, run S30), swing 96.84%. Stress bench at ff_cold on D4
+(run X4, schematic): steady 3.460 V, peak 3.798 V (MP3), junction 8.62 V, swing 96.85%, least
+dead time at the gates 1.166 ns (run CI5: 3.46 / 3.80 V, 1.12 ns).
+
 What the figures say:
 
 - At 10% the rising edge waits for MP1 (hard) and the falling edge follows MP1's turn-off
