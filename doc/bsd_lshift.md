@@ -149,15 +149,16 @@ the gate's off rail with the bench's ideal rails; trim step 0.459-0.522 ns (0.46
 0.224 ns, range 14.72 ns, monotonic; rising delay 18.28 ns, falling delay 18.59 ns (17.50:
 stage e's longer MIM), OUT rising less falling -0.147 ns; static current 13.9 uA; largest
 steady 3.17 V, peak 3.33 V. pretrim_duty at ff_cold, 10% (D4): dead times 1.20 ns (p) and
-1.40 ns (n), duty error +0.138%. Not run on D4: tt and sf_cold, where the Measured table above
-has both dead times above those at ff_cold and fs_hot.
+1.40 ns (n), duty error +0.138%; at sf_cold, 90% (D4): 1.54 ns (p) and 2.05 ns (n), duty error
++1.002%. Not run on D4: tt, and sf_cold at 10%.
 
 Output stage held: stage bench at ff_cold (runs S10 before, S20 with XB4P 20 um; the bench drives
 NIN and PIN itself, so only XB4P bears on it): steady 3.460 V both, peak 3.792 V both (MP3,
 first rising edge after an idle low), MN3 3.717 V on the first falling edge after an idle high
 (under 3.60 V at 10 um; 3.851 V at 30 um, run S30), swing 96.84%. Stress bench at ff_cold on D4
 (run X4, schematic): steady 3.460 V, peak 3.798 V (MP3), junction 8.62 V, swing 96.85%, least
-dead time at the gates 1.166 ns (run CI5: 3.46 / 3.80 V, 1.12 ns).
+dead time at the gates 1.166 ns (run CI5: 3.46 / 3.80 V, 1.12 ns). Efficiency bench at ss_hot on D4
+(run E4, schematic): 87.97% (run CI5: 88.1%).
 
 What the figures say:
 
