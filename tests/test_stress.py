@@ -89,6 +89,28 @@ def test_factor_and_sign_pmos_well(tmp_path):
     assert f["junction_max_v"] == pytest.approx(7.8, abs=0.005)  # n-well above substrate
 
 
+def test_pmos_well_against_the_chip_ground(tmp_path):
+    t = timebase()
+    # chip ground 0.5 V above the board's behind a package: the n-well's junction is 7.3 V, not 7.8
+    vss = np.full_like(t, 0.5)
+    vddh = np.full_like(t, 7.8)
+    rc, f, err = run(tmp_path, [pmos("xp", "vddh", "vddh", "vddh", "vddh"), nmos("xn", "vss", "vss", "vss", "vss")],
+                     ["time", "v(vddh)", "v(vss)"], [t, vddh, vss],
+                     "--t0", "0", "--peak-only", "--substrate", "sub_nowhere")
+    assert rc == 2 and not f and "sub_nowhere" in err  # a substrate net the run lacks
+    rc, f, _ = run(tmp_path, [pmos("xp", "vddh", "vddh", "vddh", "vddh"), nmos("xn", "vss", "vss", "vss", "vss")],
+                   ["time", "v(vddh)", "v(vss)"], [t, vddh, vss],
+                   "--t0", "0", "--peak-only", "--substrate", "VSS")
+    assert rc == 0
+    assert f["junction_max_v"] == pytest.approx(7.3, abs=0.005)
+    # the chip ground below the board's: the junction grows by as much
+    rc, f, _ = run(tmp_path, [pmos("xp", "vddh", "vddh", "vddh", "vddh"), nmos("xn", "vss", "vss", "vss", "vss")],
+                   ["time", "v(vddh)", "v(vss)"], [t, vddh, -vss],
+                   "--t0", "0", "--peak-only", "--substrate", "vss")
+    assert rc == 0
+    assert f["junction_max_v"] == pytest.approx(8.3, abs=0.005)
+
+
 def test_pmos_well_to_terminal_counts(tmp_path):
     t = timebase()
     # well tied to VDDH (7.8) while the source sits at 4.0: well-to-source 3.8 V

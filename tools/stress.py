@@ -11,7 +11,8 @@ Figures (volts, magnitudes):
                   averaged over the last 20% of each half period after --t0
   peak_max_v      largest instantaneous value of the same differences after --t0
   junction_max_v  largest reverse voltage of a junction to the grounded substrate:
-                  NMOS drain or source above the substrate, a PMOS n-well above it
+                  NMOS drain or source above its body, a PMOS n-well above the
+                  substrate (ground, or the chip's ground net given by --substrate)
 
 Half periods start at --t0 and follow each other every --period/2; --t0 is the
 first edge of the stimulus. With --duty D (PWM's high share) and one --idle low or
@@ -171,11 +172,12 @@ def half_windows(t, t0, period, first=0.5):
     return (ends - 0.2 * lens)[keep], ends[keep]
 
 
-def stress(devices, names, arr, t0, period=None, peak_only=False, first=0.5):
+def stress(devices, names, arr, t0, period=None, peak_only=False, first=0.5, substrate="0"):
     t = arr[:, 0]
     if t0 >= t[-1]:
         raise StressError(f"t0 {t0} is after the end of the run ({t[-1]})")
     wave = node_lookup(names, arr)
+    sub = wave(substrate)
     after = t >= t0
     if not peak_only:
         if period is None or period <= 0:
@@ -203,7 +205,7 @@ def stress(devices, names, arr, t0, period=None, peak_only=False, first=0.5):
                 if j > worst["junction"][0]:
                     worst["junction"] = (j, f"{name} v{label}")
         else:
-            j = float(np.max(nets["b"][after]))  # n-well above the grounded substrate
+            j = float(np.max((nets["b"] - sub)[after]))  # n-well above the substrate
             if j > worst["junction"][0]:
                 worst["junction"] = (j, f"{name} n-well")
     return worst
@@ -252,6 +254,8 @@ def main(argv=None):
     p.add_argument("--duty", type=float, default=0.5, help="PWM's high share of the period")
     p.add_argument("--idle", action="append", choices=["low", "high"],
                    help="PWM's level before t0, one for each --raw (needed with --duty)")
+    p.add_argument("--substrate", default="0",
+                   help="the substrate's net, where the chip's ground sits behind a package")
     p.add_argument("--report", default=os.path.join(run, "stress_worst.txt"))
     a = p.parse_args(argv)
     raws = a.raw or [os.path.join(run, "stress.raw")]
@@ -271,7 +275,8 @@ def main(argv=None):
         for raw, idle in zip(raws, idles):
             first = a.duty if idle == "low" else 1.0 - a.duty
             names, arr = read_raw(raw)
-            for key, (val, where) in stress(devices, names, arr, a.t0, a.period, a.peak_only, first).items():
+            figures = stress(devices, names, arr, a.t0, a.period, a.peak_only, first, a.substrate.lower())
+            for key, (val, where) in figures.items():
                 if val > worst[key][0] or worst[key][1] is None:
                     worst[key] = (val, f"{where} ({os.path.basename(raw)})")
             if a.settle:
