@@ -26,10 +26,11 @@
 module bsd_cal #(
     // Carrier periods each bit waits for the sensor to settle to a quarter of a trim step, at
     // the slowest sensor (ss_hot, bsd_duty's RC, notch and RC; doc/bsd_duty.md): the first
-    // decision starts from the precharge (up to 10 steps off), each later trial moves the code
-    // by 8, 4, 2, 1 steps; one period more than the step alone needs carries the last bit's
-    // quarter-step residue.
-    parameter int WAIT_B4 = 16,
+    // decision starts from the sensor's reset state (the SENSE chain empty if PWM starts at
+    // the release: 6.75 us to a quarter step at ss_hot, and the load's own fill behind it),
+    // each later trial moves the code by 8, 4, 2, 1 steps; one period more than the step alone
+    // needs carries the last bit's quarter-step residue.
+    parameter int WAIT_B4 = 30,
     parameter int WAIT_B3 = 17,
     parameter int WAIT_B2 = 15,
     parameter int WAIT_B1 = 12,
@@ -62,10 +63,17 @@ module bsd_cal #(
   logic             pwm_seen, pwm_missing;
 
   // PWM activity: a toggle flop on pwm, two synchronising flops and one edge detector on clk.
-  logic pwm_tog;
+  // The toggle's clear is rst_n retimed on clk: set with it, released on the next clk edge.
+  // Hazard: cleared by rst_n itself, the toggle was never cleared where PWM stays low in reset
+  // and rst_n is low from the start (no edge for the flop): it stayed unknown and err rose.
+  logic pwm_tog, tog_clr;
   logic [2:0] tog_sync;
-  always_ff @(posedge pwm or negedge rst_n)
-    if (!rst_n) pwm_tog <= 1'b0;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) tog_clr <= 1'b1;
+    else tog_clr <= 1'b0;
+
+  always_ff @(posedge pwm or posedge tog_clr)
+    if (tog_clr) pwm_tog <= 1'b0;
     else pwm_tog <= ~pwm_tog;
 
   always_ff @(posedge clk or negedge rst_n)

@@ -3,7 +3,9 @@
 // step while th is on), is short of the null x_null. Each case releases reset, waits for done
 // and checks the final code against the code nearest to the null, err against the case, and that
 // no output is unknown after reset. PWM runs at the carrier in phase with clk, leading or
-// lagging it by a fixed skew or jittering around both of its edges; one case stops PWM.
+// lagging it by a fixed skew or jittering around both of its edges; one case stops PWM, one
+// holds it low in reset and starts it at the release (the first case: nothing has cleared the
+// logic yet, so an unknown toggle shows).
 // Prints "failures = N" and "unknown_outputs = N"; exits non-zero on any failure.
 `timescale 1ns / 1ps
 module bsd_cal_tb;
@@ -40,9 +42,10 @@ module bsd_cal_tb;
   end
 
   task automatic run_case(input string name, input real xn, input real skew, input real jit,
-                          input bit on, input int want_code, input bit want_err);
+                          input bit on, input int want_code, input bit want_err,
+                          input bit from_release = 0);
     int t;
-    x_null = xn; skew_ns = skew; jitter_ns = jit; pwm_on = on;
+    x_null = xn; skew_ns = skew; jitter_ns = jit; pwm_on = on && !from_release;
     rst_n = 0;
     #(3 * TCLK);
     if (((^{trim, th, cmp_clk, done, err}) === 1'bx)) begin
@@ -54,6 +57,7 @@ module bsd_cal_tb;
       $display("MISS %s: reset state trim=%0d th=%b cmp_clk=%b done=%b", name, trim, th, cmp_clk, done);
     end
     @(negedge clk) rst_n = 1;
+    if (from_release) pwm_on = on;
     t = 0;
     while (!done && t < 400) begin
       @(posedge clk);
@@ -76,6 +80,7 @@ module bsd_cal_tb;
 
   initial begin
     // x_null in steps above code -16; the nearest code is round(x_null) - 16.
+    run_case("pwm from the release",    19.3, 0.3, 0.0, 1, 3, 0, 1);
     run_case("null at code 0",          16.0, 0.3, 0.0, 1, 0, 0);
     run_case("null at +3.3",            19.3, 0.3, 0.0, 1, 3, 0);
     run_case("null at +3.7",            19.7, 0.3, 0.0, 1, 4, 0);
