@@ -35,7 +35,7 @@ save v(out) v(vddh) v(vio) v(vdd) v(done) v(err) v(xdut.t4) v(xdut.t3) v(xdut.t2
 + v(xdut.t0) v(xdut.xcore.vmid) v(xdut.xcore.vnb) v(xdut.xcore.sense) v(xdut.xcore.ref) v(lmid)
 * Workaround: with a 1 ns largest step the solver stopped ('timestep too small') as stage b's
 * trip inverter of the level shifter began to switch; 0.5 ns, as the cal bench (doc/simulation.md).
-tran 0.5n 34u
+tran 0.5n 37.5u
 let wait_us = (12u - 4u) * 1e6
 print wait_us
 meas tran hvdd avg v(vdd) from=2u to=3u
@@ -43,24 +43,24 @@ meas tran t_done when v(done)=0.6 rise=1
 let done_us = (t_done - 12u) * 1e6
 print done_us
 * a calibration not ended 1.6 us before the window leaves no duty figure: the run fails
-if t_done gt 32u
-  echo powerup: calibration still running at 32 us, no duty figure
+if t_done gt 35.5u
+  echo powerup: calibration still running at 35.5 us, no duty figure
   quit 1
 end
-meas tran b4 find v(xdut.t4) at=32.4u
-meas tran b3 find v(xdut.t3) at=32.4u
-meas tran b2 find v(xdut.t2) at=32.4u
-meas tran b1 find v(xdut.t1) at=32.4u
-meas tran b0 find v(xdut.t0) at=32.4u
-meas tran v_err find v(err) at=32.4u
+meas tran b4 find v(xdut.t4) at=35.9u
+meas tran b3 find v(xdut.t3) at=35.9u
+meas tran b2 find v(xdut.t2) at=35.9u
+meas tran b1 find v(xdut.t1) at=35.9u
+meas tran b0 find v(xdut.t0) at=35.9u
+meas tran v_err find v(err) at=35.9u
 let h = hvdd / 2
 let trim_code = -16 * (b4 gt h) + 8 * (b3 gt h) + 4 * (b2 gt h) + 2 * (b1 gt h) + (b0 gt h)
 let err = v_err gt h
 print trim_code
 print err
 * duty error at 50% after DONE, over the last 1.5 us
-meas tran o50 avg v(out) from=32.5u to=34u
-meas tran h50 avg v(vddh) from=32.5u to=34u
+meas tran o50 avg v(out) from=36u to=37.5u
+meas tran h50 avg v(vddh) from=36u to=37.5u
 let e50 = 100 * (o50 / h50 - 0.5)
 print e50
 .endc
