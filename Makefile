@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 VVP     := build/rtl/bsd_cal.vvp
 
-.PHONY: all rtl tb sim test pytest bench corners powerup crossing layout layout-png merged clean
+.PHONY: all rtl tb sim test pytest bench corners powerup package crossing layout layout-png merged clean
 
 all: rtl
 
@@ -45,6 +45,13 @@ corners: rtl
 # power-up to DONE in one run, outside CI (about as long as the cal bench)
 powerup: rtl
 	$(SIGNOFF) sim signoff/driver.toml powerup --corner $(CORNER) --out build/powerup.$(CORNER)
+
+# the stage behind its package at the five corners, each its own folder, outside CI (make -j2 package)
+PACKAGE_CORNERS := tt ss_hot sf_cold ff_cold fs_hot
+package: $(addprefix package-,$(PACKAGE_CORNERS))
+
+package-%:
+	$(SIGNOFF) sim signoff/driver.toml stage_package --corner $* --out build/package.$*
 
 # one bench at one crossing, outside CI
 crossing: rtl

@@ -9,6 +9,14 @@ xb   VDDH VIO VSS VMID VCAS VNB VMID bsd_bias   $ VMS joined to VMID: the loop s
 xd   OUT VDDH VSS RST_N SENSE REF VDD VIO bsd_duty
 xc   SENSE REF CMPCLK DEC VDD VIO VSS bsd_comp
 xcvio VIO VSS cap_cmim w=258u l=258u   $ 100 pF: MN1 gate charge, dip < 0.1 V an edge
+* VDDH-to-VSS decoupling beside the output stack, 500 pF in four units: behind a package the
+* edge currents into VSS close on chip instead of through the VSS pad
+* Hazard: behind a package the chip's VSS rings against VIO at about 500 MHz (xcvio with the VIO
+* and VSS bond wires); 500 pF is the knee of that peak (doc/failures.md, package).
+xcdd1 VDDH VSS cap_cmim w=288u l=288u   $ 125 pF unit; bottom plate on VSS, MIM 15 V rated
+xcdd2 VDDH VSS cap_cmim w=288u l=288u
+xcdd3 VDDH VSS cap_cmim w=288u l=288u
+xcdd4 VDDH VSS cap_cmim w=288u l=288u
 * estimated wire loads between blocks until drawn, about 0.2 fF per um
 cw_nin  NIN  VSS 30f    $ lshift to n-switch, 150 um
 cw_pin  PIN  VDDH 30f   $ lshift to p-switch over the VDDH well, 150 um
