@@ -12,7 +12,8 @@ xcvio VIO VSS cap_cmim w=258u l=258u   $ 100 pF: MN1 gate charge, dip < 0.1 V an
 * VDDH-to-VSS decoupling beside the output stack, 500 pF in four units: behind a package the
 * edge currents into VSS close on chip instead of through the VSS pad
 * Hazard: behind a package the chip's VSS rings against VIO at about 500 MHz (xcvio with the VIO
-* and VSS bond wires); 500 pF is the knee of that peak (doc/failures.md, package).
+* and VSS bond wires); 500 pF is the knee of that peak (doc/failures.md, "Behind a package the
+* chip's VIO rail rang to 4.18 V over its VSS").
 xcdd1 VDDH VSS cap_cmim w=288u l=288u   $ 125 pF unit; bottom plate on VSS, MIM 15 V rated
 xcdd2 VDDH VSS cap_cmim w=288u l=288u
 xcdd3 VDDH VSS cap_cmim w=288u l=288u

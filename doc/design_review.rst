@@ -2,13 +2,15 @@ Design review table
 ===================
 
 Every finding of the plan's review (D1-D14), of the second reading of the plan (R1-R4) and of
-the review of the first cut (E1-E7), with its severity, the fix (or the reason for none), the
+the review of the first cut (E1-E7), and of the review after the corners (F2, F3, F5, F6 here),
+with its severity, the fix (or the reason for none), the
 test or run that covers it, and its current result. "Run CI5" is ``.ci/run`` on a clean clone of
 commit 8942fa1 (``signoff run signoff/driver.toml``, all five corners, schematic netlists, then
 ``signoff/nswitch.toml`` on the drawn n-switch; README.md has its table); "run CI3" the same on
 commit 4f8d752; block benches (bias, duty, comp, sense, lshift) were run with
 ``signoff sim`` and are named by bench; "scratch" runs are copies of a bench deck run by hand and
-named in doc/failures.md.
+named in doc/failures.md. Runs C1-C3, SU1-SU2, K1-K3 and FE1-FE2 are scratch ``signoff sim``
+runs of the benches as committed at each step, named in doc/failures.md and doc/benches.md.
 Failure notes are cited by their titles in doc/failures.md.
 
 Severity: *high* breaks a locked row or the device ratings; *medium* costs margin or a plan
@@ -174,3 +176,27 @@ target; *low* costs cost or clarity only.
      - see D10 and doc/simulation.md: binary trim legs, notch sensor (cal 45 to 35 us), analog trtol kept with the logic's A devices (1850 to about 1050 points a period)
      - CI log
      - run CI5: 331.7 CPU-min; see D10; pending: ci-time
+   * - F2
+     - every calibration run started with the duty sensor's dividers and filters set by .ic to their 50% averages; from the reset state, with PWM held low until RST_N rises, the first strobe (4.25 us after the release) read 0.61% duty off at ss_hot, three trim steps
+     - high
+     - the first bit waits 30 carrier periods for the sensor's fill from reset (16 before; 6.75 us to a quarter step at ss_hot, scratch duty run F1); no .ic on the sensor in the cal and cal_late benches, which start PWM at the release and share one body (benches/cal.inc); the PWM check of bsd_cal cleared from clk in reset, since a toggle cleared only by rst_n's edge stayed unknown with PWM low in reset and raised ERR (doc/failures.md, "The first decision came before the duty sensor had filled from its reset state", "ERR rose with PWM held low in reset"); calibration interface in doc/ports.md
+     - cal and cal_late benches; tb/bsd_cal_tb.sv, case "pwm from the release"
+     - cal at sf_cold, run C2: trim +3, ERR 0, e50/e10/e90 +0.054/-0.400/+0.439%, e_spread 0.420, e_common +0.020, done 23.25 us (run CI5 with the filled sensor: +3, +0.055/-0.400/+0.440%, 19.8 us); run C3 with bsd_core's VDDH decoupling: the same within 0.0001 points, 20.8 CPU-min; other corners and cal_late not run; Icarus bench 13 cases, failures 0
+   * - F3
+     - no bench had a package; behind 0.5 nH and 1 pF on each of VDDH, VSS, VIO and OUT the chip's VIO rail rang to 4.176 V over its VSS at ff_cold (bsd_bias XMNGA gate-source, the n-side buffer), the chip's VSS moving 0.375 V against the board's
+     - high
+     - stage_package bench (the stage bench behind the package, the chip's ground behind its pad, stress judged against it) as project row stage_package_peak at ff_cold, and ``make package`` at the five corners; 500 pF of VDDH-to-VSS MIM beside the stack in bsd_core (doc/failures.md, "Behind a package the chip's VIO rail rang to 4.18 V over its VSS"); the datasheet's statement of the package is not written yet
+     - stage_package bench (row stage_package_peak, ff_cold; make package)
+     - ff_cold: 4.176 V without the decoupling (run K1), 3.818 V with 500 pF (run K3), met; make package (run K4): 3.38-3.82 V at the five corners, worst ff_cold (XMNGA, VIO over VSS), 5.5-6.8 CPU-min a corner
+   * - F5
+     - VIO dropped out only while OUT was low in the start-up bench
+     - medium
+     - the start-up bench drops VIO for 10 us and restores it with PWM held high as well as with PWM low (42 us, 30.5 before)
+     - startup bench (locked row startup_stress)
+     - ff_cold, run SU2: peak 3.793 V, MP3 drain-source on the third burst after VDDH came up first (CI5: 3.81 V, same device); with OUT high and VIO absent MN2 holds 3.18 V drain-source and peaks at 3.28 V as VIO falls (run SU1), not the 3.7-3.86 V expected; 7.3 CPU-min (7.4 a corner for the 30.5 us bench in CI5); other corners not run
+   * - F6
+     - the planted p-switch capacitor swap reran the whole-circuit stress bench at five corners, 75 CPU-min of CI
+     - low
+     - first_edges bench (the output stage from a held idle low and high, 500 ns each, peak stress) as project row first_edges_peak at the five corners; the fault pswitch_c_swap aimed at it
+     - first_edges bench; [[fault]] pswitch_c_swap in signoff/driver.toml
+     - runs FE1 (design) and FE2 (patched copy), five corners: 3.31-3.79 V met (ff_cold 3.792 V, MP3) against 4.82-5.91 V with the fault (M4P drain-source), about 12 CPU-s a run against 14.5-17 CPU-min on the stress bench

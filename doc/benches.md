@@ -59,30 +59,45 @@ Earlier run: with the p-switch held off instead, the margin was 3 deg higher at 
 
 ## cal
 
-The whole circuit (bsd_top, the logic in d_cosim) at 4 MHz. Reset is released at 1 us; the duty
-sensor's dividers and filters start at their 50% averages, as the calibration interface asks
-(PWM running before RST_N rises). PWM is a 50% square wave in phase with CLK until t10 = 24 us,
-then, with the trim held, 10% for 5 us and 90% for 6 us: three pulse sources in series, each 0
-outside its burst. 35 us run.
+The whole circuit (bsd_top, the logic in d_cosim) at 4 MHz, from the state that the chip has at
+RST_N's release: PWM held low until the release at 1 us (the load empty, as after an idle low;
+the duty sensor from its operating point in reset, with no .ic), then a 50% square wave in phase
+with CLK until t10 = 27.5 us, then, with the trim held, 10% for 5 us and 90% for 6 us: three
+pulse sources in series, each 0 outside its burst. 38.5 us run. The bias rails keep their .ic
+(VMID, VCAS, VNB at their levels): the powerup bench shows that start right (run P2,
+doc/ports.md). The deck is benches/cal.inc with tskew = 0 (PWM's delay behind CLK).
 
 The load's 100 ohm and 10 nF settle in 1 us steps, so the 10% and 90% windows are each judged
 over their last 1 us (4 periods), 4 and 5 time constants after their duty step; the 50% figure
 over the 1.5 us before t10, after DONE. The duty error of a window is
 mean(OUT)/mean(VDDH pin) - duty.
 
-Prints done_us (DONE from the reset release), trim_code and err (read at 22.45 us), e50, e10,
-e90 (signed, %), duty_err_pct (the largest magnitude of the three), and vmid_min_v, vmid_avg_v
-over 2-35 us. A calibration not ended by t10 - 1.6 us leaves no duty figure: the run fails.
+Prints done_us (DONE from the reset release), trim_code and err (read at 25.95 us), e50, e10,
+e90 (signed, %), e_spread_pct = (e90 - e10)/2 (the part that grows with distance from 50%
+duty) and e_common_pct = (e90 + e10)/2 (the part common to both windows), both signed,
+duty_err_pct (the largest magnitude of e50, e10, e90), and vmid_min_v, vmid_avg_v over
+2-38.5 us. A calibration not ended by t10 - 1.6 us leaves no duty figure: the run fails.
 
-Largest step 0.5 ns (`tran 0.5n 35u`): with 1 ns the run stopped on 'timestep too small' at
+Start and length, before and after (sf_cold, schematic): the 35 us bench with every divider and
+filter node of the sensor set by .ic to its 50% average and PWM from t = 0 (run CI5, the first
+bit's wait 16 periods): trim +3, e50/e10/e90 +0.055/-0.400/+0.440%, done 19.8 us. From the
+reset state with PWM from the release and the first wait 30 periods (scratch signoff sim run C1
+in this worktree): trim +3, +0.0547/-0.3999/+0.4398%, e_spread 0.420, e_common +0.020, done
+23.25 us, 19.0 CPU-min; ERR read 1 there, since the logic's PWM check had never been cleared
+(doc/failures.md, "ERR rose with PWM held low in reset"). Run C2 with the mended logic: trim +3,
+ERR 0, +0.054/-0.400/+0.439%, done 23.25 us, 18.6 CPU-min. Run C3 with bsd_core's VDDH
+decoupling: trim +3, ERR 0, +0.054/-0.400/+0.439%, e_spread 0.420, e_common +0.020, done 23.25 us, 20.8 CPU-min.
+
+Largest step 0.5 ns (`tran 0.5n 38.5u`): with 1 ns the run stopped on 'timestep too small' at
 ff_cold (9.137 us) and fs_hot (10.639 us), 11-14 ns after a PWM falling edge, as the level
 shifter's stage-b trip inverter began to switch (doc/simulation.md, cal bench stops).
 
 ## cal_late
 
-The cal bench with PWM 10 ns (tskew) behind CLK during the search, the 10% and 90% bursts as in
-cal: the calibration interface's tolerance to skew (design review E6). Prints the same figures
-as cal; a project figure, no row.
+The cal bench with PWM 10 ns (tskew) behind CLK from the release on, the 10% and 90% bursts as
+in cal: the calibration interface's tolerance to skew (design review E6). The deck sets
+tskew = 10 ns and includes benches/cal.inc, the cal bench's body, so the two measure the same
+way. Prints the same figures as cal; a project figure, no row.
 
 ## comp
 
@@ -213,11 +228,12 @@ hence the settling pulse before the first code.
 
 The whole circuit with the logic in d_cosim, from zero supplies: VDD 0-0.5 us, VIO 0.5-1.5 us,
 VDDH 2-4 us, each through the board's trace and decoupling; PWM and CLK at 4 MHz, in phase, 50%,
-from 0.5 us; RST_N released at 12 us (8 us after VDDH is up); 34 us with a 0.5 ns largest step.
-The load starts empty. Prints wait_us (reset release after VDDH up), done_us (DONE after the
-release), trim_code, err and e50 (duty error at 50% over the last 1.5 us, signed). A calibration
-not ended by 32 us fails the run. No row: `make powerup` runs it outside CI (about 15-17 CPU-min
-at tt). Results: doc/ports.md, calibration interface.
+from 0.5 us; RST_N released at 12 us (8 us after VDDH is up); 37.5 us with a 0.5 ns largest
+step (34 us before the first bit's wait grew from 16 to 30 periods). The load starts empty.
+Prints wait_us (reset release after VDDH up), done_us (DONE after the release), trim_code, err
+and e50 (duty error at 50% over the last 1.5 us, signed). A calibration not ended by 35.5 us
+fails the run. No row: `make powerup` runs it outside CI (about 15-17 CPU-min at tt before the
+longer wait; not run since). Results: doc/ports.md, calibration interface.
 
 ## pretrim
 
@@ -292,27 +308,79 @@ bsd_nswitch's M4A/M4B: steady 3.173 V (bsd_bias XMPOC), peak 3.691 V (MP2 drain-
 rising edge after an idle low), MN3 3.674 V on the first falling edge after an idle high,
 drift 0.01/0.02 mV, 137 s CPU.
 
+## stage_package
+
+The stage bench (two runs of 6 us at 10 MHz, from the idle low and the idle high, sources and
+post script as in stage) behind a package: 0.5 nH in series with each pad (VDDH, VSS, VIO,
+OUT) and 1 pF from the pad's chip side to the chip's ground; the VSS pad's 1 pF goes to the
+board's ground. The chip's ground VSS is its own node behind the VSS pad: every block takes its
+body ties and returns from its VSS port. The board keeps the supplies' 0.2 ohm and decoupling;
+the load (100 ohm, 10 nF, 20 pF) sits on the board side of the OUT pad. The chip side carries
+bsd_core's decoupling as MIMs of the same size: VIO 100 pF, VDDH to VSS 500 pF beside the stack. NIN's
+source sits on the chip's ground, PIN's on VMID.
+
+Prints swing_pct (at the board's pin, the smaller of the two runs, last 2 periods), out_peak_v
+(OUT's highest on the chip) and vss_bounce_v (the chip ground's largest excursion from the
+board's). tools/stress.py judges both runs as in stage, with --substrate vss (the PMOS n-wells'
+junction against the chip's ground): peak_max_v is the project row stage_package_peak, at most
+3.9 V at ff_cold. `make -j2 package` runs the five corners, each in build/package.CORNER.
+
+Figures of `make package` (run K4, schematic, with bsd_core's 500 pF VDDH decoupling; CPU time
+of the bench):
+
+| corner | steady (V) | peak (V) | VSS bounce (V) | OUT on chip (V) | swing (%) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 3.307 bsd_bias XMPS | 3.539 bsd_bias XMNGA (VIO over VSS) | 0.156 | 7.91 | 97.1 | 408 |
+| ss_hot | 3.171 n-switch XM5 | 3.376 n-side buffer XB4P | 0.091 | 7.27 | 94.5 | 330 |
+| sf_cold | 3.173 bsd_bias XMPOC | 3.669 MN3, first edge after idle high | 0.170 | 8.47 | 97.9 | 352 |
+| ff_cold | 3.462 bsd_bias XMNO | 3.818 bsd_bias XMNGA (VIO over VSS) | 0.207 | 8.49 | 99.6 | 345 |
+| fs_hot | 3.175 p-side buffer XB3P | 3.596 MP3 | 0.120 | 8.48 | 95.3 | 336 |
+
+Without the decoupling, ff_cold (run K1): peak 4.176 V at XMNGA, VSS bounce 0.375 V, OUT on the
+chip 8.60 V, 380 s (doc/failures.md, "Behind a package the chip's VIO rail rang to 4.18 V over
+its VSS").
+
+## first_edges
+
+The output stage (bsd_bias, bsd_nswitch, bsd_pswitch with the stage bench's drive: NIN 0/VIO and
+PIN on VMID through 100 ohm, 0.5 ns edges, 2 ns dead time each edge) from the operating point
+with the sources held, then its first edges at 10 MHz: run 1 from the idle low, run 2 from the
+idle high, 500 ns each, supplies and load as in stage. tools/stress.py --peak-only judges every
+sg13_hv device over both runs: peak_max_v is the project row first_edges_peak, at most 3.9 V at
+the five corners, and the planted fault pswitch_c_swap's target. The deck prints out_over_v
+(OUT's highest less VDDH, idle low) and out_under_v (OUT's lowest below ground, idle high),
+signed. About 12 CPU-s a corner.
+
 ## startup
 
-One 30.5 us transient of the whole circuit held in reset (trim 0), CLK static, 0.5 ns largest
+One 42 us transient of the whole circuit held in reset (trim 0), CLK static, 0.5 ns largest
 step (with 1 ns it stopped at ff_cold and sf_cold on the stage-b solver stop, doc/failures.md):
 
 - 0-0.5 us VDD up; 0.5-1.5 us VIO up; 2-4 us VDDH up (VIO first);
 - 4.5-6 us PWM at 10 MHz (15 periods): swing_pct over 5.5-6 us;
-- 7-7.5 us VIO falls to 0, held 10 us with VDDH up, back at 17.5-18 us; 18.5-19.5 us PWM at
-  10 MHz;
-- 20-20.5 us VIO falls, 21-23 us VDDH falls (all off but the core);
-- 24-26 us VDDH up first; 27-28 us VIO up; 29-30 us PWM at 10 MHz.
+- PWM low (n-switch on): 6.5-7 us VIO falls to 0, held 10 us with VDDH up, back at 17-17.5 us;
+- PWM high from 18 us (p-switch on, OUT high): 18.5-19 us VIO falls, held 10 us with VDDH up,
+  back at 29-29.5 us; PWM low at 29.95 us; 30-31 us PWM at 10 MHz;
+- 31.5-32 us VIO falls, 32.5-34.5 us VDDH falls (all off but the core);
+- 35.5-37.5 us VDDH up first; 38.5-39.5 us VIO up; 40.5-41.5 us PWM at 10 MHz.
 
-PWM is held low between bursts (n-switch on). Every node and the flattened device list go to the
-run folder; tools/stress.py --peak-only (the post script) judges every sg13_hv device over the
-whole run: peak_max_v, junction_max_v. The deck prints swing_pct and peak_vddh_ma, the largest
-current into the IP's VDDH pin (the on-chip decoupling's charging included), and measures the
-swing of the second and third bursts.
+PWM is low between bursts (n-switch on) but for the hold high over the second VIO drop. Every
+node and the flattened device list go to the run folder; tools/stress.py --peak-only (the post
+script) judges every sg13_hv device over the whole run: peak_max_v, junction_max_v. The deck
+prints swing_pct and peak_vddh_ma, the largest current into the IP's VDDH pin (the on-chip
+decoupling's charging included), and measures the swing of the second and third bursts.
 
-Hazard: the largest step is 1 ns. Where a current-starved node of the level shifter ramps for
-tens of ns at that step and its trip inverter begins to switch, ngspice can cut the step to
-1.25e-21 s and stop ('trouble with node vddh'); see doc/bsd_lshift.md, numerical stops.
+Length: the 30.5 us bench dropped VIO only with PWM low. The second drop, with OUT high, adds
+11.5 us; at ff_cold the 42 us run took 7.6 CPU-min (7.4 a corner for 30.5 us in run CI5), since
+the spells without VIO switch nothing. Scratch signoff sim run SU1 at ff_cold (schematic):
+peak 3.793 V, MP3 drain-source on the third burst after VDDH came up first (CI5: 3.81 V, same
+device); with OUT high and VIO absent MN2 holds 3.18 V drain-source (n2 5.67 V, n1 2.49 V, VNB
+3.05 V) and peaks at 3.28 V as VIO falls, MP3 3.62 V on PWM's rise at 18 us. Run SU2, with
+bsd_core's VDDH decoupling: the same peak and device, 7.3 CPU-min.
+
+Hazard: at a 1 ns largest step, where a current-starved node of the level shifter ramps for
+tens of ns and its trip inverter begins to switch, ngspice can cut the step to 1.25e-21 s and
+stop ('trouble with node vddh'); see doc/bsd_lshift.md, numerical stops.
 
 ## stress
 

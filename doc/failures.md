@@ -140,3 +140,9 @@ Each entry: what failed, the cause, the fix. Figures are from schematic runs at 
 89. **Open: LVS refuses the schematic's estimated wire loads** (signoff run L1): "the schematic holds ideal elements, which can't be drawn: cw_a1, cw_a2, cw_a3, cw_gn, cw_n1 and 5 more". Without the ten cw_* lines (scratch copy, run S1) LVS passes. The whole circuit still simulates them until driver.toml takes the layout.
 90. **Open: n1 and n2 carry 736 and 758 fF of wiring against 30 fF estimated** (signoff run L1, extracted "c"): Metal2 and Metal3 stacked over every source and drain column for the 100 mA lie side by side across each stack device, about 320 fF drain to source in each. gn has 214 fF (60 estimated) and g3 331 fF (20 estimated).
 91. **The stage bench's idle-high operating point fails with the drawn n-switch** (scratch signoff sim runs G3 at sf_cold: MN3 3.496 V steady, 4.131 V peak on the first edge after idle high). ngspice reports a singular matrix at the R1/R2 unit junctions, gmin and source stepping fail, and the 10 us transient fallback leaves g3 at 6.47 V and n2 at 5.21 V against 6.64 and 5.63 V settled. Workaround: the stress bench's 100 us held idle (`optran 1 1 1 100n 100u 0`); from it the drawn block gives the schematic's figures (run G4: 3.173/3.691 V, MN3 3.667 V). Open: why 47 rhigh units in series defeat gmin stepping where three segments did not.
+
+## Fifth round: the sensor's reset state, the package
+
+92. **The first decision came before the duty sensor had filled from its reset state** (design review F2). The cal benches had set every divider and filter node of the sensor by .ic to its 50% average; with PWM held low until RST_N rises, the SENSE chain starts empty, 50% duty off, while the first bit waited 16 carrier periods (first strobe 4.25 us after the release), sized for a chain 10 trim steps off. Scratch duty run F1 at ss_hot, the slowest sensor (PWM from the release, no .ic): SENSE - REF came within a quarter trim step of its final value 6.75 us after the release, and read 0.61% duty off at 4.25 us, three trim steps. Fix: the first bit waits 30 periods (first strobe 7.75 us after the release; the load's own fill from empty, 1 us, lies behind the sensor's); DONE 23.75 us after the release in tb/bsd_cal_tb.sv (20.25 before). The cal and cal_late benches now start PWM at the release with no .ic on the sensor. cal at sf_cold (scratch signoff sim runs, schematic): run CI5 with the filled sensor, trim +3, e50/e10/e90 +0.055/-0.400/+0.440%, done 19.8 us; run C2 from the reset state, trim +3, +0.054/-0.400/+0.439%, done 23.25 us, 18.6 CPU-min.
+93. **ERR rose with PWM held low in reset** (cal bench run C1 at sf_cold, PWM from the release: trim +3, ERR 1). Cause: the PWM-activity toggle of bsd_cal was cleared by rst_n only on an event, rst_n's fall or a PWM edge while rst_n was low; rst_n low from t = 0 gives the flop no event and PWM held low gives none either, so in simulation the toggle stayed unknown, no bit's wait saw PWM activity and pwm_missing rose. Fix: the toggle's clear is rst_n retimed on clk (set with rst_n, released on the next clk edge), which the running clock sets in reset; the Icarus bench's new first case, PWM low in reset and started at the release, fails on the old logic (err 1) and passes (err 0). Run C2: ERR 0, trim and windows as in C1 within 0.0005 points.
+94. **Behind a package the chip's VIO rail rang to 4.18 V over its VSS** (design review F3; stage_package bench at ff_cold, 0.5 nH and 1 pF on each of VDDH, VSS, VIO and OUT, scratch signoff sim run K1): peak 4.176 V on the gate-source of bsd_bias XMNGA (gate on VIO, source on VSS), the same on the n-side buffer (XB1P, XB4P), every period about 3 ns after the p-side turns on; the chip's VSS moved -0.375/+0.342 V against the board's ground, VDDH over VSS reached 8.97 V and OUT on the chip 8.60 V. Cause: OUT's hard rising edge drives the self-bias capacitors returned to VSS (C2B on the p-side, C2 on the n-side) and the pad capacitance, so about 0.1 A/ns enters the chip's VSS and leaves through the VSS pad's 0.5 nH; VIO's 100 pF with the VIO and VSS bond wires is a tank at about 500 MHz (3.2 ohm) that this excites, with nothing to damp it. The stack devices stayed under 3.9 V. Fix: 500 pF of VDDH-to-VSS MIM beside the stack in bsd_core (four 125 pF units, 0.33 mm2), which closes those currents on chip. 1 us cuts of the bench at ff_cold (scratch runs K2): 4.164 V with none, 3.980 V with 250 pF, 3.815 V with 500 pF, 3.781 V with 750 pF; the whole bench with 500 pF (run K3): 3.818 V, still XMNGA, the chip's VSS within 0.21 V of the board's, OUT on the chip 8.49 V. Open: the VIO tank stays undamped, and the whole-circuit benches and the stage bench have ideal pads.

@@ -7,11 +7,11 @@ reason follows.
 |---|---|---|
 | bsd_lshift | PWM T4 T3 T2 T1 T0 TH NIN PIN VDD VIO VDDH VMID VCAS VSS | none; the upper latch's middle static pull-downs (XSA2, XSB2) take 0.45 VDDH from an internal divider, so that with VIO absent and VDDH up they hold (VNB at VDDH/3 left XSB2 VDDH/2 drain-source; doc/failures.md) |
 | bsd_nswitch | OUT NIN VIO VSS VNB | VNB added: MN2's gate and g3's on-bias and return take the n-side fixed bias from bsd_bias, max(VIO, VDDH/3), so that the stack stays biased with VIO absent (D4); VIO still feeds the buffer |
-| bsd_pswitch | OUT PIN VDDH VMID | none; the substrate ties inside (buffer NMOS bodies, M4P's body, resistor bodies) go to the global ground node 0, the grounded substrate |
+| bsd_pswitch | OUT PIN VDDH VMID VSS | VSS added: the substrate ties inside (buffer NMOS bodies, M4P's body, resistor bodies) and C2's return go to the chip's ground through a port, never the global node 0, so that a package can sit between the chip's ground and the board's |
 | bsd_bias | VDDH VIO VSS VMID VCAS VNB VMS | VNB added (above); VMS, the VMID loop's sense input (a gate), joined to VMID in bsd_core, so that the bias_loop bench can break the loop there |
 | bsd_duty | OUT VDDH VSS RST_N SENSE REF VDD VIO | RST becomes RST_N, core-level and active low like the top's reset; VDD and VIO added for its own core-to-VIO up-shifter, which drives the SENSE-to-REF tie switch at about 1.3 V |
 | bsd_comp | INP INN CLK DEC VDD VIO VSS | none |
-| bsd_core | OUT PWM RST_N T4 T3 T2 T1 T0 TH CMPCLK DEC VDDH VIO VDD VSS | new level: the six leaves, the VIO decoupling and the wire loads between blocks, below the logic; benches that hold the logic in reset tie T4..T0, TH, CMPCLK at their reset levels (0) and run without d_cosim |
+| bsd_core | OUT PWM RST_N T4 T3 T2 T1 T0 TH CMPCLK DEC VDDH VIO VDD VSS | new level: the six leaves, the VIO decoupling, 500 pF of VDDH-to-VSS decoupling beside the output stack (stage_package bench, doc/failures.md) and the wire loads between blocks, below the logic; benches that hold the logic in reset tie T4..T0, TH, CMPCLK at their reset levels (0) and run without d_cosim |
 | bsd_top | OUT PWM CLK RST_N DONE ERR VDDH VIO VDD VSS | none; bsd_cal_x over bsd_core |
 | bsd_cal (SystemVerilog) | clk rst_n pwm dec / trim[4:0] th cmp_clk done err | none; parameters WAIT_B4..WAIT_B0 (carrier periods each bit waits) |
 | bsd_cal_x (rtl/bsd_cal.spice) | CLK RST_N PWM DEC T4 T3 T2 T1 T0 TH CMPCLK DONE ERR VDD VSS | the logic's view for ngspice: d_cosim with input bridges at VDD/2 and each output through one core inverter |
@@ -25,17 +25,22 @@ run; signoff/pending, min-pulse-width).
 
 ## Calibration interface
 
-- Before RST_N rises, PWM runs as a 50% square wave in phase with CLK for at least 8 us (scratch
-  runs of bsd_duty at ss_hot, its slowest corner, with 4, 6 and 8 us of PWM before RST_N: the
-  first decision settled as from a filled start; doc/bsd_duty.md), and the supplies have been up
-  for at least the settling time of the bias rails.
-- Least wait from supplies-up to RST_N rising: 8 us after VDDH reaches its level, with PWM
-  running from VDD's ramp (the sensor's fill, which is longer than the bias rails' settling).
-  Shown at tt by one run from zero supplies (powerup bench, `make powerup`, run P2 on the design
-  of commit 15e3728, schematic): reset released 8 us after VDDH was up, DONE 19.75 us after it,
-  trim +2 and e50 +0.067%, against +2 and +0.072% in the cal bench's filled start (run CI2).
-  Run P1 on the design of commit dc9b048 gave +2 and +0.074%. Not run at the other corners; the
-  8 us fill comes from the sensor's slowest corner (ss_hot).
+- PWM runs as a 50% square wave in phase with CLK from RST_N's rise at the latest; it may start
+  earlier, or be held low until the rise. The search's first bit waits 30 carrier periods
+  (7.5 us) for the duty sensor to fill from its reset state: with PWM held low before the
+  release the SENSE chain starts empty, and a scratch duty run at ss_hot, the slowest sensor
+  (PWM from the release, no .ic), came within a quarter trim step after 6.75 us; the load's own
+  fill (100 ohm, 10 nF, empty after an idle low) lies behind it. The cal and cal_late benches
+  start PWM at the release with the sensor and the load from their reset state: at sf_cold
+  (run C3) DONE 23.25 us after the release, trim +3 and the windows within 0.002 points of the
+  filled start of run CI5 (doc/benches.md, cal); not run at the other corners.
+- The supplies have been up for at least the settling time of the bias rails before RST_N
+  rises: 8 us after VDDH reaches its level. Shown at tt by one run from zero supplies (powerup
+  bench, `make powerup`, run P2 on the design of commit 15e3728, schematic, with PWM running
+  from VDD's ramp and the first bit's former 16-period wait): reset released 8 us after VDDH was
+  up, DONE 19.75 us after it, trim +2 and e50 +0.067%, against +2 and +0.072% in the cal
+  bench's filled start (run CI2). Run P1 on the design of commit dc9b048 gave +2 and +0.074%.
+  Not run at the other corners, nor with the 30-period first wait.
 - During the search (RST_N high until DONE) PWM stays a 50% square wave in phase with CLK: the
   comparator strobes on CLK's rising edge; the sensor's notch at the carrier makes the strobe's
   phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). Tolerance: PWM within
