@@ -9,7 +9,7 @@ commit 8942fa1 (``signoff run signoff/driver.toml``, all five corners, schematic
 ``signoff/nswitch.toml`` on the drawn n-switch; README.md has its table); "run CI3" the same on
 commit 4f8d752; block benches (bias, duty, comp, sense, lshift) were run with
 ``signoff sim`` and are named by bench; "scratch" runs are copies of a bench deck run by hand and
-named in doc/failures.md. Runs C1-C3, SU1-SU2, K1-K3 and FE1-FE2 are scratch ``signoff sim``
+named in doc/failures.md. Runs C1-C3, CL1, P3, SU1-SU2, K1-K4 and FE1-FE2 are scratch ``signoff sim``
 runs of the benches as committed at each step, named in doc/failures.md and doc/benches.md.
 Failure notes are cited by their titles in doc/failures.md.
 
@@ -181,7 +181,7 @@ target; *low* costs cost or clarity only.
      - high
      - the first bit waits 30 carrier periods for the sensor's fill from reset (16 before; 6.75 us to a quarter step at ss_hot, scratch duty run F1); no .ic on the sensor in the cal and cal_late benches, which start PWM at the release and share one body (benches/cal.inc); the PWM check of bsd_cal cleared from clk in reset, since a toggle cleared only by rst_n's edge stayed unknown with PWM low in reset and raised ERR (doc/failures.md, "The first decision came before the duty sensor had filled from its reset state", "ERR rose with PWM held low in reset"); calibration interface in doc/ports.md
      - cal and cal_late benches; tb/bsd_cal_tb.sv, case "pwm from the release"
-     - cal at sf_cold, run C2: trim +3, ERR 0, e50/e10/e90 +0.054/-0.400/+0.439%, e_spread 0.420, e_common +0.020, done 23.25 us (run CI5 with the filled sensor: +3, +0.055/-0.400/+0.440%, 19.8 us); run C3 with bsd_core's VDDH decoupling: the same within 0.0001 points, 20.8 CPU-min; other corners and cal_late not run; Icarus bench 13 cases, failures 0
+     - cal at sf_cold, run C2: trim +3, ERR 0, e50/e10/e90 +0.054/-0.400/+0.439%, e_spread 0.420, e_common +0.020, done 23.25 us (run CI5 with the filled sensor: +3, +0.055/-0.400/+0.440%, 19.8 us); run C3 with bsd_core's VDDH decoupling: the same within 0.0001 points, 20.8 CPU-min; cal_late at tt (run CL1): trim +2, ERR 0, +0.065/-0.340/+0.490%, as cal in run CI5; powerup at tt (run P3): trim +2, ERR 0, e50 +0.070%; other corners not run; Icarus bench 13 cases, failures 0
    * - F3
      - no bench had a package; behind 0.5 nH and 1 pF on each of VDDH, VSS, VIO and OUT the chip's VIO rail rang to 4.176 V over its VSS at ff_cold (bsd_bias XMNGA gate-source, the n-side buffer), the chip's VSS moving 0.375 V against the board's
      - high

@@ -97,7 +97,9 @@ shifter's stage-b trip inverter began to switch (doc/simulation.md, cal bench st
 The cal bench with PWM 10 ns (tskew) behind CLK from the release on, the 10% and 90% bursts as
 in cal: the calibration interface's tolerance to skew (design review E6). The deck sets
 tskew = 10 ns and includes benches/cal.inc, the cal bench's body, so the two measure the same
-way. Prints the same figures as cal; a project figure, no row.
+way. Prints the same figures as cal; a project figure, no row. Run CL1 at tt (scratch signoff
+sim run, PWM from the release, schematic): trim +2, ERR 0, e50/e10/e90 +0.065/-0.340/+0.490%,
+done 23.25 us, 19.6 CPU-min, against +2 and +0.067/-0.340/+0.490% in phase (cal, run CI5).
 
 ## comp
 
@@ -232,8 +234,9 @@ from 0.5 us; RST_N released at 12 us (8 us after VDDH is up); 37.5 us with a 0.5
 step (34 us before the first bit's wait grew from 16 to 30 periods). The load starts empty.
 Prints wait_us (reset release after VDDH up), done_us (DONE after the release), trim_code, err
 and e50 (duty error at 50% over the last 1.5 us, signed). A calibration not ended by 35.5 us
-fails the run. No row: `make powerup` runs it outside CI (about 15-17 CPU-min at tt before the
-longer wait; not run since). Results: doc/ports.md, calibration interface.
+fails the run. No row: `make powerup` runs it outside CI (19.0 CPU-min at tt, run P3: wait 8 us,
+DONE 23.25 us after the release, trim +2, ERR 0, e50 +0.070%). Results: doc/ports.md,
+calibration interface.
 
 ## pretrim
 

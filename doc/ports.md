@@ -40,7 +40,8 @@ run; signoff/pending, min-pulse-width).
   from VDD's ramp and the first bit's former 16-period wait): reset released 8 us after VDDH was
   up, DONE 19.75 us after it, trim +2 and e50 +0.067%, against +2 and +0.072% in the cal
   bench's filled start (run CI2). Run P1 on the design of commit dc9b048 gave +2 and +0.074%.
-  Not run at the other corners, nor with the 30-period first wait.
+  With the 30-period first wait (run P3, tt): DONE 23.25 us after the release, trim +2, ERR 0,
+  e50 +0.070%. Not run at the other corners.
 - During the search (RST_N high until DONE) PWM stays a 50% square wave in phase with CLK: the
   comparator strobes on CLK's rising edge; the sensor's notch at the carrier makes the strobe's
   phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). Tolerance: PWM within
