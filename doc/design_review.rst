@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Every finding of the plan's review (D1-D14), of the second reading of the plan (R1-R4) and of
-the review of the first cut (E1-E7), and of the review after the corners (F2, F3, F5, F6 here),
+the review of the first cut (E1-E7), and of the review of the corners landing (F1-F6),
 with its severity, the fix (or the reason for none), the
 test or run that covers it, and its current result. "Run CI5" is ``.ci/run`` on a clean clone of
 commit 8942fa1 (``signoff run signoff/driver.toml``, all five corners, schematic netlists, then
@@ -10,7 +10,9 @@ commit 8942fa1 (``signoff run signoff/driver.toml``, all five corners, schematic
 commit 4f8d752; block benches (bias, duty, comp, sense, lshift) were run with
 ``signoff sim`` and are named by bench; "scratch" runs are copies of a bench deck run by hand and
 named in doc/failures.md. Runs C1-C3, CL1, P3, SU1-SU2, K1-K4 and FE1-FE2 are scratch ``signoff sim``
-runs of the benches as committed at each step, named in doc/failures.md and doc/benches.md.
+runs of the benches as committed at each step, named in doc/failures.md and doc/benches.md;
+runs D0-D4, C1 (F1) in doc/bsd_lshift.md and doc/failures.md; runs L5, E4-E7 and H1-H4 (F4) in
+doc/bsd_nswitch_layout.md; runs S-R1 to S-R5 (rshunt) in doc/simulation.md.
 Failure notes are cited by their titles in doc/failures.md.
 
 Severity: *high* breaks a locked row or the device ratings; *medium* costs margin or a plan
@@ -176,6 +178,12 @@ target; *low* costs cost or clarity only.
      - see D10 and doc/simulation.md: binary trim legs, notch sensor (cal 45 to 35 us), analog trtol kept with the logic's A devices (1850 to about 1050 points a period)
      - CI log
      - run CI5: 331.7 CPU-min; see D10; pending: ci-time
+   * - F1
+     - the duty error that grows with distance from 50% duty, (e90 - e10)/2, was 0.63 points after trim at ss_hot and 0.56 at fs_hot against a budget of 0.35, the common part 0.16 against 0.1: dead time and the slow hard-switched edges, which a rising-edge trim cannot remove
+     - high
+     - terms separated (pretrim_duty bench at 10% and 90%, dead times at the gates, each edge's delay to OUT); MN1's hard turn-on faster (XB4P 10 to 20 um, drawn), stage c's mirror 1 to 1.8 um (p-side dead time shorter), stage e's MIM 1.75 x 3.55 um (n-side dead time held at 1 ns at fs_hot); two more attempts dropped (doc/failures.md, attempts 1-3); the sense bench's seeded row also at ss_hot
+     - cal bench at five corners (prints e_spread_pct and e_common_pct); pretrim_duty bench, outside CI; sense bench at ss_hot
+     - missed after three recorded attempts: cal at ss_hot, run C1 (schematic): spread 0.474, common 0.155 points (run CI5: 0.627, 0.163); before trim (runs D4) 0.545 at ss_hot and 0.455 at fs_hot; least dead time 1.07 ns (p, ff_cold) and 1.04 ns (n, fs_hot); MN3 3.717 V on the first falling edge after idle high at ff_cold (stage, run S20); needs a dead time that tracks the corner (pending: duty-spread)
    * - F2
      - every calibration run started with the duty sensor's dividers and filters set by .ic to their 50% averages; from the reset state, with PWM held low until RST_N rises, the first strobe (4.25 us after the release) read 0.61% duty off at ss_hot, three trim steps
      - high
@@ -188,6 +196,12 @@ target; *low* costs cost or clarity only.
      - stage_package bench (the stage bench behind the package, the chip's ground behind its pad, stress judged against it) as project row stage_package_peak at ff_cold, and ``make package`` at the five corners; 500 pF of VDDH-to-VSS MIM beside the stack in bsd_core (doc/failures.md, "Behind a package the chip's VIO rail rang to 4.18 V over its VSS"); the datasheet's statement of the package is not written yet
      - stage_package bench (row stage_package_peak, ff_cold; make package)
      - ff_cold: 4.176 V without the decoupling (run K1), 3.818 V with 500 pF (run K3), met; make package (run K4): 3.38-3.82 V at the five corners, worst ff_cold (XMNGA, VIO over VSS), 5.5-6.8 CPU-min a corner
+   * - F4
+     - the drawn n-switch was not what the whole circuit simulated: no XRM, the schematic's ideal wire loads refused by LVS, a singular operating point (the transient fallback), 0.74 and 0.76 pF on n1 and n2 against 30 fF estimated
+     - high
+     - XRM drawn (12 rhigh units); the cw_* loads out of bsd_nswitch; the singular operating point traced to Magic's rhigh body nets held by 1e15 ohm alone (not the units in series) and mended in tools/merge_fingers.py, which drops nets no device touches (doc/failures.md); driver.toml takes the drawn block with parasitics c and the merged-finger netlist; layout fault nswitch_r2_short (R2's row one unit short) caught by LVS
+     - signoff/nswitch.toml (DRC, LVS, pex, ron_n, fault); every whole-circuit row with the n-switch extracted
+     - run L5 and its rerun with XB4P at 20 um: SIGNOFF PASS, LVS 24 devices match, ron_n 3.78-6.88 ohm, the fault caught; stage bench extracted against schematic: peak 3.667/3.669 V sf_cold, 3.793/3.792 V ff_cold, CPU +32-44% (runs E4-E7, H1-H4); every operating point by gmin stepping
    * - F5
      - VIO dropped out only while OUT was low in the start-up bench
      - medium
@@ -200,3 +214,9 @@ target; *low* costs cost or clarity only.
      - first_edges bench (the output stage from a held idle low and high, 500 ns each, peak stress) as project row first_edges_peak at the five corners; the fault pswitch_c_swap aimed at it
      - first_edges bench; [[fault]] pswitch_c_swap in signoff/driver.toml
      - runs FE1 (design) and FE2 (patched copy), five corners: 3.31-3.79 V met (ff_cold 3.792 V, MP3) against 4.82-5.91 V with the fault (M4P drain-source), about 12 CPU-s a run against 14.5-17 CPU-min on the stress bench
+   * - rshunt (lesser)
+     - rshunt 1 Tohm on every node decides the level of any node held only by leakage; a sound design gives the same figures with and without it
+     - medium
+     - the stage bench run at the cold corners with and without rshunt (doc/simulation.md, "rshunt against none")
+     - stage bench, scratch runs S-R1 to S-R5 (commit 5069256, schematic)
+     - stress figures within 1.1 mV with a settled start at sf_cold and ff_cold; without rshunt the idle-high operating point at sf_cold fails and the transient fallback's start reads 4.14 V, so the start, not rshunt, moves the figure; n2 while idle high moves 46-70 mV with rshunt, with no device's stress

@@ -147,6 +147,18 @@ class Block:
         self.contacts_row(x0, y0, x1, y1)
         self.rect(M1, x0, y0, x1, y1)
 
+    def res_row(self, cell, x0, y0, n, length):
+        """rhigh units side by side at 1 um pitch, one implant, EXTBlock and SalBlock over all"""
+        xs = [x0 + i * 1.0 for i in range(n)]
+        for xi in xs:
+            self.ref(cell, xi, y0)
+        xa, xz = xs[0], xs[-1]
+        self.rect(PSD, xa - 0.18, y0 - 0.61, xz + 0.68, y0 + length + 0.61)
+        self.rect(NSD, xa - 0.18, y0 - 0.61, xz + 0.68, y0 + length + 0.61)
+        self.rect(EXTB, xa - 0.2, y0 - 0.61, xz + 0.7, y0 + length + 0.61)
+        self.rect(SAL, xa - 0.2, y0, xz + 0.7, y0 + length)
+        return xs
+
     def mos(self, cell, x0, y0, ng, wf, l, flip=False, s_to=None, d_to=None, straps=(M2, M3),
             gbar=1.0, gl=0.0, gr=0.0):
         """multi-finger MOS: even columns source, odd drain; gate bar above (below when flip)"""
@@ -388,15 +400,7 @@ def build(out):
     kinds = ["D", "D"] + ["C"] * n_act + ["D", "D"]
     for pnum in r1_pos:
         kinds[2 + pnum] = "A"
-    xs = [rx0 + i * 1.0 for i in range(len(kinds))]
-    for xi in xs:
-        b.ref(cells["runit"], xi, ry0)
-    # merged implant, EXTBlock and SalBlock over the array
-    xa, xz = xs[0], xs[-1]
-    b.rect(PSD, xa - 0.18, ry0 - 0.61, xz + 0.68, ry0 + U_RES + 0.61)
-    b.rect(NSD, xa - 0.18, ry0 - 0.61, xz + 0.68, ry0 + U_RES + 0.61)
-    b.rect(EXTB, xa - 0.2, ry0 - 0.61, xz + 0.7, ry0 + U_RES + 0.61)
-    b.rect(SAL, xa - 0.2, ry0, xz + 0.7, ry0 + U_RES)
+    xs = b.res_row(cells["runit"], rx0, ry0, len(kinds), U_RES)
     head = {"top": (ry0 + U_RES + 0.15, ry0 + U_RES + 0.41), "bot": (ry0 - 0.41, ry0 - 0.15)}
     track_y = {"top": [ry0 + U_RES + 0.9 + 0.6 * k for k in range(4)],
                "bot": [ry0 - 0.9 - 0.6 * k for k in range(4)]}
@@ -473,14 +477,7 @@ def build(out):
 
     # XRM: m to n2, one row left of CR2; an even count puts both ends at the top
     mx0, my0 = -88.0, 8.0
-    mxs = [mx0 + i * 1.0 for i in range(N_RM)]
-    for xi in mxs:
-        b.ref(cells["rmunit"], xi, my0)
-    xa, xz = mxs[0], mxs[-1]
-    b.rect(PSD, xa - 0.18, my0 - 0.61, xz + 0.68, my0 + U_RM + 0.61)
-    b.rect(NSD, xa - 0.18, my0 - 0.61, xz + 0.68, my0 + U_RM + 0.61)
-    b.rect(EXTB, xa - 0.2, my0 - 0.61, xz + 0.7, my0 + U_RM + 0.61)
-    b.rect(SAL, xa - 0.2, my0, xz + 0.7, my0 + U_RM)
+    mxs = b.res_row(cells["rmunit"], mx0, my0, N_RM, U_RM)
     mtop = (my0 + U_RM + 0.15, my0 + U_RM + 0.41)
     mbot = (my0 - 0.41, my0 - 0.15)
     for j in range(N_RM - 1):
