@@ -79,7 +79,7 @@ XMEP xe c2 VDD VDD sg13_lv_pmos w=1u l=0.13u       $ as XMAP
 XMES xe c2 ye VSS sg13_lv_nmos w=1u l=0.13u        $ as XMAS
 XMEC ye nb VSS VSS sg13_lv_nmos w=1u l=2u          $ 1:1 mirror, as XMAC
 CWYE ye VSS 1f                                     $ wire estimate
-XCE xe VSS cap_cmim w=1.75u l=3.55u                $ n dead time >= 1 ns at fs_hot
+XCE xe VSS cap_cmim w=1.75u l=2.6u                 $ n dead time >= 1 ns at fs_hot
 CWXE xe VSS 2f                                     $ wire estimate
 XIE1 xe e1 VDD VSS bsd_lshift_invl wn=1u wp=0.3u   $ as XIA1
 XIE2 e1 dd VDD VSS bsd_lshift_invl wn=0.5u wp=1u   $ as XIA2

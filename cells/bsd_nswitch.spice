@@ -13,9 +13,9 @@ XB3N a3 a2 VSS VSS sg13_hv_nmos w=45u l=0.6u ng=5
 * Hazard: MN1's turn-on sets the slew of a hard-switched falling edge (the first edges after
 * an idle, the duty extremes), where no load current moves OUT in the dead time. With a 60 um
 * pull-up MN3 saw 4.13 V drain-source on the first edge after an idle high (stage run, ff
-* models); 20 um holds MN3 at 3.72 V there (stage bench, ff_cold; 3.85 V at 30 um) and
-* shortens the duty extremes' hard edge (doc/failures.md, duty error at 10% and 90%).
-XB4P gn a3 VIO VIO sg13_hv_pmos w=20u l=0.5u ng=2     $ weak turn-on: hard-edge slew
+* models); 20 um took MN3 to 3.84 V there at sf_cold and to 3.92 V after VIO's return with
+* OUT high (doc/failures.md, XB4P at 20 um); 10 um holds 3.68 V.
+XB4P gn a3 VIO VIO sg13_hv_pmos w=10u l=0.5u ng=1     $ weak turn-on: hard-edge slew
 XB4N gn a3 VSS VSS sg13_hv_nmos w=135u l=0.6u ng=14   $ strong turn-off into 3.4 pF
 
 * output stack, 56 fingers of 20 um each

@@ -181,7 +181,7 @@ target; *low* costs cost or clarity only.
    * - F1
      - the duty error that grows with distance from 50% duty, (e90 - e10)/2, was 0.63 points after trim at ss_hot and 0.56 at fs_hot against a budget of 0.35, the common part 0.16 against 0.1: dead time and the slow hard-switched edges, which a rising-edge trim cannot remove
      - high
-     - terms separated (pretrim_duty bench at 10% and 90%, dead times at the gates, each edge's delay to OUT); MN1's hard turn-on faster (XB4P 10 to 20 um, drawn), stage c's mirror 1 to 1.8 um (p-side dead time shorter), stage e's MIM 1.75 x 3.55 um (n-side dead time held at 1 ns at fs_hot); two more attempts dropped (doc/failures.md, attempts 1-3); the sense bench's seeded row also at ss_hot
+     - terms separated (pretrim_duty bench at 10% and 90%, dead times at the gates, each edge's delay to OUT); stage c's mirror 1 to 1.8 um (p-side dead time shorter), stage e's MIM 1.75 x 2.6 um (n-side dead time 1.12 ns at fs_hot); MN1's faster hard turn-on (XB4P 20 um) tried and taken back, since it took MN3 over the start-up row at sf_cold (run CI6: 3.921 V); two more attempts dropped (doc/failures.md, attempts 1-3 and 'XB4P at 20 um'); the sense bench's seeded row also at ss_hot
      - cal bench at five corners (prints e_spread_pct and e_common_pct); pretrim_duty bench, outside CI; sense bench at ss_hot
      - missed after three recorded attempts: cal at ss_hot, run C1 (schematic): spread 0.474, common 0.155 points (run CI5: 0.627, 0.163); before trim (runs D4) 0.545 at ss_hot and 0.455 at fs_hot; least dead time 1.07 ns (p, ff_cold) and 1.04 ns (n, fs_hot); MN3 3.717 V on the first falling edge after idle high at ff_cold (stage, run S20); needs a dead time that tracks the corner (pending: duty-spread)
    * - F2

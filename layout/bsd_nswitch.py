@@ -38,7 +38,7 @@ PCELLS = {
     "b1p": ("pmosHV", "10u", "0.5u", "1"),
     "b2p": ("pmosHV", "30u", "0.5u", "3"),
     "b3p": ("pmosHV", "90u", "0.5u", "9"),
-    "b4p": ("pmosHV", "20u", "0.5u", "2"),
+    "b4p": ("pmosHV", "10u", "0.5u", "1"),
     "m5": ("nmosHV", "2u", "1u", "1"),
     "m4": ("pmosHV", "4u", "1u", "1"),
     "runit": ("rhigh", "0.5u", "%gu" % U_RES, "0"),

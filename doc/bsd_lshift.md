@@ -56,7 +56,7 @@ the on legs, one unit and the off legs' wires) and two devices that carry the of
 junctions (XBN: switch drains and holders, 9.4 um; XBP: passes, 2.4 um, its channel on). The
 strip was set at tt for the rising and falling delays of the untrimmed driver as before the
 change. Stage e's one-unit leg became a 1.75 x 1.83 um MIM to ground, since lengthened to
-1.75 x 3.55 um for the n-side dead time ("Duty error at 10% and 90%" below).
+1.75 x 2.6 um for the n-side dead time ("Duty error at 10% and 90%" below).
 
 Leg charges from tools/size_lshift.py (charge drawn from the starved node over its 15 ns fall
 from VDD to 0.45 V, leg on less leg off, in units of the T0 leg; carry: the T4 leg less
@@ -116,7 +116,11 @@ mean for the duty, judged over 5-6 us; schematic. Run D0 is commit 5069256; run 
 with stage c's mirror XMCC 1.8 um (was 1 um), stage e's MIM 1.75 x 3.55 um (was 1.75 x 1.83)
 and bsd_nswitch's turn-on pull-up XB4P 20 um (was 10 um). Scratch `signoff sim` runs, one a
 corner and duty. Edge times in ns from the PWM edge; a dead time at the gates is 0.7 V from
-each gate's off rail.
+each gate's off rail. The design of run D4 is not the one kept: XB4P went back to 10 um, since
+20 um took MN3 over the start-up row at sf_cold, and stage e's MIM to 1.75 x 2.6 um (n-side
+dead time 1.12 ns at fs_hot and 10% duty, scratch run PD-26, schematic); doc/failures.md, "XB4P
+at 20 um took MN3 over the start-up row at sf_cold". The cal bench's figures of the kept design
+are run CI7's (README).
 
 | figure | ss_hot 10% | ss_hot 90% | fs_hot 10% | fs_hot 90% | ff_cold 90% |
 |---|---|---|---|---|---|

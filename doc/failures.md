@@ -199,10 +199,11 @@ the stage bench, schematic, on commit 5069256 with the change named. D0 is the c
     time that tracks the corner, either from the switch gates themselves (each switch turning
     on once the other's gate is seen off) or from a delay that tracks the PMOS-limited p-off
     path, and a hard-edge turn-on that is weak only until OUT has moved (new devices in the
-    switch blocks).
+    switch blocks). XB4P's 20 um and the 3.55 um MIM were taken back later (note 103).
 
 ## Fifth round: the sensor's reset state, the package
 
 100. **The first decision came before the duty sensor had filled from its reset state** (design review F2). The cal benches had set every divider and filter node of the sensor by .ic to its 50% average; with PWM held low until RST_N rises, the SENSE chain starts empty, 50% duty off, while the first bit waited 16 carrier periods (first strobe 4.25 us after the release), sized for a chain 10 trim steps off. Scratch duty run F1 at ss_hot, the slowest sensor (PWM from the release, no .ic): SENSE - REF came within a quarter trim step of its final value 6.75 us after the release, and read 0.61% duty off at 4.25 us, three trim steps. Fix: the first bit waits 30 periods (first strobe 7.75 us after the release; the load's own fill from empty, 1 us, lies behind the sensor's); DONE 23.75 us after the release in tb/bsd_cal_tb.sv (20.25 before). The cal and cal_late benches now start PWM at the release with no .ic on the sensor. cal at sf_cold (scratch signoff sim runs, schematic): run CI5 with the filled sensor, trim +3, e50/e10/e90 +0.055/-0.400/+0.440%, done 19.8 us; run C2 from the reset state, trim +3, +0.054/-0.400/+0.439%, done 23.25 us, 18.6 CPU-min.
 101. **ERR rose with PWM held low in reset** (cal bench run C1 at sf_cold, PWM from the release: trim +3, ERR 1). Cause: the PWM-activity toggle of bsd_cal was cleared by rst_n only on an event, rst_n's fall or a PWM edge while rst_n was low; rst_n low from t = 0 gives the flop no event and PWM held low gives none either, so in simulation the toggle stayed unknown, no bit's wait saw PWM activity and pwm_missing rose. Fix: the toggle's clear is rst_n retimed on clk (set with rst_n, released on the next clk edge), which the running clock sets in reset; the Icarus bench's new first case, PWM low in reset and started at the release, fails on the old logic (err 1) and passes (err 0). Run C2: ERR 0, trim and windows as in C1 within 0.0005 points.
 102. **Behind a package the chip's VIO rail rang to 4.18 V over its VSS** (design review F3; stage_package bench at ff_cold, 0.5 nH and 1 pF on each of VDDH, VSS, VIO and OUT, scratch signoff sim run K1): peak 4.176 V on the gate-source of bsd_bias XMNGA (gate on VIO, source on VSS), the same on the n-side buffer (XB1P, XB4P), every period about 3 ns after the p-side turns on; the chip's VSS moved -0.375/+0.342 V against the board's ground, VDDH over VSS reached 8.97 V and OUT on the chip 8.60 V. Cause: OUT's hard rising edge drives the self-bias capacitors returned to VSS (C2B on the p-side, C2 on the n-side) and the pad capacitance, so about 0.1 A/ns enters the chip's VSS and leaves through the VSS pad's 0.5 nH; VIO's 100 pF with the VIO and VSS bond wires is a tank at about 500 MHz (3.2 ohm) that this excites, with nothing to damp it. The stack devices stayed under 3.9 V. Fix: 500 pF of VDDH-to-VSS MIM beside the stack in bsd_core (four 125 pF units, 0.33 mm2), which closes those currents on chip. 1 us cuts of the bench at ff_cold (scratch runs K2): 4.164 V with none, 3.980 V with 250 pF, 3.815 V with 500 pF, 3.781 V with 750 pF; the whole bench with 500 pF (run K3): 3.818 V, still XMNGA, the chip's VSS within 0.21 V of the board's, OUT on the chip 8.49 V. Open: the VIO tank stays undamped, and the whole-circuit benches and the stage bench have ideal pads.
+103. **XB4P at 20 um took MN3 over the start-up row at sf_cold** (run CI6, `.ci/run` on a clean clone of commit 301e74e, the n-switch extracted): startup_stress 3.9208 V (limit 3.9), MN3 drain-source on the first falling edge 0.45 us after VIO's return with OUT held high (the start-up bench's new case, design review F5); stress_peak 3.839 V and first_edges_peak 3.838 V at sf_cold, both MN3 on the first falling edge after an idle high. Attempt 1 (note 96) had checked that edge at ff_cold only. first_edges at sf_cold by XB4P width (scratch signoff sim runs FE-W, schematic): 10 um 3.675 V, 14 um 3.757, 16 um 3.790, 20 um 3.848; start-up at sf_cold (runs SU-W, schematic): 3.919 V at 20 um, 3.767 V at 10 um (worst then bsd_bias XMC2). Cause: the faster turn-on pulls n2 down before MN3 conducts, and after VIO's return the self-bias has not settled. Fix: XB4P back to 10 um in one finger (schematic and drawing; nswitch sign-off passes, first_edges 3.667 V at sf_cold extracted), which gives back MN1's faster hard edge; stage e's MIM 1.75 x 2.6 um instead of 3.55, since the slower gn rise lengthens the n-side dead time: 1.12 ns at fs_hot and 10% duty against 1.48 ns at 3.55 um (pretrim_duty runs PD-26, PD-355, schematic). Stage c's mirror stays at 1.8 um. The duty spread after this is in run CI7 (README).
