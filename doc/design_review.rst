@@ -4,9 +4,11 @@ Design review table
 Every finding of the plan's review (D1-D14), of the second reading of the plan (R1-R4) and of
 the review of the first cut (E1-E7), and of the review of the corners landing (F1-F6),
 with its severity, the fix (or the reason for none), the
-test or run that covers it, and its current result. "Run CI5" is ``.ci/run`` on a clean clone of
+test or run that covers it, and its current result. "Run CI7" is ``.ci/run`` on a clean clone of commit d98a3c2 (the n-switch
+extracted in every whole-circuit row; README.md has its table), "run CI6" the same on commit
+301e74e (failed at startup_stress, doc/failures.md); "run CI5" is ``.ci/run`` on a clean clone of
 commit 8942fa1 (``signoff run signoff/driver.toml``, all five corners, schematic netlists, then
-``signoff/nswitch.toml`` on the drawn n-switch; README.md has its table); "run CI3" the same on
+``signoff/nswitch.toml`` on the drawn n-switch); "run CI3" the same on
 commit 4f8d752; block benches (bias, duty, comp, sense, lshift) were run with
 ``signoff sim`` and are named by bench; "scratch" runs are copies of a bench deck run by hand and
 named in doc/failures.md. Runs C1-C3, CL1, P3, SU1-SU2, K1-K4 and FE1-FE2 are scratch ``signoff sim``
@@ -87,7 +89,7 @@ target; *low* costs cost or clarity only.
      - medium
      - per-bench runtimes printed by .ci/run; bsd_core lets reset benches run without d_cosim; the stress post vectorised (doc/simulation.md)
      - CI log
-     - run CI5: 331.7 CPU-min; see ci-time in signoff/pending and the runtimes .ci/run prints; the cal bench 16-19 CPU-min a corner with the 0.5 ns step, the stress bench 9-10 with its 6.5 us run
+     - run CI7: 304.7 CPU-min, 45.3 min of ``make test`` on 8 cores, within the 75-min budget that replaced the CPU-min figures (design review F6); cal 22-26 min a corner, stress 16-18, no bench over 35 min at one corner; run CI5: 331.7 CPU-min
    * - D11
      - stress judged only on soft-switched 50% edges
      - high
@@ -177,43 +179,43 @@ target; *low* costs cost or clarity only.
      - medium
      - see D10 and doc/simulation.md: binary trim legs, notch sensor (cal 45 to 35 us), analog trtol kept with the logic's A devices (1850 to about 1050 points a period)
      - CI log
-     - run CI5: 331.7 CPU-min; see D10; pending: ci-time
+     - run CI7: 304.7 CPU-min, 45.3 min on 8 cores; see D10
    * - F1
      - the duty error that grows with distance from 50% duty, (e90 - e10)/2, was 0.63 points after trim at ss_hot and 0.56 at fs_hot against a budget of 0.35, the common part 0.16 against 0.1: dead time and the slow hard-switched edges, which a rising-edge trim cannot remove
      - high
      - terms separated (pretrim_duty bench at 10% and 90%, dead times at the gates, each edge's delay to OUT); stage c's mirror 1 to 1.8 um (p-side dead time shorter), stage e's MIM 1.75 x 2.6 um (n-side dead time 1.12 ns at fs_hot); MN1's faster hard turn-on (XB4P 20 um) tried and taken back, since it took MN3 over the start-up row at sf_cold (run CI6: 3.921 V); two more attempts dropped (doc/failures.md, attempts 1-3 and 'XB4P at 20 um'); the sense bench's seeded row also at ss_hot
      - cal bench at five corners (prints e_spread_pct and e_common_pct); pretrim_duty bench, outside CI; sense bench at ss_hot
-     - missed after three recorded attempts: cal at ss_hot, run C1 (schematic): spread 0.474, common 0.155 points (run CI5: 0.627, 0.163); before trim (runs D4) 0.545 at ss_hot and 0.455 at fs_hot; least dead time 1.07 ns (p, ff_cold) and 1.04 ns (n, fs_hot); MN3 3.717 V on the first falling edge after idle high at ff_cold (stage, run S20); needs a dead time that tracks the corner (pending: duty-spread)
+     - run CI7 (n-switch extracted): common part -0.095 to +0.056 points, met; spread 0.281 (ff_cold) to 0.613 points (ss_hot), 0.545 at fs_hot, missed after three recorded attempts (run CI5: 0.627 at ss_hot); best seen 0.474 at ss_hot (run C1) with XB4P at 20 um, taken back; least dead time at the gates 1.16 ns (fs_hot, stress bench); sense row at ss_hot 0.223% worst of 20 seeds; needs a dead time that tracks the corner (pending: duty-spread)
    * - F2
      - every calibration run started with the duty sensor's dividers and filters set by .ic to their 50% averages; from the reset state, with PWM held low until RST_N rises, the first strobe (4.25 us after the release) read 0.61% duty off at ss_hot, three trim steps
      - high
      - the first bit waits 30 carrier periods for the sensor's fill from reset (16 before; 6.75 us to a quarter step at ss_hot, scratch duty run F1); no .ic on the sensor in the cal and cal_late benches, which start PWM at the release and share one body (benches/cal.inc); the PWM check of bsd_cal cleared from clk in reset, since a toggle cleared only by rst_n's edge stayed unknown with PWM low in reset and raised ERR (doc/failures.md, "The first decision came before the duty sensor had filled from its reset state", "ERR rose with PWM held low in reset"); calibration interface in doc/ports.md
      - cal and cal_late benches; tb/bsd_cal_tb.sv, case "pwm from the release"
-     - cal at sf_cold, run C2: trim +3, ERR 0, e50/e10/e90 +0.054/-0.400/+0.439%, e_spread 0.420, e_common +0.020, done 23.25 us (run CI5 with the filled sensor: +3, +0.055/-0.400/+0.440%, 19.8 us); run C3 with bsd_core's VDDH decoupling: the same within 0.0001 points, 20.8 CPU-min; cal_late at tt (run CL1): trim +2, ERR 0, +0.065/-0.340/+0.490%, as cal in run CI5; powerup at tt (run P3): trim +2, ERR 0, e50 +0.070%; other corners not run; Icarus bench 13 cases, failures 0
+     - cal at sf_cold, run C2: trim +3, ERR 0, e50/e10/e90 +0.054/-0.400/+0.439%, e_spread 0.420, e_common +0.020, done 23.25 us (run CI5 with the filled sensor: +3, +0.055/-0.400/+0.440%, 19.8 us); run C3 with bsd_core's VDDH decoupling: the same within 0.0001 points, 20.8 CPU-min; cal_late at tt (run CL1): trim +2, ERR 0, +0.065/-0.340/+0.490%, as cal in run CI5; powerup at tt (run P3): trim +2, ERR 0, e50 +0.070%; other corners not run; Icarus bench 13 cases, failures 0; run CI7 at the five corners (n-switch extracted): trim +4, ERR 0, DONE 23.25 us, duty_after_trim 0.330-0.640%
    * - F3
      - no bench had a package; behind 0.5 nH and 1 pF on each of VDDH, VSS, VIO and OUT the chip's VIO rail rang to 4.176 V over its VSS at ff_cold (bsd_bias XMNGA gate-source, the n-side buffer), the chip's VSS moving 0.375 V against the board's
      - high
      - stage_package bench (the stage bench behind the package, the chip's ground behind its pad, stress judged against it) as project row stage_package_peak at ff_cold, and ``make package`` at the five corners; 500 pF of VDDH-to-VSS MIM beside the stack in bsd_core (doc/failures.md, "Behind a package the chip's VIO rail rang to 4.18 V over its VSS"); the datasheet's statement of the package is not written yet
      - stage_package bench (row stage_package_peak, ff_cold; make package)
-     - ff_cold: 4.176 V without the decoupling (run K1), 3.818 V with 500 pF (run K3), met; make package (run K4): 3.38-3.82 V at the five corners, worst ff_cold (XMNGA, VIO over VSS), 5.5-6.8 CPU-min a corner
+     - ff_cold: 4.176 V without the decoupling (run K1), 3.818 V with 500 pF (run K3), met; make package (run K4): 3.38-3.82 V at the five corners, worst ff_cold (XMNGA, VIO over VSS), 5.5-6.8 CPU-min a corner; run CI7: 3.818 V at ff_cold (XMNGA), met; the 3.8 V plan target is missed (pending: package-vio-ring)
    * - F4
      - the drawn n-switch was not what the whole circuit simulated: no XRM, the schematic's ideal wire loads refused by LVS, a singular operating point (the transient fallback), 0.74 and 0.76 pF on n1 and n2 against 30 fF estimated
      - high
      - XRM drawn (12 rhigh units); the cw_* loads out of bsd_nswitch; the singular operating point traced to Magic's rhigh body nets held by 1e15 ohm alone (not the units in series) and mended in tools/merge_fingers.py, which drops nets no device touches (doc/failures.md); driver.toml takes the drawn block with parasitics c and the merged-finger netlist; layout fault nswitch_r2_short (R2's row one unit short) caught by LVS
      - signoff/nswitch.toml (DRC, LVS, pex, ron_n, fault); every whole-circuit row with the n-switch extracted
-     - run L5 and its rerun with XB4P at 20 um: SIGNOFF PASS, LVS 24 devices match, ron_n 3.78-6.88 ohm, the fault caught; stage bench extracted against schematic: peak 3.667/3.669 V sf_cold, 3.793/3.792 V ff_cold, CPU +32-44% (runs E4-E7, H1-H4); every operating point by gmin stepping
+     - run L5 and its rerun with XB4P at 20 um: SIGNOFF PASS, LVS 24 devices match, ron_n 3.78-6.88 ohm, the fault caught; stage bench extracted against schematic: peak 3.667/3.669 V sf_cold, 3.793/3.792 V ff_cold, CPU +32-44% (runs E4-E7, H1-H4); every operating point by gmin stepping; run CI7: every whole-circuit row with the n-switch extracted, met at the five corners (README); nswitch.toml SIGNOFF PASS with the fault caught
    * - F5
      - VIO dropped out only while OUT was low in the start-up bench
      - medium
      - the start-up bench drops VIO for 10 us and restores it with PWM held high as well as with PWM low (42 us, 30.5 before)
      - startup bench (locked row startup_stress)
-     - ff_cold, run SU2: peak 3.793 V, MP3 drain-source on the third burst after VDDH came up first (CI5: 3.81 V, same device); with OUT high and VIO absent MN2 holds 3.18 V drain-source and peaks at 3.28 V as VIO falls (run SU1), not the 3.7-3.86 V expected; 7.3 CPU-min (7.4 a corner for the 30.5 us bench in CI5); other corners not run
+     - ff_cold, run SU2: peak 3.793 V, MP3 drain-source on the third burst after VDDH came up first (CI5: 3.81 V, same device); with OUT high and VIO absent MN2 holds 3.18 V drain-source and peaks at 3.28 V as VIO falls (run SU1), not the 3.7-3.86 V expected; 7.3 CPU-min (7.4 a corner for the 30.5 us bench in CI5); other corners not run; run CI7 (n-switch extracted): startup_stress 3.34-3.81 V at the five corners, met (ff_cold MP3 3.811 V); with XB4P at 20 um run CI6 had 3.921 V at sf_cold (MN3 on the first falling edge 0.45 us after VIO's return with OUT high), mended by XB4P at 10 um
    * - F6
      - the planted p-switch capacitor swap reran the whole-circuit stress bench at five corners, 75 CPU-min of CI
      - low
      - first_edges bench (the output stage from a held idle low and high, 500 ns each, peak stress) as project row first_edges_peak at the five corners; the fault pswitch_c_swap aimed at it
      - first_edges bench; [[fault]] pswitch_c_swap in signoff/driver.toml
-     - runs FE1 (design) and FE2 (patched copy), five corners: 3.31-3.79 V met (ff_cold 3.792 V, MP3) against 4.82-5.91 V with the fault (M4P drain-source), about 12 CPU-s a run against 14.5-17 CPU-min on the stress bench
+     - runs FE1 (design) and FE2 (patched copy), five corners: 3.31-3.79 V met (ff_cold 3.792 V, MP3) against 4.82-5.91 V with the fault (M4P drain-source), about 12 CPU-s a run against 14.5-17 CPU-min on the stress bench; run CI7: first_edges_peak 3.30-3.79 V, the fault caught at the five corners; make test 45.3 min on 8 cores
    * - rshunt (lesser)
      - rshunt 1 Tohm on every node decides the level of any node held only by leakage; a sound design gives the same figures with and without it
      - medium

@@ -20,65 +20,70 @@ within 1% of VDDH of the commanded duty. Core 1.2 V, I/O 3.3 V, carrier 4 MHz.
 
 ## Results
 
-Figures from run CI5: `.ci/run` on a clean clone of commit 8942fa1 (2026-12-23, empty HOME),
-`signoff run signoff/driver.toml` at the five corners with every block simulated from its
-schematic netlist, then `signoff run signoff/nswitch.toml` on the drawn n-switch. In CI5 the
-whole-circuit rows did not use the drawing; driver.toml now simulates the extracted n-switch,
-run so far only in the stage and pretrim benches (doc/bsd_nswitch_layout.md; signoff/pending,
-nswitch-layout). "Worst" is the worst corner's figure, "Least margin" the limit's distance from
-it, "Least" and "Greatest" span the corners. Three significant figures. Rows of the model, the
-logic bench and the flow are not built yet (signoff/pending) and are left out here.
+Figures from run CI7: `.ci/run` on a clean clone of commit d98a3c2 (2026-12-24, empty HOME),
+`signoff run signoff/driver.toml` at the five corners with the n-switch simulated from its drawn
+layout, extracted (capacitance, the merged-finger netlist of `make merged`) and every other block
+from its schematic netlist, then `signoff run signoff/nswitch.toml` on the drawn n-switch alone:
+SIGNOFF OPEN and SIGNOFF PASS, exit 0. "View" says which netlist of the n-switch a row ran on;
+every other block is schematic in every row. "Worst" is the worst corner's figure, "Least
+margin" the limit's distance from it, "Least" and "Greatest" span the corners. Three
+significant figures. Rows of the model, the logic bench and the flow are not built yet
+(signoff/pending) and are left out here.
 
-| Row | Limit | Worst | Least margin | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|---|
-| On-resistance of the n-switch block (extracted once drawn) | at most 12 | 6.88 | 5.12 | ohm | ss_hot | 3.78 | 6.88 | met on the schematic |
-| On-resistance of the n-switch block, drawn (nswitch.toml) | at most 12 | 6.87 | 5.13 | ohm | ss_hot | 3.78 | 6.87 | met on the extracted layout |
-| On-resistance of the p-switch block (schematic) | at most 12 | 7.41 | 4.59 | ohm | ss_hot | 3.74 | 7.41 | met on the schematic |
-| Largest settled Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.6 | 3.46 | 0.14 | V | ff_cold | 3.17 | 3.46 | met on the schematic |
-| Largest instantaneous Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.9 | 3.80 | 0.104 | V | ff_cold | 3.31 | 3.80 | met on the schematic |
-| Largest reverse voltage of a junction to the grounded substrate, against the kit's 12 V junction breakdown | at most 12 | 8.62 | 3.38 | V | ff_cold | 7.38 | 8.62 | met on the schematic |
-| Output swing at 10 MHz as a share of VDDH, on transistors | at least 85 | 93.7 | 8.70 | % | ss_hot | 93.7 | 96.8 | met on the schematic |
-| Largest terminal voltage of any sg13_hv device while the supplies come up in either order, and while VIO drops out with VDDH up | at most 3.9 | 3.81 | 0.0905 | V | ff_cold | 3.38 | 3.81 | met on the schematic |
-| Output swing at 10 MHz right after VDDH has ramped up (the self-biased blocks have started) | at least 85 | 93.8 | 8.75 | % | ss_hot | 93.8 | 97.0 | met on the schematic |
-| Phase margin of the VMID regulation loop of bsd_bias, loaded by its decoupling and the p-switch buffer | at least 45 | 63.8 | 18.8 | deg | fs_hot | 63.8 | 78.5 | met on the schematic |
-| Main function at typical: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.490 | 0.510 | % | tt | 0.490 | 0.490 | met on the schematic |
-| Main function at every corner: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.790 | 0.210 | % | ss_hot | 0.404 | 0.790 | met on the schematic |
-| Calibration ends after reset, whole circuit | at most 40 | 19.8 | 20.2 | us | ss_hot | 19.8 | 19.8 | met on the schematic |
-| Duty error at 4 MHz before trim (printed; signed) | no limit | 0.405 | | % | tt | 0.306 | 0.570 | measured on the schematic (stretch) |
-| Power in the 100 ohm over power from all supplies, 4 MHz, 50% duty | at least 75 | 88.1 | 13.1 | % | ss_hot | 88.1 | 91.0 | met on the schematic |
-| Current from all supplies, output static high or low, on transistors | at most 200 | 76.5 | 124 | uA | tt | 76.5 | 76.5 | met on the schematic |
-| Decision point of the duty sensor and comparator against 50% duty, worst of 20 mismatch seeds, schematic | at most 0.3 | 0.222 | 0.0782 | % | tt sample 20 | 0.000907 | 0.222 | met on the schematic |
+| Row | Limit | Worst | Least margin | Unit | Where | Least | Greatest | View | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| On-resistance of the n-switch block (nswitch.toml, drawn block alone) | at most 12 | 6.88 | 5.12 | ohm | ss_hot | 3.78 | 6.88 | extracted | met |
+| On-resistance of the n-switch block (driver.toml) | at most 12 | 6.88 | 5.12 | ohm | ss_hot | 3.78 | 6.88 | extracted | met |
+| On-resistance of the p-switch block | at most 12 | 7.41 | 4.59 | ohm | ss_hot | 3.74 | 7.41 | schematic (no n-switch) | met |
+| Largest settled Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.6 | 3.46 | 0.140 | V | ff_cold | 3.17 | 3.46 | extracted | met |
+| Largest instantaneous Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.9 | 3.80 | 0.101 | V | ff_cold | 3.30 | 3.80 | extracted | met |
+| Largest reverse voltage of a junction to the grounded substrate, against the kit's 12 V junction breakdown | at most 12 | 8.62 | 3.38 | V | ff_cold | 7.38 | 8.62 | extracted | met |
+| Output swing at 10 MHz as a share of VDDH, on transistors | at least 85 | 93.7 | 8.70 | % | ss_hot | 93.7 | 96.9 | extracted | met |
+| Largest terminal voltage of any sg13_hv device while the supplies come up in either order, and while VIO drops out with VDDH up (OUT low and OUT high) | at most 3.9 | 3.81 | 0.0888 | V | ff_cold | 3.34 | 3.81 | extracted | met |
+| Output swing at 10 MHz right after VDDH has ramped up (the self-biased blocks have started) | at least 85 | 93.8 | 8.77 | % | ss_hot | 93.8 | 97.0 | extracted | met |
+| Phase margin of the VMID regulation loop of bsd_bias, loaded by its decoupling and the p-switch buffer | at least 45 | 63.8 | 18.8 | deg | fs_hot | 63.8 | 78.5 | schematic (no n-switch) | met |
+| Main function at typical: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.449 | 0.551 | % | tt | 0.449 | 0.449 | extracted | met |
+| Main function at every corner: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.640 | 0.360 | % | fs_hot | 0.330 | 0.640 | extracted | met |
+| Calibration ends after reset, whole circuit, from the sensor's reset state | at most 40 | 23.3 | 16.7 | us | every corner | 23.3 | 23.3 | extracted | met |
+| Duty error at 4 MHz before trim (printed; signed) | no limit | 0.856 | | % | sf_cold | 0.538 | 0.856 | extracted | measured (stretch) |
+| Power in the 100 ohm over power from all supplies, 4 MHz, 50% duty | at least 75 | 88.0 | 13.0 | % | ss_hot | 88.0 | 90.9 | extracted | met |
+| Current from all supplies, output static high or low, on transistors | at most 200 | 76.4 | 124 | uA | tt | 76.4 | 76.4 | extracted | met |
+| Decision point of the duty sensor and comparator against 50% duty, worst of 20 mismatch seeds (project row) | at most 0.3 | 0.223 | 0.0772 | % | ss_hot sample 20 | 0.000201 | 0.223 | schematic (no n-switch) | met at tt, sf_cold and ss_hot |
+| Peak stress, output stage behind 0.5 nH and 1 pF on each pad, 10 MHz (project row) | at most 3.9 | 3.82 | 0.0817 | V | ff_cold | 3.82 | 3.82 | extracted | met at ff_cold |
+| Peak stress, output stage's first edges after a held idle low and high (project row) | at most 3.9 | 3.79 | 0.107 | V | ff_cold | 3.30 | 3.79 | extracted | met |
 
-Figures of the same run where the table has none (schematic):
+Figures of the same run where the table has none (n-switch extracted):
 
 | bench | tt | ss_hot | sf_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| cal: e50 / e10 / e90 (%) | +0.067 / -0.340 / +0.490 | +0.095 / -0.464 / +0.790 | +0.055 / -0.400 / +0.440 | -0.119 / -0.404 / +0.180 | -0.048 / -0.551 / +0.573 |
-| cal: trim code, done (us after reset release) | +2, 19.8 | +2, 19.8 | +3, 19.8 | +3, 19.8 | +2, 19.8 |
-| efficiency (%) | 89.9 | 88.1 | 90.7 | 91.0 | 89.2 |
-| pretrim: duty error before trim (%) | +0.405 | +0.464 | +0.570 | +0.307 | +0.306 |
-| stress: least dead time at the switch gates (ns) | 1.31 | 1.64 | 1.47 | 1.12 | 0.899 |
-| stress: largest VDDH - VMID over VIO (mV) | -3.6 | -23.0 | +14.8 | +19.9 | +30.0 |
-| stress: worst device, peak | n-side buffer XB4P vds 3.47 V | XB4P vds 3.31 V | MN3 vds 3.67 V | MP3 vds 3.80 V | MP3 vds 3.62 V |
-| startup: worst device, peak | MP3 vds 3.50 V | M5 vgd 3.38 V | MP3 vds 3.80 V | MP3 vds 3.81 V | MP3 vds 3.69 V |
-| startup: peak VDDH pin current (mA) | 236 | 156 | 278 | 346 | 217 |
+| cal: e50 / e10 / e90 (%) | -0.054 / -0.449 / +0.357 | -0.081 / -0.616 / +0.611 | +0.092 / -0.348 / +0.461 | -0.054 / -0.330 / +0.232 | -0.159 / -0.640 / +0.451 |
+| cal: (e90 - e10)/2, (e90 + e10)/2 (points) | 0.403, -0.046 | 0.613, -0.002 | 0.404, +0.056 | 0.281, -0.049 | 0.545, -0.095 |
+| cal: trim code, done (us after reset release), ERR | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 |
+| efficiency (%) | 89.8 | 88.0 | 90.6 | 90.9 | 89.1 |
+| pretrim: duty error before trim (%) | +0.659 | +0.748 | +0.856 | +0.538 | +0.566 |
+| stress: least dead time at the switch gates (ns) | 1.52 | 2.00 | 1.71 | 1.21 | 1.16 |
+| stress: largest VDDH - VMID over VIO (mV) | -3.1 | -23.0 | +14.7 | +20.4 | +30.7 |
+| stress: worst device, peak | n-side buffer XB4P vds 3.46 V | XB4P vds 3.30 V | MN3 vds 3.67 V | MP3 vds 3.80 V | MP3 vds 3.63 V |
+| startup: worst device, peak | MP3 vds 3.46 V | MN2 vgs 3.34 V | bias XMC2 vds 3.77 V | MP3 vds 3.81 V | MP3 vds 3.65 V |
+| startup: peak VDDH pin current (mA) | 237 | 156 | 278 | 346 | 217 |
 
-Duty error after trim is within the design goal of 0.5% at tt, sf_cold and ff_cold, and above
-it at ss_hot (0.790%, e90) and fs_hot (0.573%, e90): the 10% and 90% windows carry the dead-time
-term. Against run CI3 the 90% window grew (tt 0.456 to 0.490%, ss_hot 0.724 to 0.790%) and the
-least dead time at the gates rose (0.747 to 0.899 ns at fs_hot). Of the changes since (rshunt in
-the sign-off options, the XRM and XRPF resistors, the n-switch's MIM units, 5 fF wire estimates
-on the level shifter's delay-stage nodes: doc/failures.md, "'timestep too small' at ff_cold
-again, stress bench at 5.21136 us"), the last loads the dead-time stages; no run separates
-them. The planted fault (tests/faults/pswitch_c_swap.patch, the
-p-switch's C1 and C2 swapped) is run by signoff on a copy at every corner: caught in run CI5,
-stress_peak 4.82-5.91 V at the five corners against 3.31-3.80 V without it. Run CI5 took
-331.7 CPU-min (54 min of `make test` on 8 cores), against the plan's 120 (signoff/pending,
-ci-time).
+Duty error after trim holds the locked 1.0% at every corner with the sensor starting from its
+reset state (no pre-filled filter) and PWM starting at the reset release; the design goal of
+0.5% is missed at ss_hot (0.616%, e10) and fs_hot (0.640%, e10). The part that grows with
+distance from 50% duty, (e90 - e10)/2, is 0.28-0.61 points against the plan's 0.35 and stays
+open after three recorded attempts (signoff/pending, duty-spread; doc/failures.md); the part
+common to both windows is within 0.1 point at every corner. The trim code is +4 at every
+corner, against +2/+3 in run CI5, as the duty before trim rose (0.405 to 0.659% at tt) with
+the shorter p-side dead time, the extracted n-switch and the other changes since; no run
+separates them. The planted faults: the p-switch's C1 and C2 swapped
+(tests/faults/pswitch_c_swap.patch), aimed at the first-edges bench, caught at every corner in
+run CI7; the n-switch drawing's resistor row one unit short (tests/faults/nswitch_r2_short.patch),
+caught by LVS in run CI7. Run CI7 took 304.7 CPU-min and 45.3 min of `make test` on 8 cores
+(cal 118.2 CPU-min, 22-26 min a corner; stress 85.3; startup 48.0), within the plan's 75 min.
 
 ## Commands
 
-    make sim     # the whole circuit at typical (cal bench, about 18 CPU-min): done time,
+    make sim     # the whole circuit at typical (cal bench, about 20 CPU-min): done time,
                  # trim code, duty error
     make test    # measurement-code tests, the logic's Icarus bench, `signoff run` on each
                  # configuration in signoff/, then the pending list (.ci/run calls this)
@@ -88,7 +93,9 @@ Other targets: `make bench B=NAME [CORNER=tt]` (one bench at one corner), `make 
 one run, outside CI), `make crossing B=NAME X=CROSSING` (one bench at a crossing of
 signoff/crossings.toml, outside CI; doc/corners.md), `make layout` (the drawn n-switch's GDS
 from layout/bsd_nswitch.py, build/gds/), `make layout-png` (its picture in doc/), `make merged`
-(the extracted n-switch with its fingers merged, build/extracted/).
+(the extracted n-switch with its fingers merged, build/extracted/; `make test` builds it first),
+`make package` (the output stage behind its package at the five corners, outside CI; `make -j2
+package` runs two at once).
 
 ## Sign-off
 
@@ -103,10 +110,10 @@ row not yet met or not yet built, with its figure or reason.
 
 | path | what |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: the six leaves bsd_lshift, bsd_nswitch, bsd_pswitch, bsd_bias, bsd_duty, bsd_comp; bsd_core (the leaves, VIO decoupling and wire loads between blocks) and bsd_top (the logic over the core) |
+| cells/ | one hand-written SPICE subcircuit a block: the six leaves bsd_lshift, bsd_nswitch, bsd_pswitch, bsd_bias, bsd_duty, bsd_comp; bsd_core (the leaves, VIO and VDDH decoupling and wire loads between blocks) and bsd_top (the logic over the core) |
 | rtl/ | bsd_cal.sv (the calibration SAR) and bsd_cal.spice (its mixed-signal view for ngspice's d_cosim) |
 | tb/ | bsd_cal_tb.sv, a self-checking Icarus bench of the logic |
-| benches/ | plain ngspice decks, one a bench; board.inc (supplies, decoupling, load) |
+| benches/ | plain ngspice decks, one a bench; board.inc (supplies, decoupling, load); cal.inc (the body that cal and cal_late share) |
 | tools/ | stress.py (device stress over every sg13_hv device of a run, and its settling), runtimes.py (bench runtimes for the CI log), merge_fingers.py (one device per merged finger group of an extracted netlist), size_switch.py and size_lshift.py (sizing tables quoted in the cells) |
 | signoff/ | driver.toml (the whole driver), nswitch.toml (the drawn n-switch), crossings.toml (outside CI), driver.limits.toml and nswitch.limits.toml (locked copies), pending |
 | layout/ | bsd_nswitch.py (the n-switch's drawing: kit PCells placed and wired by gdstk), plot.py (its picture) |

@@ -103,4 +103,4 @@ three corners run (steady/peak 3.314/3.467 V tt, 3.180/3.312 V ss_hot, 3.193/3.6
 startup_stress rose to 3.875 V at ff_cold (25 mV under the limit) and 3.781 V at sf_cold. Cut
 short, those stress runs' 8-period drift was at most 0.48 mV at 3.5 us, so this loop would allow
 a 3.5 us stress bench. Not taken before a sign-off run: the start-up and phase margins left were
-too thin to land without one (signoff/pending, ci-time and bias-quiescent).
+too thin to land without one (signoff/pending, bias-quiescent).

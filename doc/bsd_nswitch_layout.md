@@ -81,6 +81,8 @@ Each figure names its run and whether it is of the extracted block or of the sch
 | pex | 2127 fF of wiring, no resistors | extracted (Magic) | L5 |
 | ron_n at tt, ss_hot, sf_cold, ff_cold, fs_hot (at most 12 ohm) | tt 5.03, ss_hot 6.88, sf_cold 4.43, ff_cold 3.78, fs_hot 6.18 ohm | extracted (Magic) | L5 |
 | planted fault nswitch_r2_short (resistor row one unit short: R2 29 units, one left hanging from r2) | caught by lvs: "rhigh: 5 in the layout, 4 in the schematic", an open rhigh end (tests/faults/nswitch_r2_short.patch) | layout | L5 |
+| the same checks after XB4P went back to 10 um in one finger and the resistor rows took one placer (same polygons) | DRC, LVS, pex, ron_n (3.78-6.88 ohm) pass, the fault caught: SIGNOFF PASS | extracted | CI7 (README) |
+| every whole-circuit row of driver.toml with this block extracted | met at the five corners (stress peak 3.30-3.80 V, startup 3.34-3.81 V, efficiency 88.0-90.9%) | extracted, merged fingers | CI7 (README) |
 
 Extracted netlist (Magic, build/extracted/bsd_nswitch.spice from `make merged`; run L5's pex
 netlist is the same): 276 devices, 207 of them
