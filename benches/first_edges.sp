@@ -1,25 +1,6 @@
 BedsideStackDriver first_edges: output stage, first edges at 10 MHz after a held idle
-.param vcore={vdd}                    $ core rail unused here
-* supplies through 0.2 ohm, board decoupling
-vsh vddh_s 0 {vddh}
-rsh vddh_s VDDH 0.2
-csh VDDH 0 1u
-vsi vio_s 0 {vio}
-rsi vio_s VIO 0.2
-csi VIO 0 100n
-xbias VDDH VIO 0 VMID VCAS VNB VMID bsd_bias
-xn OUT NIN VIO 0 VNB bsd_nswitch
-xp OUT PIN VDDH VMID 0 bsd_pswitch
-* drive as in the stage bench: NIN 0/VIO, PIN on VMID, 0.5 ns edges, 2 ns dead time each edge
-* run 1, idle low: n off at 5 ns, p on at 7.5 ns, p off at 52.5 ns, n on at 55 ns, every 100 ns
-vnin nin_s 0 PULSE({vio} 0 5n 0.5n 0.5n 49.5n 100n)
-rnin nin_s NIN 100
-vpin pin_s VMID PULSE({vio} 0 7.5n 0.5n 0.5n 44.5n 100n)
-rpin pin_s PIN 100
-* load: 100 ohm + 10 nF in series, 20 pF pin to ground; no .ic: it starts from the idle
-rl OUT nc 100
-cl nc 0 10n
-cp OUT 0 20p
+* the output stage, its drive and load, shared with the stage bench
+.include $ROOT/benches/stage.inc
 .control
 set num_threads=1
 set filetype=binary

@@ -113,7 +113,7 @@ row not yet met or not yet built, with its figure or reason.
 | cells/ | one hand-written SPICE subcircuit a block: the six leaves bsd_lshift, bsd_nswitch, bsd_pswitch, bsd_bias, bsd_duty, bsd_comp; bsd_core (the leaves, VIO and VDDH decoupling and wire loads between blocks) and bsd_top (the logic over the core) |
 | rtl/ | bsd_cal.sv (the calibration SAR) and bsd_cal.spice (its mixed-signal view for ngspice's d_cosim) |
 | tb/ | bsd_cal_tb.sv, a self-checking Icarus bench of the logic |
-| benches/ | plain ngspice decks, one a bench; board.inc (supplies, decoupling, load); cal.inc (the body that cal and cal_late share) |
+| benches/ | plain ngspice decks, one a bench; board.inc (supplies, decoupling, load); cal.inc (the body that cal and cal_late share); stage.inc (the output stage, drive and load that stage and first_edges share) |
 | tools/ | stress.py (device stress over every sg13_hv device of a run, and its settling), runtimes.py (bench runtimes for the CI log), merge_fingers.py (one device per merged finger group of an extracted netlist), size_switch.py and size_lshift.py (sizing tables quoted in the cells) |
 | signoff/ | driver.toml (the whole driver), nswitch.toml (the drawn n-switch), crossings.toml (outside CI), driver.limits.toml and nswitch.limits.toml (locked copies), pending |
 | layout/ | bsd_nswitch.py (the n-switch's drawing: kit PCells placed and wired by gdstk), plot.py (its picture) |

@@ -369,7 +369,10 @@ its VSS").
 The output stage (bsd_bias, bsd_nswitch, bsd_pswitch with the stage bench's drive: NIN 0/VIO and
 PIN on VMID through 100 ohm, 0.5 ns edges, 2 ns dead time each edge) from the operating point
 with the sources held, then its first edges at 10 MHz: run 1 from the idle low, run 2 from the
-idle high, 500 ns each, supplies and load as in stage. tools/stress.py --peak-only judges every
+idle high, 500 ns each, supplies and load as in stage (both decks include benches/stage.inc;
+after the include, first_edges gave the same figures as run CI7 at tt and ff_cold, 3.4586 and
+3.7928 V, and stage at tt the same as run E5, peak 3.4586 V, swing 95.594%; scratch signoff sim
+runs, n-switch extracted). tools/stress.py --peak-only judges every
 sg13_hv device over both runs: peak_max_v is the project row first_edges_peak, at most 3.9 V at
 the five corners, and the planted fault pswitch_c_swap's target. The deck prints out_over_v
 (OUT's highest less VDDH, idle low) and out_under_v (OUT's lowest below ground, idle high),
