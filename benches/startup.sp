@@ -1,5 +1,6 @@
 BedsideStackDriver startup: supplies up in either order, VIO dropped, swing after start
 * board as in board.inc, supplies ramped
+* run 1 below; run 2 (cold start, VDDH first) alters these sources in the control block
 * vddh: up 2-4 us after VIO; down 32.5-34.5 us, VIO absent; up first 35.5-37.5 us
 vsup_vddh vddh_reg 0 pwl(0 0 2u 0 4u {vddh} 32.5u {vddh} 34.5u 0 35.5u 0 37.5u {vddh})
 rsup_vddh vddh_reg vddh 0.2
@@ -59,5 +60,19 @@ meas tran swing2_max max v(out) from=30.5u to=31u
 meas tran swing2_min min v(out) from=30.5u to=31u
 meas tran swing3_max max v(out) from=41u to=41.5u
 meas tran swing3_min min v(out) from=41u to=41.5u
+* run 2, cold start with VDDH first: every node from 0 V; VDD 0-0.5 us, VDDH 2-4 us, VIO
+* 9-10 us; PWM held low; the same netlist, its sources altered
+meas tran vddh_set find v(vddh_reg) at=42u
+meas tran vio_set find v(vio_reg) at=42u
+alter @vsup_vddh[pwl] = [ 0 0 2u 0 4u $&vddh_set ]
+alter @vsup_vio[pwl] = [ 0 0 9u 0 10u $&vio_set ]
+alter @vpwm1[pulse] = [ 0 0 4.5u 0.5n 0.5n 49.5n 100n 15 ]
+alter @vpwmh[pwl] = [ 0 0 1u 0 ]
+tran 0.5n 14u
+write stress_cold.raw all
+* cold_out_max_v: OUT's highest before VIO is up (p-switch off from the start: near 0 V)
+meas tran cold_out_max_v max v(out) from=2u to=9u
+meas tran cold_out_end find v(out) at=14u
+print cold_out_max_v
 .endc
 .end

@@ -146,6 +146,29 @@ XSB3 ub VCAS sb2 VSS sg13_hv_nmos w=0.3u l=0.45u   $ as XSA3
 XSB2 sb2 vmg sb1 VSS sg13_hv_nmos w=0.3u l=0.6u    $ as XSA2
 XSB1 sb1 sa VSS VSS sg13_hv_nmos w=0.15u l=10u     $ as XSA1
 XCSB sb1 VSS cap_cmim w=2.5u l=2.5u               $ as XCSA
+* at power-up with VIO absent: p off (D3)
+* vab = vdr = 0.40 VDDH while VIO is absent, 0 while VIO is up. Its own divider: the
+* crossover current as VIO rises pulled vmg down by 1 V when vab hung on the vmg divider.
+XRVA1 VDDH vdr VSS rhigh w=0.5e-6 l=1144e-6        $ 3.7 M
+XRVA2 vdr VSS VSS rhigh w=0.5e-6 l=763e-6          $ 2.47 M: 0.40, 1.4 uA at 8.4 V
+XCVA1 VDDH vdr cap_cmim w=5.2u l=5.2u              $ 40 fF: 0.40 of a ramp
+XCVA2 vdr VSS cap_cmim w=6.3u l=6.3u               $ 60 fF, as the divider
+XVAP vab VIO vdr vdr sg13_hv_pmos w=0.5u l=1u      $ on with VIO absent: Vsg = vdr <= 3.4 V
+XVAN vab VIO VSS VSS sg13_hv_nmos w=0.5u l=0.6u    $ vab to 0 with VIO up
+* vw: low (clamped as ua) while VIO is absent, VDDH while VIO is up. With ub low too (the
+* latch not written) XPG and XPV lift ua; a written p-on state (ub high) is left as it is.
+* Hazard: XPUA alone (0.15/8) lifted ua from its clamp too slowly on a cold VDDH-first ramp:
+* ua and ub sat at the clamp, read as p on, and OUT followed VDDH from 2.6 V.
+XPG pg ub VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u     $ as XPUA, 50x; small gate on ub
+XPV ua vw pg VDDH sg13_hv_pmos w=0.5u l=0.5u       $ p-off preset, off with VIO up
+XPW vw VMID VDDH VDDH sg13_hv_pmos w=0.15u l=8u    $ weak pull-up, as XPUA
+XFW VDDH VCAS vw VSS sg13_hv_nmos w=0.5u l=0.45u   $ clamp, as XFUA
+XW3 vw VCAS vw2 VSS sg13_hv_nmos w=0.3u l=0.45u    $ as XSA3
+XW2 vw2 vmg vw1 VSS sg13_hv_nmos w=0.3u l=0.6u     $ as XSA2
+* wide for drive at VDDH 2 V (vab 0.8 V); the source resistor caps it once VDDH is up
+XW1 vw1 vab vw0 VSS sg13_hv_nmos w=1u l=1u         $ on while VIO absent
+XRW vw0 VSS VSS rhigh w=0.5e-6 l=154e-6            $ 0.5 M: about 5 uA at 8.4 V
+XDW2 vw2 VCAS VCAS VCAS sg13_hv_pmos w=0.3u l=1u   $ vw2 discharge, as XDA2
 * middle gate vmg = 0.45 VDDH, with VIO present or absent: the stack splits about evenly,
 * sa1 near VDDH/3 and sa2 near VCAS - Vth. With the gate on VNB the middle device held
 * VCAS - VNB, up to VDDH/2, with VIO absent (doc/failures.md).
@@ -188,6 +211,13 @@ CWSA2 sa2 VSS 0.5f
 CWSB2 sb2 VSS 0.5f
 CWPM pm VSS 1f
 CWVMG vmg VSS 2f
+CWVDR vdr VSS 1f
+CWVAB vab VSS 1f
+CWPG pg VSS 0.5f
+CWVW vw VSS 1f
+CWVW2 vw2 VSS 0.5f
+CWVW1 vw1 VSS 0.5f
+CWVW0 vw0 VSS 0.5f
 .ends bsd_lshift
 
 * lv inverter on the core rail

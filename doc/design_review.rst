@@ -47,7 +47,7 @@ target; *low* costs cost or clarity only.
      - high
      - weak static path holds and restores the state
      - startup bench (peak VDDH current); latch bench (the upper latch forced by .ic, PWM held low and high)
-     - startup bench, run CI5: peak VDDH current 156-346 mA; latch bench (scratch runs L1): restored within 72 ns, 138-271 mA, at tt, ss_hot and fs_hot; at sf_cold and ff_cold the case with both switches on does not start forced (pending: latch-forced-state)
+     - startup bench, run CI5: peak VDDH current 156-346 mA; latch bench (scratch runs L1, an earlier design): restored within 72 ns, 138-271 mA, at ss_hot and fs_hot; at tt (scratch runs LT0 on commit af49470, LT1 with the power-up preset), sf_cold and ff_cold the case with both switches on does not start forced (pending: latch-forced-state); power-up with VIO absent: row "cold start"
    * - D4
      - VIO absent with VDDH up: cascodes near BVDSS
      - high

@@ -391,11 +391,21 @@ step (with 1 ns it stopped at ff_cold and sf_cold on the stage-b solver stop, do
 - 31.5-32 us VIO falls, 32.5-34.5 us VDDH falls (all off but the core);
 - 35.5-37.5 us VDDH up first; 38.5-39.5 us VIO up; 40.5-41.5 us PWM at 10 MHz.
 
+Then a second transient of the same netlist, 14 us, its sources altered: a cold start with
+VDDH first, every node from 0 V (no .ic): VDD up at 0-0.5 us, VDDH at 2-4 us, VIO at 9-10 us,
+5 us after VDDH is up, PWM held low throughout.
+
 PWM is low between bursts (n-switch on) but for the hold high over the second VIO drop. Every
-node and the flattened device list go to the run folder; tools/stress.py --peak-only (the post
-script) judges every sg13_hv device over the whole run: peak_max_v, junction_max_v. The deck
-prints swing_pct and peak_vddh_ma, the largest current into the IP's VDDH pin (the on-chip
-decoupling's charging included), and measures the swing of the second and third bursts.
+node of both runs (stress.raw, stress_cold.raw) and the flattened device list go to the run
+folder; tools/stress.py --peak-only (the post script) judges every sg13_hv device over each
+whole run and takes the worst: peak_max_v, junction_max_v. The deck prints swing_pct and
+peak_vddh_ma of the first run, the largest current into the IP's VDDH pin (the on-chip
+decoupling's charging included), measures the swing of the second and third bursts, and prints
+cold_out_max_v, OUT's highest in the second run before VIO is up (the p-switch held off: near
+0 V).
+
+Length: the cold start adds 14 us. Run SU5 (scratch, eight runs at once on 8 cores): 12.1-12.8
+min a corner for both runs, of which the cold start 1.8-2.0 min (file times of the run folder).
 
 Length: the 30.5 us bench dropped VIO only with PWM low. The second drop, with OUT high, adds
 11.5 us; at ff_cold the 42 us run took 7.6 CPU-min (7.4 a corner for 30.5 us in run CI5), since

@@ -251,8 +251,21 @@ in the level shifter before and after the changes below.
   delay grew 0.25 ns and the dead time before MN1 turns on fell from 1.01 to 0.69 ns (lshift
   bench, scratch runs with and without them). Open: sa and sab reach -0.45 V there.
 
-The level shifter's own devices now stay under 3.5 V in the startup bench at every corner
-run; the largest figures there are on the switch blocks and on bsd_bias (doc/bsd_bias.md).
+- Power-up with VIO absent: p off (D3). On a VDDH ramp without VIO, ua and ub sit together at
+  their clamp level VCAS - Vth, which the PIN buffer reads as low (p on), and the weak pair
+  alone lifts neither in time. A VIO-absent signal vab (0.40 VDDH from its own compensated
+  divider, 1.4 uA at 8.4 V, while VIO is absent; 0 while VIO is up) pulls a node vw down to the
+  clamp level through a three-deep stack like the static ones (XW3, XW2, XW1 with 0.5 Mohm at
+  its source); vw gates XPV, which with XPG (gate ub) in series lifts ua to VDDH from VDDH
+  about 2 V on. XPG leaves a written p-on state (ub high) alone, so a VIO drop-out with OUT high
+  keeps the p-switch on as before. While VIO is up vw sits at VDDH and XPV is off; the lshift
+  bench at tt moves by 10 ps or less in each delay and dead time. Start-up bench, cold start
+  with VDDH first (run SU5, doc/failures.md): OUT at most 21 mV until VIO comes.
+
+In the startup bench (run SU5) the level shifter's own devices peak at 3.28-3.60 V over the
+five corners (XL1M drain-source on the third burst at ff_cold; the new devices at most 3.53 V,
+XPW gate-source, VDDH - VMID, at ff_cold); the largest figures there are on the switch blocks and on
+bsd_bias (doc/bsd_bias.md).
 
 ## Numerical stops in long benches
 

@@ -207,3 +207,13 @@ the stage bench, schematic, on commit 5069256 with the change named. D0 is the c
 101. **ERR rose with PWM held low in reset** (cal bench run C1 at sf_cold, PWM from the release: trim +3, ERR 1). Cause: the PWM-activity toggle of bsd_cal was cleared by rst_n only on an event, rst_n's fall or a PWM edge while rst_n was low; rst_n low from t = 0 gives the flop no event and PWM held low gives none either, so in simulation the toggle stayed unknown, no bit's wait saw PWM activity and pwm_missing rose. Fix: the toggle's clear is rst_n retimed on clk (set with rst_n, released on the next clk edge), which the running clock sets in reset; the Icarus bench's new first case, PWM low in reset and started at the release, fails on the old logic (err 1) and passes (err 0). Run C2: ERR 0, trim and windows as in C1 within 0.0005 points.
 102. **Behind a package the chip's VIO rail rang to 4.18 V over its VSS** (design review F3; stage_package bench at ff_cold, 0.5 nH and 1 pF on each of VDDH, VSS, VIO and OUT, scratch signoff sim run K1): peak 4.176 V on the gate-source of bsd_bias XMNGA (gate on VIO, source on VSS), the same on the n-side buffer (XB1P, XB4P), every period about 3 ns after the p-side turns on; the chip's VSS moved -0.375/+0.342 V against the board's ground, VDDH over VSS reached 8.97 V and OUT on the chip 8.60 V. Cause: OUT's hard rising edge drives the self-bias capacitors returned to VSS (C2B on the p-side, C2 on the n-side) and the pad capacitance, so about 0.1 A/ns enters the chip's VSS and leaves through the VSS pad's 0.5 nH; VIO's 100 pF with the VIO and VSS bond wires is a tank at about 500 MHz (3.2 ohm) that this excites, with nothing to damp it. The stack devices stayed under 3.9 V. Fix: 500 pF of VDDH-to-VSS MIM beside the stack in bsd_core (four 125 pF units, 0.33 mm2), which closes those currents on chip. 1 us cuts of the bench at ff_cold (scratch runs K2): 4.164 V with none, 3.980 V with 250 pF, 3.815 V with 500 pF, 3.781 V with 750 pF; the whole bench with 500 pF (run K3): 3.818 V, still XMNGA, the chip's VSS within 0.21 V of the board's, OUT on the chip 8.49 V. Open: the VIO tank stays undamped, and the whole-circuit benches and the stage bench have ideal pads.
 103. **XB4P at 20 um took MN3 over the start-up row at sf_cold** (run CI6, `.ci/run` on a clean clone of commit 301e74e, the n-switch extracted): startup_stress 3.9208 V (limit 3.9), MN3 drain-source on the first falling edge 0.45 us after VIO's return with OUT held high (the start-up bench's new case, design review F5); stress_peak 3.839 V and first_edges_peak 3.838 V at sf_cold, both MN3 on the first falling edge after an idle high. Attempt 1 (note 96) had checked that edge at ff_cold only. first_edges at sf_cold by XB4P width (scratch signoff sim runs FE-W, schematic): 10 um 3.675 V, 14 um 3.757, 16 um 3.790, 20 um 3.848; start-up at sf_cold (runs SU-W, schematic): 3.919 V at 20 um, 3.767 V at 10 um (worst then bsd_bias XMC2). Cause: the faster turn-on pulls n2 down before MN3 conducts, and after VIO's return the self-bias has not settled. Fix: XB4P back to 10 um in one finger (schematic and drawing; nswitch sign-off passes, first_edges 3.667 V at sf_cold extracted), which gives back MN1's faster hard edge; stage e's MIM 1.75 x 2.6 um instead of 3.55, since the slower gn rise lengthens the n-side dead time: 1.12 ns at fs_hot and 10% duty against 1.48 ns at 3.55 um (pretrim_duty runs PD-26, PD-355, schematic). Stage c's mirror stays at 1.8 um. The duty spread after this is in run CI7 (README).
+
+## Sixth round: a cold start with VDDH first
+
+Runs CS0-CS4 are scratch `signoff sim` runs of a copy of the start-up bench's second run alone
+(cold start, VDDH first, 14 us), SU3-SU5 scratch runs of benches/startup.sp as committed at each
+step, FR1 a scratch run of the same copy with every supply ramped in 100 ns; all with the
+n-switch extracted and every other block schematic.
+
+104. **A cold start with VDDH before VIO put 4.88 V on MN3 (tt).** Every node from 0 V, VDD up at 0-0.5 us, VDDH at 2-4 us, VIO at 9-10 us, PWM held low, reset held (run CS0 on commit af49470): MN3 drain-source 4.881 V, OUT 7.80 V from VDDH's ramp until VIO came. The start-up bench had never brought VDDH up before VIO from a cold start: its VDDH-first ramp (35.5-37.5 us) came 1 us after VDDH fell with VIO absent, with the latch, VMID and g3 still in their earlier state. Cause: on the ramp ua and ub of the upper latch sat together at their clamp level VCAS - Vth, which the PIN buffer reads as low (p on), and only the weak pair (XPUA, 0.15/8) could lift the node that should be high; the p-switch conducted from VDDH 2.7 V, OUT followed VDDH with the n-switch held off by the missing VIO, and g3 followed OUT's rise by C1/(C1+C2) = 0.40 against its static 0.66. Attempts, each at tt: (1) run CS1, a pull-down on ub's static stack gated from a 0.42 VDDH tap of the vmg divider while VIO is absent: 3.645 V and OUT 3.25 V; the gate's inverter drew a crossover current from the tap as VIO rose, which pulled vmg from 3.51 to 2.56 V. (2) Run CS2, a weak inverter (0.15/20) on a 0.40 tap and a wide pull-down (2/1) with 0.5 Mohm at its source: 3.300 V, OUT 3.60 V; the gate lagged its tap until VDDH was near 3 V. (3) Run CS3, the gate from its own 0.40 VDDH divider: 3.303 V, OUT 3.14 V; ub fell at VDDH 2.3 V, but ua reached VDDH only at 3.15 us through XPUA, and the p-switch conducted from 2.7 V. Fix (run CS4): a node vw, pulled to the clamp level by a three-deep stack (gates VCAS, vmg and the VIO-absent signal) while VIO is absent and held at VDDH by a weak PMOS while VIO is up, gates a PMOS (XPV, 1/1 in that run) that lifts ua from VDDH 2 V on; OUT at most 21 mV and every device under 3.9 V at the five corners in the cold run (3.22-3.83 V, worst bsd_bias XMC2 at sf_cold).
+105. **The p-off preset, acting whenever VIO was absent, took MN3 to 3.88 V at ff_cold** (run SU3, the whole start-up bench on run CS4's design; CI7 3.81 V). With VIO dropped 0.5 us after PWM rose, XPV turned the p-switch off while the load still charged; OUT fell to the 10 nF's 5.8 V, rose again as VIO returned with PWM high, and at PWM's fall 0.45 us later g3 sat 0.64 V under its static level: MN3 3.882 V drain-source. Fix: XPV in series with XPG, gated from ub, so that the preset acts only while the latch is unwritten (ub low, as at power-up) and leaves a written p-on state alone, as before; the separate pull-down on ub went. Run SU5 (final, 0.5/0.5 devices): startup_stress 3.508 (tt), 3.337 (ss_hot), 3.828 (sf_cold), 3.807 (ff_cold), 3.729 V (fs_hot); the VIO-first run alone 3.466, 3.337, 3.767, 3.807, 3.656 V with the same worst devices as in CI7 (3.46, 3.34, 3.77, 3.81, 3.65 V); the cold run 3.22-3.83 V, OUT at most 21 mV. The lshift bench at tt moves by 10 ps or less in each delay and dead time; its VDDH current rises 1.26 uA (the new divider).
