@@ -161,7 +161,10 @@ XVAN vab VIO VSS VSS sg13_hv_nmos w=0.5u l=0.6u    $ vab to 0 with VIO up
 * ua and ub sat at the clamp, read as p on, and OUT followed VDDH from 2.6 V.
 XPG pg ub VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u     $ as XPUA, 50x; small gate on ub
 XPV ua vw pg VDDH sg13_hv_pmos w=0.5u l=0.5u       $ p-off preset, off with VIO up
-XPW vw VMID VDDH VDDH sg13_hv_pmos w=0.15u l=8u    $ weak pull-up, as XPUA
+* Hazard: with a weak PMOS (0.15/8, gate VMID) as vw's pull-up the whole circuit's operating
+* point failed gmin stepping and fell back to the transient (pretrim, ff_cold; cal, sf_cold);
+* with 2 M the stack lost to it on a cold ramp and OUT rose to 1.8-2.6 V.
+XRWP VDDH vw VSS rhigh w=0.5e-6 l=1543e-6          $ 5 M pull-up: about 0.5 uA, VIO absent
 XFW VDDH VCAS vw VSS sg13_hv_nmos w=0.5u l=0.45u   $ clamp, as XFUA
 XW3 vw VCAS vw2 VSS sg13_hv_nmos w=0.3u l=0.45u    $ as XSA3
 XW2 vw2 vmg vw1 VSS sg13_hv_nmos w=0.3u l=0.6u     $ as XSA2

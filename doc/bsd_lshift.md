@@ -256,15 +256,16 @@ in the level shifter before and after the changes below.
   alone lifts neither in time. A VIO-absent signal vab (0.40 VDDH from its own compensated
   divider, 1.4 uA at 8.4 V, while VIO is absent; 0 while VIO is up) pulls a node vw down to the
   clamp level through a three-deep stack like the static ones (XW3, XW2, XW1 with 0.5 Mohm at
-  its source); vw gates XPV, which with XPG (gate ub) in series lifts ua to VDDH from VDDH
+  its source) against 5 Mohm to VDDH (a weak PMOS there made the whole circuit's operating
+  point fall back to the transient; doc/failures.md); vw gates XPV, which with XPG (gate ub) in series lifts ua to VDDH from VDDH
   about 2 V on. XPG leaves a written p-on state (ub high) alone, so a VIO drop-out with OUT high
   keeps the p-switch on as before. While VIO is up vw sits at VDDH and XPV is off; the lshift
   bench at tt moves by 10 ps or less in each delay and dead time. Start-up bench, cold start
   with VDDH first (run SU5, doc/failures.md): OUT at most 21 mV until VIO comes.
 
 In the startup bench (run SU5) the level shifter's own devices peak at 3.28-3.60 V over the
-five corners (XL1M drain-source on the third burst at ff_cold; the new devices at most 3.53 V,
-XPW gate-source, VDDH - VMID, at ff_cold); the largest figures there are on the switch blocks and on
+five corners (XL1M drain-source on the third burst at ff_cold; the new devices at most
+3.37 V, XVAN drain-source at sf_cold; run SU5 had the weak PMOS XPW, since replaced); the largest figures there are on the switch blocks and on
 bsd_bias (doc/bsd_bias.md).
 
 ## Numerical stops in long benches
