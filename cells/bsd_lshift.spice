@@ -161,6 +161,9 @@ XVAN vab VIO VSS VSS sg13_hv_nmos w=0.5u l=0.6u    $ vab to 0 with VIO up
 * ua and ub sat at the clamp, read as p on, and OUT followed VDDH from 2.6 V.
 XPG pg ub VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u     $ as XPUA, 50x; small gate on ub
 XPV ua vw pg VDDH sg13_hv_pmos w=0.5u l=0.5u       $ p-off preset, off with VIO up
+* Hazard: floating while XPG is off (p-on state), pg made the stress bench's idle-high operating
+* point stop on 'timestep too small' at ff_cold and fs_hot (run CI9).
+XRPG pg ua VSS rhigh w=0.5e-6 l=1543e-6           $ 5 M: pg held at ua while XPG is off
 * Hazard: with a weak PMOS (0.15/8, gate VMID) as vw's pull-up the whole circuit's operating
 * point failed gmin stepping and fell back to the transient (pretrim, ff_cold; cal, sf_cold);
 * with 2 M the stack lost to it on a cold ramp and OUT rose to 1.8-2.6 V.

@@ -3,9 +3,11 @@ Design review table
 
 Every finding of the plan's review (D1-D14), of the second reading of the plan (R1-R4) and of
 the review of the first cut (E1-E7), and of the review of the corners landing (F1-F6),
-with its severity, the fix (or the reason for none), the
-test or run that covers it, and its current result. "Run CI7" is ``.ci/run`` on a clean clone of commit d98a3c2 (the n-switch
-extracted in every whole-circuit row; README.md has its table), "run CI6" the same on commit
+and two rows of the project's own (cold start, supply ramp), with its severity, the fix (or
+the reason for none), the test or run that covers it, and its current result. "Run CI9" is
+``.ci/run`` on a clean clone of commit 265bcbe (README.md has its table); runs CS0-CS4,
+SU3-SU5, OP1-OP7, FR2, LT0 and LT1 are named in doc/failures.md, sixth round. "Run CI7" is ``.ci/run`` on a clean clone of commit d98a3c2 (the n-switch
+extracted in every whole-circuit row), "run CI6" the same on commit
 301e74e (failed at startup_stress, doc/failures.md); "run CI5" is ``.ci/run`` on a clean clone of
 commit 8942fa1 (``signoff run signoff/driver.toml``, all five corners, schematic netlists, then
 ``signoff/nswitch.toml`` on the drawn n-switch); "run CI3" the same on
@@ -47,7 +49,7 @@ target; *low* costs cost or clarity only.
      - high
      - weak static path holds and restores the state
      - startup bench (peak VDDH current); latch bench (the upper latch forced by .ic, PWM held low and high)
-     - startup bench, run CI5: peak VDDH current 156-346 mA; latch bench (scratch runs L1, an earlier design): restored within 72 ns, 138-271 mA, at ss_hot and fs_hot; at tt (scratch runs LT0 on commit af49470, LT1 with the power-up preset), sf_cold and ff_cold the case with both switches on does not start forced (pending: latch-forced-state); power-up with VIO absent: row "cold start"
+     - startup bench, run CI5: peak VDDH current 156-346 mA; latch bench (scratch runs LT1, commit 265bcbe): restored within 72.4 ns, 140-372 mA, at tt, ss_hot, ff_cold and fs_hot; at sf_cold the case with both switches on does not start forced (pending: latch-forced-state); power-up with VIO absent: row "cold start"
    * - D4
      - VIO absent with VDDH up: cascodes near BVDSS
      - high
@@ -222,3 +224,15 @@ target; *low* costs cost or clarity only.
      - the stage bench run at the cold corners with and without rshunt (doc/simulation.md, "rshunt against none")
      - stage bench, scratch runs S-R1 to S-R5 (commit 5069256, schematic)
      - stress figures within 1.1 mV with a settled start at sf_cold and ff_cold; without rshunt the idle-high operating point at sf_cold fails and the transient fallback's start reads 4.14 V, so the start, not rshunt, moves the figure; n2 while idle high moves 46-70 mV with rshunt, with no device's stress
+   * - cold start
+     - VDDH before VIO from 0 V: OUT followed VDDH; MN3 4.88 V (tt)
+     - high
+     - VIO-absent preset lifts the unwritten latch (notes 104-106)
+     - startup bench, second run
+     - run CI9: 3.34-3.83 V, met; OUT at most 21.1 mV
+   * - supply ramp
+     - documents named no supply ramp
+     - low
+     - stated in doc/ports.md
+     - scratch run FR2
+     - 100 ns ramps: 3.15-3.45 V, OUT within 15 mV

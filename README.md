@@ -20,15 +20,25 @@ within 1% of VDDH of the commanded duty. Core 1.2 V, I/O 3.3 V, carrier 4 MHz.
 
 ## Results
 
-Figures from run CI7: `.ci/run` on a clean clone of commit d98a3c2 (2026-12-24, empty HOME),
+Figures from run CI9: `.ci/run` on a clean clone of commit 265bcbe (2026-12-25, empty HOME),
 `signoff run signoff/driver.toml` at the five corners with the n-switch simulated from its drawn
 layout, extracted (capacitance, the merged-finger netlist of `make merged`) and every other block
-from its schematic netlist, then `signoff run signoff/nswitch.toml` on the drawn n-switch alone:
-SIGNOFF OPEN and SIGNOFF PASS, exit 0. "View" says which netlist of the n-switch a row ran on;
-every other block is schematic in every row. "Worst" is the worst corner's figure, "Least
-margin" the limit's distance from it, "Least" and "Greatest" span the corners. Three
-significant figures. Rows of the model, the logic bench and the flow are not built yet
-(signoff/pending) and are left out here.
+from its schematic netlist. Run CI9 ended SIGNOFF FAIL: in the stress bench's idle-high run the
+operating point failed gmin stepping and its transient fallback stopped on 'timestep too small'
+at ff_cold and fs_hot, so the four stress rows had no figure there and `make test` stopped
+before nswitch.toml. The node pg of the level shifter's power-up preset, left floating while
+the latch is in its p-on state, now has 5 Mohm to ua (doc/failures.md, note 107). On that
+design a scratch run of the stress bench (ST2) got past the idle-high operating point at
+fs_hot, while ff_cold had not reached it when this was written; no full CI has run on it. The
+four stress rows below still give run CI7's figures (commit d98a3c2, before the preset); run
+CI9's peak stress, least dead time and VDDH - VMID at tt, ss_hot and sf_cold round to CI7's
+below. The nswitch.toml row (drawn block alone, SIGNOFF PASS,
+LVS, the layout fault caught) is from run CI7 on commit d98a3c2; the n-switch has not changed
+since. "View"
+says which netlist of the n-switch a row ran on; every other block is schematic in every row.
+"Worst" is the worst corner's figure, "Least margin" the limit's distance from it, "Least" and
+"Greatest" span the corners. Three significant figures. Rows of the model, the logic bench and
+the flow are not built yet (signoff/pending) and are left out here.
 
 | Row | Limit | Worst | Least margin | Unit | Where | Least | Greatest | View | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -39,15 +49,15 @@ significant figures. Rows of the model, the logic bench and the flow are not bui
 | Largest instantaneous Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.9 | 3.80 | 0.101 | V | ff_cold | 3.30 | 3.80 | extracted | met |
 | Largest reverse voltage of a junction to the grounded substrate, against the kit's 12 V junction breakdown | at most 12 | 8.62 | 3.38 | V | ff_cold | 7.38 | 8.62 | extracted | met |
 | Output swing at 10 MHz as a share of VDDH, on transistors | at least 85 | 93.7 | 8.70 | % | ss_hot | 93.7 | 96.9 | extracted | met |
-| Largest terminal voltage of any sg13_hv device while the supplies come up in either order, and while VIO drops out with VDDH up (OUT low and OUT high) | at most 3.9 | 3.81 | 0.0888 | V | ff_cold | 3.34 | 3.81 | extracted | met |
+| Largest terminal voltage of any sg13_hv device while the supplies come up in either order (VDDH ramped over 2 us; a cold start with VDDH 5 us before VIO included), and while VIO drops out with VDDH up (OUT low and OUT high) | at most 3.9 | 3.83 | 0.0719 | V | sf_cold | 3.34 | 3.83 | extracted | met |
 | Output swing at 10 MHz right after VDDH has ramped up (the self-biased blocks have started) | at least 85 | 93.8 | 8.77 | % | ss_hot | 93.8 | 97.0 | extracted | met |
 | Phase margin of the VMID regulation loop of bsd_bias, loaded by its decoupling and the p-switch buffer | at least 45 | 63.8 | 18.8 | deg | fs_hot | 63.8 | 78.5 | schematic (no n-switch) | met |
-| Main function at typical: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.449 | 0.551 | % | tt | 0.449 | 0.449 | extracted | met |
-| Main function at every corner: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.640 | 0.360 | % | fs_hot | 0.330 | 0.640 | extracted | met |
+| Main function at typical: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.450 | 0.550 | % | tt | 0.450 | 0.450 | extracted | met |
+| Main function at every corner: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.641 | 0.359 | % | fs_hot | 0.332 | 0.641 | extracted | met |
 | Calibration ends after reset, whole circuit, from the sensor's reset state | at most 40 | 23.3 | 16.7 | us | every corner | 23.3 | 23.3 | extracted | met |
-| Duty error at 4 MHz before trim (printed; signed) | no limit | 0.856 | | % | sf_cold | 0.538 | 0.856 | extracted | measured (stretch) |
+| Duty error at 4 MHz before trim (printed; signed) | no limit | 0.856 | | % | sf_cold | 0.537 | 0.856 | extracted | measured (stretch) |
 | Power in the 100 ohm over power from all supplies, 4 MHz, 50% duty | at least 75 | 88.0 | 13.0 | % | ss_hot | 88.0 | 90.9 | extracted | met |
-| Current from all supplies, output static high or low, on transistors | at most 200 | 76.4 | 124 | uA | tt | 76.4 | 76.4 | extracted | met |
+| Current from all supplies, output static high or low, on transistors | at most 200 | 77.6 | 122 | uA | tt | 77.6 | 77.6 | extracted | met |
 | Decision point of the duty sensor and comparator against 50% duty, worst of 20 mismatch seeds (project row) | at most 0.3 | 0.223 | 0.0772 | % | ss_hot sample 20 | 0.000201 | 0.223 | schematic (no n-switch) | met at tt, sf_cold and ss_hot |
 | Peak stress, output stage behind 0.5 nH and 1 pF on each pad, 10 MHz (project row) | at most 3.9 | 3.82 | 0.0817 | V | ff_cold | 3.82 | 3.82 | extracted | met at ff_cold |
 | Peak stress, output stage's first edges after a held idle low and high (project row) | at most 3.9 | 3.79 | 0.107 | V | ff_cold | 3.30 | 3.79 | extracted | met |
@@ -56,20 +66,21 @@ Figures of the same run where the table has none (n-switch extracted):
 
 | bench | tt | ss_hot | sf_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| cal: e50 / e10 / e90 (%) | -0.054 / -0.449 / +0.357 | -0.081 / -0.616 / +0.611 | +0.092 / -0.348 / +0.461 | -0.054 / -0.330 / +0.232 | -0.159 / -0.640 / +0.451 |
-| cal: (e90 - e10)/2, (e90 + e10)/2 (points) | 0.403, -0.046 | 0.613, -0.002 | 0.404, +0.056 | 0.281, -0.049 | 0.545, -0.095 |
+| cal: e50 / e10 / e90 (%) | -0.056 / -0.450 / +0.357 | -0.082 / -0.616 / +0.613 | +0.091 / -0.347 / +0.460 | -0.055 / -0.332 / +0.232 | -0.159 / -0.641 / +0.452 |
+| cal: (e90 - e10)/2, (e90 + e10)/2 (points) | 0.403, -0.047 | 0.614, -0.002 | 0.404, +0.057 | 0.282, -0.050 | 0.546, -0.095 |
 | cal: trim code, done (us after reset release), ERR | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 |
 | efficiency (%) | 89.8 | 88.0 | 90.6 | 90.9 | 89.1 |
-| pretrim: duty error before trim (%) | +0.659 | +0.748 | +0.856 | +0.538 | +0.566 |
+| pretrim: duty error before trim (%) | +0.658 | +0.748 | +0.856 | +0.537 | +0.567 |
 | stress: least dead time at the switch gates (ns) | 1.52 | 2.00 | 1.71 | 1.21 | 1.16 |
 | stress: largest VDDH - VMID over VIO (mV) | -3.1 | -23.0 | +14.7 | +20.4 | +30.7 |
 | stress: worst device, peak | n-side buffer XB4P vds 3.46 V | XB4P vds 3.30 V | MN3 vds 3.67 V | MP3 vds 3.80 V | MP3 vds 3.63 V |
-| startup: worst device, peak | MP3 vds 3.46 V | MN2 vgs 3.34 V | bias XMC2 vds 3.77 V | MP3 vds 3.81 V | MP3 vds 3.65 V |
-| startup: peak VDDH pin current (mA) | 237 | 156 | 278 | 346 | 217 |
+| startup: worst device, peak (VIO first / cold start, VDDH first) | MP3 vds 3.47 / M4P vds 3.51 V | MN2 vgs 3.34 / M4P vds 3.22 V | bias XMC2 vds 3.77 / 3.83 V | MP3 vds 3.81 / M4P vds 3.77 V | MP3 vds 3.66 / M4P vds 3.73 V |
+| startup: OUT's highest in the cold start before VIO is up (mV) | 18.3 | 15.8 | 21.0 | 21.1 | 20.9 |
+| startup: peak VDDH pin current (mA, VIO first) | 236 | 156 | 278 | 346 | 217 |
 
 Duty error after trim holds the locked 1.0% at every corner with the sensor starting from its
 reset state (no pre-filled filter) and PWM starting at the reset release; the design goal of
-0.5% is missed at ss_hot (0.616%, e10) and fs_hot (0.640%, e10). The part that grows with
+0.5% is missed at ss_hot (0.616%, e10) and fs_hot (0.641%, e10). The part that grows with
 distance from 50% duty, (e90 - e10)/2, is 0.28-0.61 points against the plan's 0.35 and stays
 open after three recorded attempts (signoff/pending, duty-spread; doc/failures.md); the part
 common to both windows is within 0.1 point at every corner. The trim code is +4 at every
@@ -77,9 +88,14 @@ corner, against +2/+3 in run CI5, as the duty before trim rose (0.405 to 0.659% 
 the shorter p-side dead time, the extracted n-switch and the other changes since; no run
 separates them. The planted faults: the p-switch's C1 and C2 swapped
 (tests/faults/pswitch_c_swap.patch), aimed at the first-edges bench, caught at every corner in
-run CI7; the n-switch drawing's resistor row one unit short (tests/faults/nswitch_r2_short.patch),
-caught by LVS in run CI7. Run CI7 took 304.7 CPU-min and 45.3 min of `make test` on 8 cores
-(cal 118.2 CPU-min, 22-26 min a corner; stress 85.3; startup 48.0), within the plan's 75 min.
+run CI9; the n-switch drawing's resistor row one unit short (tests/faults/nswitch_r2_short.patch),
+caught by LVS in run CI7. Run CI9 took 297.3 CPU-min and 42.7 min of `make test` on 8 cores
+(cal 114.8 CPU-min, 22-24 min a corner; stress 70.3 with two corners stopped early; startup
+57.9, the cold start included), within the plan's 75 min; nswitch.toml did not run there.
+
+Start-up: the start-up row holds for VDDH ramped over 2 us, VIO first or VDDH first. From a cold
+start with VDDH up 5 us before VIO (PWM low, reset held) the level shifter holds the p-switch off
+until VIO comes: OUT stays within 21.1 mV of ground at every corner (run CI9).
 
 ## Commands
 

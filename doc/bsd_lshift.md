@@ -260,13 +260,14 @@ in the level shifter before and after the changes below.
   point fall back to the transient; doc/failures.md); vw gates XPV, which with XPG (gate ub) in series lifts ua to VDDH from VDDH
   about 2 V on. XPG leaves a written p-on state (ub high) alone, so a VIO drop-out with OUT high
   keeps the p-switch on as before. While VIO is up vw sits at VDDH and XPV is off; the lshift
-  bench at tt moves by 10 ps or less in each delay and dead time. Start-up bench, cold start
-  with VDDH first (run SU5, doc/failures.md): OUT at most 21 mV until VIO comes.
+  bench at tt moves by 10 ps or less in each delay and dead time (scratch run, an earlier
+  preset design, doc/failures.md note 105). Start-up bench, cold start with VDDH first (run
+  CI9): OUT at most 21 mV until VIO comes.
 
-In the startup bench (run SU5) the level shifter's own devices peak at 3.28-3.60 V over the
-five corners (XL1M drain-source on the third burst at ff_cold; the new devices at most
-3.37 V, XVAN drain-source at sf_cold; run SU5 had the weak PMOS XPW, since replaced); the largest figures there are on the switch blocks and on
-bsd_bias (doc/bsd_bias.md).
+In the startup bench (run CI9, README) the level shifter's own devices peak at 3.28-3.60 V
+over the five corners (XL1M drain-source at ff_cold; the preset's devices at most 3.45 V,
+XVAP gate-drain, which is VIO, at ff_cold); the largest figures there are on the switch blocks
+and on bsd_bias (doc/bsd_bias.md).
 
 ## Numerical stops in long benches
 

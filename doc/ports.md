@@ -34,20 +34,20 @@ run; signoff/pending, min-pulse-width).
   start PWM at the release with the sensor and the load from their reset state: at sf_cold
   (run C3) DONE 23.25 us after the release, trim +3 and the windows within 0.002 points of the
   filled start of run CI5 (doc/benches.md, cal); not run at the other corners.
-- The supplies have been up for at least the settling time of the bias rails before RST_N rises: 8
-  us after VDDH reaches its level. Shown at tt by one run from zero supplies (powerup bench, `make
-  powerup`, run P2 on the design of commit 15e3728, schematic, with PWM running from VDD's ramp
-  and the first bit's former 16-period wait): reset released 8 us after VDDH was up, DONE 19.75 us
-  after it, trim +2 and e50 +0.067%, against +2 and +0.072% in the cal bench's filled start (run
-  CI2). Run P1 on the design of commit dc9b048 gave +2 and +0.074%. With the 30-period first wait
-  (run P3, tt): DONE 23.25 us after the release, trim +2, ERR 0, e50 +0.070%. Not run at the other
-  corners. The start-up figures hold for VDDH ramped over 2 us or longer, before or after VIO
-  (startup bench; with VDDH first the p-switch is held off until VIO comes and OUT stays within 21
-  mV of ground, run SU5), while with all three supplies ramped together in 100 ns no sg13_hv
-  device exceeds 3.9 V (3.15-3.78 V at the five corners, scratch run FR1, PWM low, reset held,
-  board and load of the benches) but the p-switch conducts before the upper latch is set and OUT
-  rises to 3.2-5.3 V for 14-115 ns at tt, ss_hot and sf_cold (runs SU5 and FR1 in doc/failures.md:
-  the n-switch extracted, every other block schematic).
+- The supplies have been up for at least the settling time of the bias rails before RST_N rises:
+  8 us after VDDH reaches its level. Shown at tt by one run from zero supplies (powerup bench,
+  `make powerup`, run P2 on the design of commit 15e3728, schematic, with PWM running from VDD's
+  ramp and the first bit's former 16-period wait): reset released 8 us after VDDH was up, DONE
+  19.75 us after it, trim +2 and e50 +0.067%, against +2 and +0.072% in the cal bench's filled
+  start (run CI2). Run P1 on the design of commit dc9b048 gave +2 and +0.074%. With the
+  30-period first wait (run P3, tt): DONE 23.25 us after the release, trim +2, ERR 0, e50
+  +0.070%. Not run at the other corners. The start-up figures hold for VDDH ramped over 2 us or
+  longer, before or after VIO (startup bench; with VDDH first the p-switch is held off until VIO
+  comes and OUT stays within 21 mV of ground, README, start-up row); with all three supplies
+  ramped together in 100 ns (scratch run FR2 on commit 265bcbe, the five corners, PWM low, reset
+  held, board and load of the benches, the n-switch extracted and every other block schematic)
+  no sg13_hv device exceeds 3.9 V (3.15-3.45 V) and OUT stays within 15 mV of ground; other
+  ramps were not run.
 - During the search (RST_N high until DONE) PWM stays a 50% square wave in phase with CLK: the
   comparator strobes on CLK's rising edge; the sensor's notch at the carrier makes the strobe's
   phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). Tolerance: PWM within
