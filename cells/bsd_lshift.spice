@@ -162,7 +162,7 @@ XVAN vab VIO VSS VSS sg13_hv_nmos w=0.5u l=0.6u    $ vab to 0 with VIO up
 XPG pg ub VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u     $ as XPUA, 50x; small gate on ub
 XPV ua vw pg VDDH sg13_hv_pmos w=0.5u l=0.5u       $ p-off preset, off with VIO up
 * Hazard: floating while XPG is off (p-on state), pg made the stress bench's idle-high operating
-* point stop on 'timestep too small' at ff_cold and fs_hot (run CI9).
+* point stop on 'timestep too small' at fs_hot (run CI9); ff_cold still stops (doc/failures.md).
 XRPG pg ua VSS rhigh w=0.5e-6 l=1543e-6           $ 5 M: pg held at ua while XPG is off
 * Hazard: with a weak PMOS (0.15/8, gate VMID) as vw's pull-up the whole circuit's operating
 * point failed gmin stepping and fell back to the transient (pretrim, ff_cold; cal, sf_cold);

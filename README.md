@@ -29,7 +29,8 @@ at ff_cold and fs_hot, so the four stress rows had no figure there and `make tes
 before nswitch.toml. The node pg of the level shifter's power-up preset, left floating while
 the latch is in its p-on state, now has 5 Mohm to ua (doc/failures.md, note 107). On that
 design a scratch run of the stress bench (ST2) got past the idle-high operating point at
-fs_hot, while ff_cold had not reached it when this was written; no full CI has run on it. The
+fs_hot, but at ff_cold it stopped there again: the stress bench is broken at ff_cold on this
+design and `.ci/run` is expected to fail there; no full CI has run on it. The
 four stress rows below still give run CI7's figures (commit d98a3c2, before the preset); run
 CI9's peak stress, least dead time and VDDH - VMID at tt, ss_hot and sf_cold round to CI7's
 below. The nswitch.toml row (drawn block alone, SIGNOFF PASS,
