@@ -22,24 +22,24 @@ within 1% of VDDH of the commanded duty. Core 1.2 V, I/O 3.3 V, carrier 4 MHz.
 
 Figures from run CI9: `.ci/run` on a clean clone of commit 265bcbe (2026-12-25, empty HOME),
 `signoff run signoff/driver.toml` at the five corners with the n-switch simulated from its drawn
-layout, extracted (capacitance, the merged-finger netlist of `make merged`) and every other block
-from its schematic netlist. Run CI9 ended SIGNOFF FAIL: in the stress bench's idle-high run the
-operating point failed gmin stepping and its transient fallback stopped on 'timestep too small'
-at ff_cold and fs_hot, so the four stress rows had no figure there and `make test` stopped
-before nswitch.toml. The node pg of the level shifter's power-up preset, left floating while
-the latch is in its p-on state, now has 5 Mohm to ua (doc/failures.md, note 107). On that
-design a scratch run of the stress bench (ST2) got past the idle-high operating point at
-fs_hot, but at ff_cold it stopped there again: the stress bench is broken at ff_cold on this
-design and `.ci/run` is expected to fail there; no full CI has run on it. The
-four stress rows below still give run CI7's figures (commit d98a3c2, before the preset); run
-CI9's peak stress, least dead time and VDDH - VMID at tt, ss_hot and sf_cold round to CI7's
-below. The nswitch.toml row (drawn block alone, SIGNOFF PASS,
-LVS, the layout fault caught) is from run CI7 on commit d98a3c2; the n-switch has not changed
-since. "View"
-says which netlist of the n-switch a row ran on; every other block is schematic in every row.
-"Worst" is the worst corner's figure, "Least margin" the limit's distance from it, "Least" and
-"Greatest" span the corners. Three significant figures. Rows of the model, the logic bench and
-the flow are not built yet (signoff/pending) and are left out here.
+layout, extracted (capacitance, the merged-finger netlist of `make merged`) and every other
+block from its schematic netlist. Run CI9 ended SIGNOFF FAIL: in the stress bench's idle-high
+run the operating point failed gmin stepping and its transient fallback stopped on 'timestep too
+small' at ff_cold and fs_hot, so the four stress rows had no figure there and `make test`
+stopped before nswitch.toml. The node pg of the level shifter's power-up preset, left floating
+while the latch is in its p-on state, now has 5 Mohm to ua (doc/failures.md, note 107). On that
+design a scratch run of the stress bench (ST2) got past the idle-high operating point at fs_hot,
+but at ff_cold it stopped there again: the stress bench is broken at ff_cold on this design and
+`.ci/run` is expected to fail there; no full CI has run on it. The four stress rows below and
+the three stress lines of the second table still give run CI7's figures (commit d98a3c2, before
+the preset); run CI9 gave at tt, ss_hot and sf_cold a peak of 3.46, 3.30 and 3.67 V, least dead
+times of 1.53, 1.99 and 1.71 ns and VDDH - VMID over VIO of -3.1, -23.1 and +14.7 mV. The
+nswitch.toml row (drawn block alone, SIGNOFF PASS, LVS, the layout fault caught) is from run CI7
+on commit d98a3c2; the n-switch has not changed since. "View" says which netlist of the n-switch
+a row ran on; every other block is schematic in every row. "Worst" is the worst corner's figure,
+"Least margin" the limit's distance from it, "Least" and "Greatest" span the corners. Three
+significant figures. Rows of the model, the logic bench and the flow are not built yet
+(signoff/pending) and are left out here.
 
 | Row | Limit | Worst | Least margin | Unit | Where | Least | Greatest | View | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ the flow are not built yet (signoff/pending) and are left out here.
 | Peak stress, output stage behind 0.5 nH and 1 pF on each pad, 10 MHz (project row) | at most 3.9 | 3.82 | 0.0817 | V | ff_cold | 3.82 | 3.82 | extracted | met at ff_cold |
 | Peak stress, output stage's first edges after a held idle low and high (project row) | at most 3.9 | 3.79 | 0.107 | V | ff_cold | 3.30 | 3.79 | extracted | met |
 
-Figures of the same run where the table has none (n-switch extracted):
+Figures of run CI9 where the table has none, but the three stress lines (n-switch extracted):
 
 | bench | tt | ss_hot | sf_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -72,9 +72,9 @@ Figures of the same run where the table has none (n-switch extracted):
 | cal: trim code, done (us after reset release), ERR | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 |
 | efficiency (%) | 89.8 | 88.0 | 90.6 | 90.9 | 89.1 |
 | pretrim: duty error before trim (%) | +0.658 | +0.748 | +0.856 | +0.537 | +0.567 |
-| stress: least dead time at the switch gates (ns) | 1.52 | 2.00 | 1.71 | 1.21 | 1.16 |
-| stress: largest VDDH - VMID over VIO (mV) | -3.1 | -23.0 | +14.7 | +20.4 | +30.7 |
-| stress: worst device, peak | n-side buffer XB4P vds 3.46 V | XB4P vds 3.30 V | MN3 vds 3.67 V | MP3 vds 3.80 V | MP3 vds 3.63 V |
+| stress: least dead time at the switch gates (ns, run CI7) | 1.52 | 2.00 | 1.71 | 1.21 | 1.16 |
+| stress: largest VDDH - VMID over VIO (mV, run CI7) | -3.1 | -23.0 | +14.7 | +20.4 | +30.7 |
+| stress: worst device, peak (run CI7) | n-side buffer XB4P vds 3.46 V | XB4P vds 3.30 V | MN3 vds 3.67 V | MP3 vds 3.80 V | MP3 vds 3.63 V |
 | startup: worst device, peak (VIO first / cold start, VDDH first) | MP3 vds 3.47 / M4P vds 3.51 V | MN2 vgs 3.34 / M4P vds 3.22 V | bias XMC2 vds 3.77 / 3.83 V | MP3 vds 3.81 / M4P vds 3.77 V | MP3 vds 3.66 / M4P vds 3.73 V |
 | startup: OUT's highest in the cold start before VIO is up (mV) | 18.3 | 15.8 | 21.0 | 21.1 | 20.9 |
 | startup: peak VDDH pin current (mA, VIO first) | 236 | 156 | 278 | 346 | 217 |
