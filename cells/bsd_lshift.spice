@@ -161,13 +161,21 @@ XVAN vab VIO VSS VSS sg13_hv_nmos w=0.5u l=0.6u    $ vab to 0 with VIO up
 * ua and ub sat at the clamp, read as p on, and OUT followed VDDH from 2.6 V.
 XPG pg ub VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u     $ as XPUA, 50x; small gate on ub
 XPV ua vw pg VDDH sg13_hv_pmos w=0.5u l=0.5u       $ p-off preset, off with VIO up
-* Hazard: floating while XPG is off (p-on state), pg made the stress bench's idle-high operating
-* point stop on 'timestep too small' at fs_hot (run CI9); ff_cold still stops (doc/failures.md).
-XRPG pg ua VSS rhigh w=0.5e-6 l=1543e-6           $ 5 M: pg held at ua while XPG is off
-* Hazard: with a weak PMOS (0.15/8, gate VMID) as vw's pull-up the whole circuit's operating
-* point failed gmin stepping and fell back to the transient (pretrim, ff_cold; cal, sf_cold);
-* with 2 M the stack lost to it on a cold ramp and OUT rose to 1.8-2.6 V.
-XRWP VDDH vw VSS rhigh w=0.5e-6 l=1543e-6          $ 5 M pull-up: about 0.5 uA, VIO absent
+* vw and vq: a level shifter of VIO's presence, cross-coupled pull-ups and cascoded stacks
+* as the latch's. VIO up: vq low, vw at VDDH. VIO absent: vw at the clamp, vq at VDDH.
+* Hazard: with 5 Mohm as vw's pull-up, its own 70 fF held vw low for ~0.4 us after a supply
+* step with VIO up; the preset fought a written p-on state meanwhile, and the whole circuit's
+* transient operating point stopped as the p-switch came on at full VDDH (stress, ff_cold and
+* fs_hot; doc/failures.md). A weak PMOS from VMID or 2 Mohm there lost to the stack.
+XPR vw vq VDDH VDDH sg13_hv_pmos w=0.15u l=8u       $ as XPUA: weaker than the stack
+XPQ vq vw VDDH VDDH sg13_hv_pmos w=0.15u l=8u       $ as XPUA
+XCQ VDDH vq cap_cmim w=3u l=3u                     $ ~14 fF: vq follows VDDH, preset on
+XFQ VDDH VCAS vq VSS sg13_hv_nmos w=0.5u l=0.45u   $ clamp, as XFUA
+XQ3 vq VCAS vq2 VSS sg13_hv_nmos w=0.3u l=0.45u    $ as XSA3
+XQ2 vq2 vmg vq1 VSS sg13_hv_nmos w=0.3u l=0.6u     $ as XSA2
+XQ1 vq1 VIO vq0 VSS sg13_hv_nmos w=1u l=1u         $ as XW1, on with VIO up
+XRQ vq0 VSS VSS rhigh w=0.5e-6 l=154e-6            $ 0.5 M, as XRW
+XDQ2 vq2 VCAS VCAS VCAS sg13_hv_pmos w=0.3u l=1u   $ vq2 discharge, as XDA2
 XFW VDDH VCAS vw VSS sg13_hv_nmos w=0.5u l=0.45u   $ clamp, as XFUA
 XW3 vw VCAS vw2 VSS sg13_hv_nmos w=0.3u l=0.45u    $ as XSA3
 XW2 vw2 vmg vw1 VSS sg13_hv_nmos w=0.3u l=0.6u     $ as XSA2
@@ -224,6 +232,10 @@ CWVW vw VSS 1f
 CWVW2 vw2 VSS 0.5f
 CWVW1 vw1 VSS 0.5f
 CWVW0 vw0 VSS 0.5f
+CWVQ vq VSS 1f
+CWVQ2 vq2 VSS 0.5f
+CWVQ1 vq1 VSS 0.5f
+CWVQ0 vq0 VSS 0.5f
 .ends bsd_lshift
 
 * lv inverter on the core rail
