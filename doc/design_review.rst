@@ -4,9 +4,9 @@ Design review table
 Every finding of the plan's review (D1-D14), of the second reading of the plan (R1-R4) and of
 the review of the first cut (E1-E7), and of the review of the corners landing (F1-F6),
 and two rows of the project's own (cold start, supply ramp), with its severity, the fix (or
-the reason for none), the test or run that covers it, and its current result. "Run CI9" is
-``.ci/run`` on a clean clone of commit 265bcbe (README.md has its table); runs CS0-CS4,
-SU3-SU5, OP1-OP7, FR2, LT0 and LT1 are named in doc/failures.md, sixth round. "Run CI7" is ``.ci/run`` on a clean clone of commit d98a3c2 (the n-switch
+the reason for none), the test or run that covers it, and its current result. "Run CI11" is
+``.ci/run`` on a clean clone of commit d1be6e3 (README.md has its table); runs CS0-CS4,
+SU3-SU7, OP1-OP7, SQ, FR2, FR3, LT0 and LT1 are named in doc/failures.md, sixth round. "Run CI7" is ``.ci/run`` on a clean clone of commit d98a3c2 (the n-switch
 extracted in every whole-circuit row), "run CI6" the same on commit
 301e74e (failed at startup_stress, doc/failures.md); "run CI5" is ``.ci/run`` on a clean clone of
 commit 8942fa1 (``signoff run signoff/driver.toml``, all five corners, schematic netlists, then
@@ -227,12 +227,12 @@ target; *low* costs cost or clarity only.
    * - cold start
      - VDDH before VIO from 0 V: OUT followed VDDH; MN3 4.88 V (tt)
      - high
-     - VIO-absent preset lifts the unwritten latch (notes 104-106)
+     - VIO-absent preset lifts the unwritten latch (notes 104-108)
      - startup bench, second run
-     - run CI9: 3.34-3.83 V, met; OUT at most 21.1 mV
+     - run CI11: 3.34-3.83 V, met; OUT at most 21.1 mV
    * - supply ramp
      - documents named no supply ramp
      - low
      - stated in doc/ports.md
-     - scratch run FR2
-     - 100 ns ramps: 3.15-3.45 V, OUT within 15 mV
+     - scratch run FR3
+     - 100 ns ramps: 3.15-3.76 V; OUT pulses to 5.27 V (note 109)

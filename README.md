@@ -20,22 +20,11 @@ within 1% of VDDH of the commanded duty. Core 1.2 V, I/O 3.3 V, carrier 4 MHz.
 
 ## Results
 
-Figures from run CI9: `.ci/run` on a clean clone of commit 265bcbe (2026-12-25, empty HOME),
+Figures from run CI11: `.ci/run` on a clean clone of commit d1be6e3 (2026-12-25, empty HOME),
 `signoff run signoff/driver.toml` at the five corners with the n-switch simulated from its drawn
-layout, extracted (capacitance, the merged-finger netlist of `make merged`) and every other
-block from its schematic netlist. Run CI9 ended SIGNOFF FAIL: in the stress bench's idle-high
-run the operating point failed gmin stepping and its transient fallback stopped on 'timestep too
-small' at ff_cold and fs_hot, so the four stress rows had no figure there and `make test`
-stopped before nswitch.toml. The node pg of the level shifter's power-up preset, left floating
-while the latch is in its p-on state, now has 5 Mohm to ua (doc/failures.md, note 107). On that
-design a scratch run of the stress bench (ST2) got past the idle-high operating point at fs_hot,
-but at ff_cold it stopped there again: the stress bench is broken at ff_cold on this design and
-`.ci/run` is expected to fail there; no full CI has run on it. The four stress rows below and
-the three stress lines of the second table still give run CI7's figures (commit d98a3c2, before
-the preset); run CI9 gave at tt, ss_hot and sf_cold a peak of 3.46, 3.30 and 3.67 V, least dead
-times of 1.53, 1.99 and 1.71 ns and VDDH - VMID over VIO of -3.1, -23.1 and +14.7 mV. The
-nswitch.toml row (drawn block alone, SIGNOFF PASS, LVS, the layout fault caught) is from run CI7
-on commit d98a3c2; the n-switch has not changed since. "View" says which netlist of the n-switch
+layout, extracted (capacitance, the merged-finger netlist of `make merged`) and every other block
+from its schematic netlist, then `signoff run signoff/nswitch.toml` on the drawn n-switch alone:
+SIGNOFF OPEN and SIGNOFF PASS, exit 0. "View" says which netlist of the n-switch
 a row ran on; every other block is schematic in every row. "Worst" is the worst corner's figure,
 "Least margin" the limit's distance from it, "Least" and "Greatest" span the corners. Three
 significant figures. Rows of the model, the logic bench and the flow are not built yet
@@ -46,9 +35,9 @@ significant figures. Rows of the model, the logic bench and the flow are not bui
 | On-resistance of the n-switch block (nswitch.toml, drawn block alone) | at most 12 | 6.88 | 5.12 | ohm | ss_hot | 3.78 | 6.88 | extracted | met |
 | On-resistance of the n-switch block (driver.toml) | at most 12 | 6.88 | 5.12 | ohm | ss_hot | 3.78 | 6.88 | extracted | met |
 | On-resistance of the p-switch block | at most 12 | 7.41 | 4.59 | ohm | ss_hot | 3.74 | 7.41 | schematic (no n-switch) | met |
-| Largest settled Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.6 | 3.46 | 0.140 | V | ff_cold | 3.17 | 3.46 | extracted | met |
-| Largest instantaneous Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.9 | 3.80 | 0.101 | V | ff_cold | 3.30 | 3.80 | extracted | met |
-| Largest reverse voltage of a junction to the grounded substrate, against the kit's 12 V junction breakdown | at most 12 | 8.62 | 3.38 | V | ff_cold | 7.38 | 8.62 | extracted | met |
+| Largest settled Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.6 | 3.46 | 0.140 | V | ff_cold | 3.18 | 3.46 | extracted | met |
+| Largest instantaneous Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.9 | 3.80 | 0.102 | V | ff_cold | 3.30 | 3.80 | extracted | met |
+| Largest reverse voltage of a junction to the grounded substrate, against the kit's 12 V junction breakdown | at most 12 | 8.62 | 3.38 | V | ff_cold | 7.37 | 8.62 | extracted | met |
 | Output swing at 10 MHz as a share of VDDH, on transistors | at least 85 | 93.7 | 8.70 | % | ss_hot | 93.7 | 96.9 | extracted | met |
 | Largest terminal voltage of any sg13_hv device while the supplies come up in either order (VDDH ramped over 2 us; a cold start with VDDH 5 us before VIO included), and while VIO drops out with VDDH up (OUT low and OUT high) | at most 3.9 | 3.83 | 0.0719 | V | sf_cold | 3.34 | 3.83 | extracted | met |
 | Output swing at 10 MHz right after VDDH has ramped up (the self-biased blocks have started) | at least 85 | 93.8 | 8.77 | % | ss_hot | 93.8 | 97.0 | extracted | met |
@@ -57,24 +46,24 @@ significant figures. Rows of the model, the logic bench and the flow are not bui
 | Main function at every corner: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.641 | 0.359 | % | fs_hot | 0.332 | 0.641 | extracted | met |
 | Calibration ends after reset, whole circuit, from the sensor's reset state | at most 40 | 23.3 | 16.7 | us | every corner | 23.3 | 23.3 | extracted | met |
 | Duty error at 4 MHz before trim (printed; signed) | no limit | 0.856 | | % | sf_cold | 0.537 | 0.856 | extracted | measured (stretch) |
-| Power in the 100 ohm over power from all supplies, 4 MHz, 50% duty | at least 75 | 88.0 | 13.0 | % | ss_hot | 88.0 | 90.9 | extracted | met |
-| Current from all supplies, output static high or low, on transistors | at most 200 | 77.6 | 122 | uA | tt | 77.6 | 77.6 | extracted | met |
+| Power in the 100 ohm over power from all supplies, 4 MHz, 50% duty | at least 75 | 88.0 | 13.0 | % | ss_hot | 88.0 | 90.8 | extracted | met |
+| Current from all supplies, output static high or low, on transistors | at most 200 | 81.7 | 118 | uA | tt | 81.7 | 81.7 | extracted | met |
 | Decision point of the duty sensor and comparator against 50% duty, worst of 20 mismatch seeds (project row) | at most 0.3 | 0.223 | 0.0772 | % | ss_hot sample 20 | 0.000201 | 0.223 | schematic (no n-switch) | met at tt, sf_cold and ss_hot |
 | Peak stress, output stage behind 0.5 nH and 1 pF on each pad, 10 MHz (project row) | at most 3.9 | 3.82 | 0.0817 | V | ff_cold | 3.82 | 3.82 | extracted | met at ff_cold |
 | Peak stress, output stage's first edges after a held idle low and high (project row) | at most 3.9 | 3.79 | 0.107 | V | ff_cold | 3.30 | 3.79 | extracted | met |
 
-Figures of run CI9 where the table has none, but the three stress lines (n-switch extracted):
+Figures of run CI11 where the table has none (n-switch extracted):
 
 | bench | tt | ss_hot | sf_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|
-| cal: e50 / e10 / e90 (%) | -0.056 / -0.450 / +0.357 | -0.082 / -0.616 / +0.613 | +0.091 / -0.347 / +0.460 | -0.055 / -0.332 / +0.232 | -0.159 / -0.641 / +0.452 |
-| cal: (e90 - e10)/2, (e90 + e10)/2 (points) | 0.403, -0.047 | 0.614, -0.002 | 0.404, +0.057 | 0.282, -0.050 | 0.546, -0.095 |
+| cal: e50 / e10 / e90 (%) | -0.056 / -0.450 / +0.357 | -0.081 / -0.616 / +0.613 | +0.092 / -0.347 / +0.460 | -0.056 / -0.332 / +0.232 | -0.159 / -0.641 / +0.452 |
+| cal: (e90 - e10)/2, (e90 + e10)/2 (points) | 0.404, -0.046 | 0.614, -0.001 | 0.404, +0.057 | 0.282, -0.050 | 0.546, -0.095 |
 | cal: trim code, done (us after reset release), ERR | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 | +4, 23.25, 0 |
-| efficiency (%) | 89.8 | 88.0 | 90.6 | 90.9 | 89.1 |
-| pretrim: duty error before trim (%) | +0.658 | +0.748 | +0.856 | +0.537 | +0.567 |
-| stress: least dead time at the switch gates (ns, run CI7) | 1.52 | 2.00 | 1.71 | 1.21 | 1.16 |
-| stress: largest VDDH - VMID over VIO (mV, run CI7) | -3.1 | -23.0 | +14.7 | +20.4 | +30.7 |
-| stress: worst device, peak (run CI7) | n-side buffer XB4P vds 3.46 V | XB4P vds 3.30 V | MN3 vds 3.67 V | MP3 vds 3.80 V | MP3 vds 3.63 V |
+| efficiency (%) | 89.8 | 88.0 | 90.6 | 90.8 | 89.1 |
+| pretrim: duty error before trim (%) | +0.658 | +0.748 | +0.856 | +0.536 | +0.567 |
+| stress: least dead time at the switch gates (ns) | 1.53 | 1.99 | 1.71 | 1.22 | 1.13 |
+| stress: largest VDDH - VMID over VIO (mV) | -3.1 | -23.1 | +14.7 | +20.4 | +30.6 |
+| stress: worst device, peak | n-side buffer XB4P vds 3.46 V | XB4P vds 3.30 V | MN3 vds 3.67 V | MP3 vds 3.80 V | MP3 vds 3.63 V |
 | startup: worst device, peak (VIO first / cold start, VDDH first) | MP3 vds 3.47 / M4P vds 3.51 V | MN2 vgs 3.34 / M4P vds 3.22 V | bias XMC2 vds 3.77 / 3.83 V | MP3 vds 3.81 / M4P vds 3.77 V | MP3 vds 3.66 / M4P vds 3.73 V |
 | startup: OUT's highest in the cold start before VIO is up (mV) | 18.3 | 15.8 | 21.0 | 21.1 | 20.9 |
 | startup: peak VDDH pin current (mA, VIO first) | 236 | 156 | 278 | 346 | 217 |
@@ -89,14 +78,17 @@ corner, against +2/+3 in run CI5, as the duty before trim rose (0.405 to 0.659% 
 the shorter p-side dead time, the extracted n-switch and the other changes since; no run
 separates them. The planted faults: the p-switch's C1 and C2 swapped
 (tests/faults/pswitch_c_swap.patch), aimed at the first-edges bench, caught at every corner in
-run CI9; the n-switch drawing's resistor row one unit short (tests/faults/nswitch_r2_short.patch),
-caught by LVS in run CI7. Run CI9 took 297.3 CPU-min and 42.7 min of `make test` on 8 cores
-(cal 114.8 CPU-min, 22-24 min a corner; stress 70.3 with two corners stopped early; startup
-57.9, the cold start included), within the plan's 75 min; nswitch.toml did not run there.
+run CI11; the n-switch drawing's resistor row one unit short (tests/faults/nswitch_r2_short.patch),
+caught by LVS in run CI11. Run CI11 took 325.0 CPU-min and 47.4 min of `make test` on 8 cores
+(cal 120.8 CPU-min, 22-26 min a corner; stress 89.8; startup 59.6, the cold start included),
+within the plan's 75 min. The level shifter's power-up preset adds 4.1 uA to the static current
+(81.7 uA against 77.6 uA in run CI9): the stack that holds its VIO-present node at the clamp.
 
 Start-up: the start-up row holds for VDDH ramped over 2 us, VIO first or VDDH first. From a cold
 start with VDDH up 5 us before VIO (PWM low, reset held) the level shifter holds the p-switch off
-until VIO comes: OUT stays within 21.1 mV of ground at every corner (run CI9).
+until VIO comes: OUT stays within 21.1 mV of ground at every corner (run CI11). With all three
+supplies ramped together in 100 ns no device exceeds 3.9 V, but OUT pulses to as much as 5.27 V
+for up to 115 ns before VDD is up (scratch run FR3, doc/ports.md).
 
 ## Commands
 

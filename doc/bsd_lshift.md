@@ -254,20 +254,27 @@ in the level shifter before and after the changes below.
 - Power-up with VIO absent: p off (D3). On a VDDH ramp without VIO, ua and ub sit together at
   their clamp level VCAS - Vth, which the PIN buffer reads as low (p on), and the weak pair
   alone lifts neither in time. A VIO-absent signal vab (0.40 VDDH from its own compensated
-  divider, 1.4 uA at 8.4 V, while VIO is absent; 0 while VIO is up) pulls a node vw down to the
-  clamp level through a three-deep stack like the static ones (XW3, XW2, XW1 with 0.5 Mohm at
-  its source) against 5 Mohm to VDDH (a weak PMOS there made the whole circuit's operating
-  point fall back to the transient; doc/failures.md); vw gates XPV, which with XPG (gate ub) in series lifts ua to VDDH from VDDH
-  about 2 V on. XPG leaves a written p-on state (ub high) alone, so a VIO drop-out with OUT high
-  keeps the p-switch on as before. While VIO is up vw sits at VDDH and XPV is off; the lshift
-  bench at tt moves by 10 ps or less in each delay and dead time (scratch run, an earlier
-  preset design, doc/failures.md note 105). Start-up bench, cold start with VDDH first (run
-  CI9): OUT at most 21 mV until VIO comes.
+  divider, 1.4 uA at 8.4 V, while VIO is absent; 0 while VIO is up) and VIO itself drive a small
+  level shifter of VIO's presence in [clamp, VDDH]: nodes vw and vq with cross-coupled 0.15/8
+  pull-ups (XPR, XPQ) and two three-deep stacks like the static ones (XW3-XW1 gated by vab,
+  XQ3-XQ1 gated by VIO, each with 0.5 Mohm at its source); a 14 fF MIM from VDDH holds vq at
+  VDDH at power-up, so the preset is on until a stack decides. With VIO absent vw sits at the
+  clamp level and turns on XPV, which with XPG (gate ub) in series lifts ua to VDDH from VDDH
+  about 2 V on; with VIO up vw sits at VDDH and XPV is off. The stack that holds its node at the
+  clamp draws its current through the clamp follower (XFW or XFQ): the lshift bench at tt draws
+  14.3 uA from VDDH with VIO up against 10.3 uA with vw's former 5 Mohm (scratch runs LS2 on
+  commit d1be6e3 and LS1 on commit 265bcbe), and every delay and dead time there moves by 2 ps
+  or less (rising delay 17.80 ns, dead times 1.56 and 1.48 ns).
+  XPG leaves a written p-on state (ub high) alone, so a VIO drop-out with OUT high keeps the
+  p-switch on as before. Resistor pull-ups on vw were dropped: their own capacitance held the
+  preset on after a supply step with VIO up, and the whole circuit's operating point stopped
+  (doc/failures.md, notes 106-107). Start-up bench, cold start with VDDH first (run CI11): OUT
+  at most 21.1 mV until VIO comes. The lshift bench was run at tt only.
 
-In the startup bench (run CI9, README) the level shifter's own devices peak at 3.28-3.60 V
-over the five corners (XL1M drain-source at ff_cold; the preset's devices at most 3.45 V,
-XVAP gate-drain, which is VIO, at ff_cold); the largest figures there are on the switch blocks
-and on bsd_bias (doc/bsd_bias.md).
+In the startup bench (run CI11, README) the level shifter's own devices peak at 3.28-3.60 V
+over the five corners (XL1M drain-source at ff_cold; the preset's devices, the vw/vq level
+shifter included, at most 3.45 V, XVAN gate-source, which is VIO, at ff_cold); the largest
+figures there are on the switch blocks and on bsd_bias (doc/bsd_bias.md).
 
 ## Numerical stops in long benches
 

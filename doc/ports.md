@@ -44,10 +44,11 @@ run; signoff/pending, min-pulse-width).
   +0.070%. Not run at the other corners. The start-up figures hold for VDDH ramped over 2 us or
   longer, before or after VIO (startup bench; with VDDH first the p-switch is held off until VIO
   comes and OUT stays within 21 mV of ground, README, start-up row); with all three supplies
-  ramped together in 100 ns (scratch run FR2 on commit 265bcbe, the five corners, PWM low, reset
+  ramped together in 100 ns (scratch run FR3 on commit d1be6e3, the five corners, PWM low, reset
   held, board and load of the benches, the n-switch extracted and every other block schematic)
-  no sg13_hv device exceeds 3.9 V (3.15-3.45 V) and OUT stays within 15 mV of ground; other
-  ramps were not run.
+  no sg13_hv device exceeds 3.9 V (3.15-3.76 V), but OUT pulses to 2.07-5.27 V for 6-115 ns while
+  VDD is still at 0.55-0.81 V: the core logic, not yet valid, writes the VIO latch, and at ss_hot
+  and fs_hot NIN is partly on (1.3-1.9 V) at the same time. Other ramps were not run.
 - During the search (RST_N high until DONE) PWM stays a 50% square wave in phase with CLK: the
   comparator strobes on CLK's rising edge; the sensor's notch at the carrier makes the strobe's
   phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). Tolerance: PWM within
