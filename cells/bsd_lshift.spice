@@ -162,7 +162,7 @@ XVAN vab VIO VSS VSS sg13_hv_nmos w=0.5u l=0.6u    $ vab to 0 with VIO up
 XPG pg ub VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u     $ as XPUA, 50x; small gate on ub
 XPV ua vw pg VDDH sg13_hv_pmos w=0.5u l=0.5u       $ p-off preset, off with VIO up
 * vw and vq: a level shifter of VIO's presence, cross-coupled pull-ups and cascoded stacks
-* as the latch's. VIO up: vq low, vw at VDDH. VIO absent: vw at the clamp, vq at VDDH.
+* as the latch's; vq is low while VIO is up, at VDDH while VIO is absent.
 * Hazard: with 5 Mohm as vw's pull-up, its own 70 fF held vw low for ~0.4 us after a supply
 * step with VIO up; the preset fought a written p-on state meanwhile, and the whole circuit's
 * transient operating point stopped as the p-switch came on at full VDDH (stress, ff_cold and
