@@ -231,7 +231,7 @@ target; *low* costs cost or clarity only.
      - startup bench, second run
      - run CI11: 3.34-3.83 V, met; OUT at most 21.1 mV
    * - supply ramp
-     - documents named no supply ramp
+     - documents named no supply ramp, source or order
      - low
      - stated in doc/ports.md
      - scratch run FR3

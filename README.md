@@ -39,7 +39,7 @@ significant figures. Rows of the model, the logic bench and the flow are not bui
 | Largest instantaneous Vgs, Vgd, Vds or PMOS well-to-terminal of any sg13_hv device, 10 MHz | at most 3.9 | 3.80 | 0.102 | V | ff_cold | 3.30 | 3.80 | extracted | met |
 | Largest reverse voltage of a junction to the grounded substrate, against the kit's 12 V junction breakdown | at most 12 | 8.62 | 3.38 | V | ff_cold | 7.37 | 8.62 | extracted | met |
 | Output swing at 10 MHz as a share of VDDH, on transistors | at least 85 | 93.7 | 8.70 | % | ss_hot | 93.7 | 96.9 | extracted | met |
-| Largest terminal voltage of any sg13_hv device while the supplies come up in either order (VDDH ramped over 2 us; a cold start with VDDH 5 us before VIO included), and while VIO drops out with VDDH up (OUT low and OUT high) | at most 3.9 | 3.83 | 0.0719 | V | sf_cold | 3.34 | 3.83 | extracted | met |
+| Largest terminal voltage of any sg13_hv device while the supplies come up in either order (VDDH ramped over 2 us through 0.2 ohm with 1 uF at each pin; a cold start with VDDH 5 us before VIO included), and while VIO drops out with VDDH up (OUT low and OUT high) | at most 3.9 | 3.83 | 0.0719 | V | sf_cold | 3.34 | 3.83 | extracted | met |
 | Output swing at 10 MHz right after VDDH has ramped up (the self-biased blocks have started) | at least 85 | 93.8 | 8.77 | % | ss_hot | 93.8 | 97.0 | extracted | met |
 | Phase margin of the VMID regulation loop of bsd_bias, loaded by its decoupling and the p-switch buffer | at least 45 | 63.8 | 18.8 | deg | fs_hot | 63.8 | 78.5 | schematic (no n-switch) | met |
 | Main function at typical: duty error at 4 MHz after calibration, whole circuit | at most 1 | 0.450 | 0.550 | % | tt | 0.450 | 0.450 | extracted | met |
@@ -84,11 +84,15 @@ caught by LVS in run CI11. Run CI11 took 325.0 CPU-min and 47.4 min of `make tes
 within the plan's 75 min. The level shifter's power-up preset adds 4.1 uA to the static current
 (81.7 uA against 77.6 uA in run CI9): the stack that holds its VIO-present node at the clamp.
 
-Start-up: the start-up row holds for VDDH ramped over 2 us, VIO first or VDDH first. From a cold
-start with VDDH up 5 us before VIO (PWM low, reset held) the level shifter holds the p-switch off
-until VIO comes: OUT stays within 21.1 mV of ground at every corner (run CI11). With all three
-supplies ramped together in 100 ns no device exceeds 3.9 V, but OUT pulses to as much as 5.27 V
-for up to 115 ns before VDD is up (scratch run FR3, doc/ports.md).
+Start-up: the start-up row holds for VDDH ramped over 2 us through 0.2 ohm with 1 uF at each pin
+(the benches' board), VIO first or VDDH first; from a stiffer supply a 2 us VDDH ramp with VIO
+absent takes a bsd_bias device over 3.9 V at sf_cold. From a cold start with VDDH up 5 us before
+VIO (PWM low, reset held) the level shifter holds the p-switch off until VIO comes: OUT stays
+within 21.1 mV of ground at every corner (run CI11). With all three supplies ramped together in
+100 ns behind that supply no device exceeds 3.9 V, but OUT pulses to as much as 5.27 V for up to
+115 ns before VDD is up (scratch run FR3, doc/ports.md). OUT stays low with VDD up before VDDH
+and VIO; when the three ramp together, OUT can follow VDDH with PWM held low for as long as
+VDD is below its valid level.
 
 ## Commands
 

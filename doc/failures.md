@@ -226,4 +226,4 @@ of notes 107 (attempt 3) and 107 (fix), EF1 scratch efficiency runs at tt on com
 106. **The power-up preset made the whole circuit's operating point fall back to the transient, and the cal bench stopped at ff_cold** (run CI8, `.ci/run` on a clean clone of commit 2f5b12e, SIGNOFF FAIL). The operating points of pretrim and efficiency at ff_cold and of cal at sf_cold failed gmin stepping and fell back to ngspice's transient (all converged by gmin stepping in run CI7); cal at ff_cold, whose operating point converged, stopped on 'timestep too small' at 24.259 us, 6.6 ns after DONE rose (cause unrecorded by ngspice), so duty_after_trim and cal_time had no figure there. Scratch pretrim runs at ff_cold (runs OP1-OP7): without XPG the operating point converged, without the vw path too, with 5 Mohm across XPG (pg to ua) it did not; with vw pulled up by 2 Mohm of rhigh instead of the weak PMOS XPW it converged (pretrim and efficiency at ff_cold, cal at sf_cold and ff_cold), but on the cold ramp the stack lost to the resistor and OUT rose to 1.76-2.56 V at four corners (the fs_hot run was killed for memory); with 5 or 10 Mohm it converged and the cold run gave the same figures as run SU5 at the five corners (OUT at most 21 mV, 3.22-3.83 V). Fix: vw pulled up by 5 Mohm. Whether the cal bench's stop at ff_cold comes back is shown by run CI9; the stop's node was not found (a copy of the run saving every node was ended for memory before it reached the stop).
 107. **The stress bench's idle-high operating point stopped at ff_cold and fs_hot** (run CI9, `.ci/run` on a clean clone of commit 265bcbe, SIGNOFF FAIL): with PWM held high (the latch in its p-on state) gmin stepping failed at every corner and the transient fallback (100 us, sources held, steps up to 100 ns) stopped on 'timestep too small' at ff_cold and fs_hot, so the stress rows had no figure there; every other row gave its figure. Runs SQ: scratch copies of the stress bench cut to 20 ns of run 1 and 120 ns of run 2, so that each gives run 2's operating point in about a minute; on commit 265bcbe they stop at ff_cold and fs_hot, as CI9 did. A perturbation set (the 5 Mohm vw pull-up's two terminals written the other way round, CWPG and CWVW 20% larger, CWUA 10% larger) made 9 of 20 runs stop, at sf_cold, ff_cold and fs_hot: the operating point was on the edge of failing everywhere. Cause, from a copy run as a plain transient from 0 V with the sources held (ff_cold, every node saved): 0.69 us in, with VDDH near 8.1 V, ua rang (7.68, 7.73, 7.70 V) at 44-49 ns steps and the step collapsed (node vddh). vw, pulled up only by 5 Mohm of rhigh, whose own capacitance to the substrate (about 70 fF at each end in the kit's r3_cmc model) held it at 6.68 V, still had XPV on; XPG and XPV held ua high against the static path, which wrote p on. The p-switch came on only when vw released ua, with VDDH and the 10 nF load at full swing in 50-100 ns steps. Tried: (1) 5 Mohm from pg to ua (commit 4f558f5, run CI10: see note 108); (2) the transient operating point with 10 ns steps instead of 100 ns: 3 of 25 SQ runs stopped (on commit 907b492's design); (3) vw's 5 Mohm with its body at VDDH (an n-well under it), so that vw follows VDDH: 25 of 25 SQ runs passed, but in the cold start (scratch startup runs SU6) the preset engaged only near VDDH 2.7 V and OUT rose to 1.70-3.31 V before VIO came (startup_stress still met, 3.34-3.84 V); (4) XPV weakened to 0.15/8, 0.15/4 and 0.15/2, so that the static path wins: cold start at tt (on commit 907b492's design, with pg's 5 Mohm), OUT 3.47, 2.92 and 2.20 V; (5) vw pulled up by a PMOS (0.3/1) gated by a node vq that a copy of vw's stack, gated by VIO, pulls down, with vq held at VDDH by 5 Mohm over an n-well: 2 of 25 SQ runs stopped (sf_cold, ss_hot). Fix: vw and vq as a level shifter of VIO's presence: cross-coupled pull-ups (XPR, XPQ, 0.15/8, as the latch's pair) and the two cascoded stacks (vab's and VIO's), with a 14 fF MIM from VDDH to vq so that at power-up vq follows VDDH and the preset is on until a stack decides; no resistor pull-up; the stack that holds its node at the clamp draws about 4 uA through the clamp follower (VDDH current of the lshift bench at tt with VIO up 14.3 uA, against 10.3 uA before: runs LS2, LS1), and the bench's delays and dead times move by 2 ps or less. SQ runs: 25 of 25 passed (five corners, the set above less the removed resistor, and CWUB 10% larger), and 25 of 25 with vq's source resistor at 0.1 Mohm. Start-up bench (scratch runs SU7, five corners): startup_stress 3.508, 3.337, 3.828, 3.807, 3.729 V (tt, ss_hot, sf_cold, ff_cold, fs_hot), as in CI9; OUT at most 21.1 mV in the cold start. Run CI11 (`.ci/run` on a clean clone of commit d1be6e3): the stress bench gave its figures at every corner (its operating point still by the transient fallback), startup as in SU7, SIGNOFF OPEN (only rows not built) and SIGNOFF PASS, exit 0.
 108. **5 Mohm from pg to ua cut the level shifter's kick: efficiency 14.8-24.8%, duty error after trim 7.1-14.3%** (run CI10, `.ci/run` on a clean clone of commit 907b492, SIGNOFF FAIL; startup_stress 4.357 V at sf_cold, startup_swing 37.3%, and the stress bench without figures at four corners). The resistor's own capacitance at its ua end (about 70 fF in the kit's model) sat beside the 31 fF kick MIM on a node of about 10 fF, so each sa edge moved ua by a fraction of its 2.5 V: in a scratch efficiency run at tt (EF1) ua rose only to 5.66 V 20 ns after the p-off edge (6.93 V without), both switches conducted while it climbed, and the efficiency was 20.1% (89.8% on commit 265bcbe); ua sat at 7.23 V in the p-off state instead of 7.79 V. The change had been checked only by the stress bench's operating point (run ST2), not by a bench that switches. Fix: the resistor removed (note 107 has the fix for pg's operating point).
-109. **With all three supplies ramped together in 100 ns OUT pulses to 2.07-5.27 V** (run FR3, commit d1be6e3, five corners, PWM held low; FR2 on commit 265bcbe: OUT within 15 mV). The pulse lasts 6-115 ns while VDD is at 0.55-0.81 V, before the core logic is valid: the VIO latch follows whatever that logic gives (sa 0 V, sab 1.67 V at sf_cold) and the upper latch is written p on. Before note 107's fix, vw's 5 Mohm held the preset on for about 0.4 us after any fast ramp, which hid this; now the preset lets go as soon as VIO is seen, whatever VDD does. No device exceeds 3.9 V (3.15-3.76 V). Open: outside the ramp that the start-up figures hold for (VDDH over 2 us or longer, doc/ports.md); a hold of the p-switch until VDD is up was not built.
+109. **With all three supplies ramped together in 100 ns OUT pulses to 2.07-5.27 V** (run FR3, commit d1be6e3, five corners, PWM held low; FR2 on commit 265bcbe: OUT within 15 mV). The pulse lasts 6-115 ns while VDD is at 0.55-0.81 V, before the core logic is valid: the VIO latch follows whatever that logic gives (sa 0 V, sab 1.67 V at sf_cold) and the upper latch is written p on. Before note 107's fix, vw's 5 Mohm held the preset on for about 0.4 us after any fast ramp, which hid this; now the preset lets go as soon as VIO is seen, whatever VDD does. No device exceeds 3.9 V (3.15-3.76 V). Open: with the three ramped together OUT can follow VDDH while VDD is below its valid level (doc/ports.md); a hold of the p-switch until VDD is up was not built.

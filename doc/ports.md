@@ -42,13 +42,19 @@ run; signoff/pending, min-pulse-width).
   start (run CI2). Run P1 on the design of commit dc9b048 gave +2 and +0.074%. With the
   30-period first wait (run P3, tt): DONE 23.25 us after the release, trim +2, ERR 0, e50
   +0.070%. Not run at the other corners. The start-up figures hold for VDDH ramped over 2 us or
-  longer, before or after VIO (startup bench; with VDDH first the p-switch is held off until VIO
-  comes and OUT stays within 21 mV of ground, README, start-up row); with all three supplies
-  ramped together in 100 ns (scratch run FR3 on commit d1be6e3, the five corners, PWM low, reset
-  held, board and load of the benches, the n-switch extracted and every other block schematic)
-  no sg13_hv device exceeds 3.9 V (3.15-3.76 V), but OUT pulses to 2.07-5.27 V for 6-115 ns while
+  longer, before or after VIO, from supplies with 0.2 ohm in series and 1 uF at each pin (the
+  benches' board, doc/benches.md; startup bench; with VDDH first the p-switch is held off until
+  VIO comes and OUT stays within 21 mV of ground, README, start-up row); from a stiffer supply, a
+  2 us VDDH ramp with VIO absent takes a bsd_bias device over 3.9 V at sf_cold. With all three
+  supplies ramped together in 100 ns (scratch run FR3 on commit d1be6e3, the five corners, PWM
+  low, reset held, board and load of the benches, the n-switch extracted and every other block
+  schematic) no sg13_hv device exceeds 3.9 V behind that supply (3.15-3.76 V), and from a stiffer
+  one devices exceed 3.9 V at sf_cold and ff_cold; OUT pulses to 2.07-5.27 V for 6-115 ns while
   VDD is still at 0.55-0.81 V: the core logic, not yet valid, writes the VIO latch, and at ss_hot
-  and fs_hot NIN is partly on (1.3-1.9 V) at the same time. Other ramps were not run.
+  and fs_hot NIN is partly on (1.3-1.9 V) at the same time. VDD up before VDDH and VIO keeps OUT
+  low; when the three ramp together, OUT can follow VDDH with PWM held low for as long as VDD is
+  below its valid level, and for ramps slower than 100 ns that is longer than the pulses given.
+  Neither the stiffer supply nor any other ramp is among the project's runs.
 - During the search (RST_N high until DONE) PWM stays a 50% square wave in phase with CLK: the
   comparator strobes on CLK's rising edge; the sensor's notch at the carrier makes the strobe's
   phase matter little (0.0003-0.0012% duty a ns, doc/bsd_duty.md). Tolerance: PWM within
